@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, benches and checks of the gain block
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt
+VDD    ?=
+TEMP   ?=
+VIEW   ?= schematic
+
+CELLS    := gotrim_core gotrim_dac gotrim_sensor gotrim_cmp
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+COSIM    := build/cosim/gotrim_fsm_cosim.so
+CONFIG   := signoff/gotrim.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all netlists cosim cal sparams mc sweep test check conditions
+.DELETE_ON_ERROR:
+
+all: netlists cosim
+
+# ============================================================================
+# Build
+# ============================================================================
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/gotrim_fsm.sv rtl/gotrim_fsm_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh $(@D)
+
+# ============================================================================
+# User benches
+# ============================================================================
+
+# Operating conditions, refused outside the specification's ranges
+conditions:
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use tt, ss or ff"; exit 2;; esac
+	@[ -z "$(VDD)" ] || python3 -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else "VDD=%s is outside 1.62 to 1.98 V" % sys.argv[1])' "$(VDD)"
+	@[ -z "$(TEMP)" ] || python3 -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else "TEMP=%s is outside -40 to 85 C" % sys.argv[1])' "$(TEMP)"
+	@case "$(VIEW)" in schematic) ;; extracted) echo "VIEW=extracted: the core has no layout yet"; exit 2;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
+
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+cal: conditions all
+	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT)
+
+sparams: conditions netlists
+	signoff sim $(CONFIG) sparams --corner $(CORNER) $(AT)
+	@mkdir -p build/sparams
+	@cp "$$(ls -td build/signoff/gotrim.sim.sparams/spec/sparams/*/ | head -1)gotrim.s2p" build/sparams/gotrim_$(CORNER).s2p
+	@echo "Touchstone file: build/sparams/gotrim_$(CORNER).s2p"
+
+mc: conditions netlists
+	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT)
+
+sweep: conditions netlists
+	signoff sim $(CONFIG) sweep --corner $(CORNER) $(AT)
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+test:
+	python3 -m pytest -q tests
+
+# Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
+# that all that failed stands in signoff/pending.
+check: all test
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  verdict=$$(tail -n 1 build/signoff_$$(basename $$config .toml).log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
+	exit $$status

@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* fixture.sp  supply, reference, code bits and 50-ohm ports
+* ----------------------------------------------------------------------------
+
+.include ../../spice/gotrim.spice
+
+xdut vdd 0 in out iref clk d0 d1 d2 d3 d4 en cmp gotrim
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref    iref 0 20u
+
+* code bits and enable, from logic-level sources through 1 kOhm
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+ven enable 0 0
+rb0 b0 d0 1k
+rb1 b1 d1 1k
+rb2 b2 d2 1k
+rb3 b3 d3 1k
+rb4 b4 d4 1k
+ren enable en 1k
+
+* comparator clock, 10 MHz with 0.5 ns edges through 50 Ohm
+vclock clock 0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
+rclock clock clk 50
+
+* logic input that reads the decision
+ccmp cmp 0 10f
+
+* 50-ohm ports behind the analyser's bias tees
+vport1 s1 0 dc 0 ac 0
+vport2 s2 0 dc 0 ac 0
+rport1 s1 p1 50
+rport2 s2 p2 50
+cblock1 p1 in 1u
+cblock2 p2 out 1u

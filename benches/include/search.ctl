@@ -1,0 +1,79 @@
+* ----------------------------------------------------------------------------
+* search.ctl  calibration search from operating points
+* ----------------------------------------------------------------------------
+* Each trial code is applied with alter and no reset, so a mismatch sample
+* keeps its devices through the whole search and the final AC. Every decision
+* is one comparator clock in transient from the precharged operating point.
+* The caller sets search_at (a watched device parameter) before including.
+
+.control
+let supply = @vsupply[dc]
+set supply = "$&supply"
+set code = 0
+set weight = 16
+set step = 0
+set drawn = 0
+set first = 1
+alter ven dc = $supply
+
+while $step < 6
+
+  * trial code, or the result on the last pass
+  if $step < 5
+    let trial = $code + $weight
+  else
+    let trial = $code
+  end
+  set trial = "$&trial"
+  let rest = $trial
+  let bit = floor(rest / 16)
+  let level = bit * $supply
+  alter vb4 dc = $&level
+  let rest = rest - 16 * bit
+  let bit = floor(rest / 8)
+  let level = bit * $supply
+  alter vb3 dc = $&level
+  let rest = rest - 8 * bit
+  let bit = floor(rest / 4)
+  let level = bit * $supply
+  alter vb2 dc = $&level
+  let rest = rest - 4 * bit
+  let bit = floor(rest / 2)
+  let level = bit * $supply
+  alter vb1 dc = $&level
+  let rest = rest - 2 * bit
+  let level = rest * $supply
+  alter vb0 dc = $&level
+
+  * one decision
+  if $step < 5
+    tran 0.1n 45n
+    meas tran decision find v(cmp) at=40n
+    let watched = $search_watch
+    set watched = "$&watched"
+    if $first = 1
+      set drawn = $watched
+      set first = 0
+    end
+    let change = abs($watched - $drawn)
+    if change > 1e-12
+      echo "Error: the watched device changed within one sample ($drawn, then $watched)"
+    end
+    if decision > 0.9 * $supply
+      set code = $trial
+    else
+      if decision > 0.1 * $supply
+        echo "Error: comparator output $&decision V at trial code $trial is not at a rail"
+      end
+    end
+    echo "trial $trial decision $&decision"
+    let weight = floor($weight / 2)
+    set weight = "$&weight"
+  end
+  let step = $step + 1
+  set step = "$&step"
+end
+
+alter ven dc = 0
+echo "code = $code"
+.endc

@@ -1,0 +1,21 @@
+* mc  one mismatch sample: calibration search, then S21
+* ----------------------------------------------------------------------------
+* mc.sp  calibrated S21 of one mismatch sample
+* ----------------------------------------------------------------------------
+* The sample's devices are drawn once, when the netlist is read. The search
+* and the final AC use alter only, so they all see the same draw.
+
+.param vdd=1.8
+.include include/fixture.sp
+
+.control
+set search_watch = "@m.xdut.xsensor.xma.msky130_fd_pr__nfet_01v8[delvto]"
+.endc
+.include include/search.ctl
+
+.control
+set fwd_file = cal_fwd.raw
+set rev_file = cal_rev.raw
+.endc
+.include include/twoport.ctl
+.end

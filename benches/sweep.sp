@@ -1,0 +1,61 @@
+* sweep  S21, sensor drop and power at every code
+* ----------------------------------------------------------------------------
+* sweep.sp  S21, its step and power at all 32 codes
+* ----------------------------------------------------------------------------
+
+.param vdd=1.8
+.include include/fixture.sp
+
+.control
+let supply = @vsupply[dc]
+set supply = "$&supply"
+alter @vport1[acmag] = 2
+set code = 0
+set previous = 0
+
+while $code < 32
+
+  * code bits
+  let rest = $code
+  let bit = floor(rest / 16)
+  let level = bit * $supply
+  alter vb4 dc = $&level
+  let rest = rest - 16 * bit
+  let bit = floor(rest / 8)
+  let level = bit * $supply
+  alter vb3 dc = $&level
+  let rest = rest - 8 * bit
+  let bit = floor(rest / 4)
+  let level = bit * $supply
+  alter vb2 dc = $&level
+  let rest = rest - 4 * bit
+  let bit = floor(rest / 2)
+  let level = bit * $supply
+  alter vb1 dc = $&level
+  let rest = rest - 2 * bit
+  let level = rest * $supply
+  alter vb0 dc = $&level
+
+  * sensor drop while searching
+  alter ven dc = $supply
+  op
+  let drop = v(xdut.sns) - v(xdut.tap)
+  set drop = "$&drop"
+
+  * power and S21 once calibrated
+  alter ven dc = 0
+  op
+  let power = -i(vsupply) * $supply * 1000
+  set power = "$&power"
+  ac lin 1 100meg 100meg
+  let gain = db(v(p2))
+  let gain = real(gain[0])
+  let change = gain - $previous
+  echo "sweep code $code s21_db $&gain step_db $&change power_mw $power sns_minus_tap_v $drop"
+  set previous = "$&gain"
+
+  let code = $code + 1
+  set code = "$&code"
+end
+.endc
+.end

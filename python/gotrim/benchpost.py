@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# benchpost.py  figures from the benches' raw files
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rawfile, twoport
+
+S21_WINDOW_DB = (11.0, 13.0)
+REFERENCE_HZ = 100e6
+MATCH_BAND_HZ = (10e6, 1e9)
+STABILITY_BAND_HZ = (10e6, 10e9)
+NOISE_HZ = 500e6
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def attempt(name, compute):
+    """Print one figure. One that cannot be measured is left unprinted, so its row fails alone."""
+    try:
+        say(name, compute())
+        return True
+    except (rawfile.RawFileError, twoport.MeasureError) as error:
+        print(f"note: {name} not measured: {error}")
+        return False
+
+
+def sweep(folder, stem):
+    """Frequency and S-matrix from the pair of AC runs stem_fwd.raw and stem_rev.raw."""
+    forward = rawfile.read_plot(folder / f"{stem}_fwd.raw", "ac")
+    reverse = rawfile.read_plot(folder / f"{stem}_rev.raw", "ac")
+    frequency = forward.scale.real
+    if not np.allclose(frequency, reverse.scale.real):
+        raise twoport.MeasureError(f"{stem}: the two AC runs have different frequencies")
+    s = twoport.s_matrix(frequency, (forward["v(p1)"], forward["v(p2)"]), (reverse["v(p1)"], reverse["v(p2)"]))
+    return frequency, s
+
+
+def s21_db(frequency, s):
+    return float(twoport.db(twoport.at(frequency, s[:, 1, 0], REFERENCE_HZ)))
+
+
+def log_values(folder):
+    """name = number lines that the deck printed in its log."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise twoport.MeasureError(f"{path} is missing")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(errors="replace")):
+        found[name.lower()] = float(value)
+    return found
+
+
+# ============================================================================
+# Benches
+# ============================================================================
+
+def sparams(folder, window=False, touchstone=None):
+    frequency, s = sweep(folder, "cal")
+    gain = s21_db(frequency, s)
+    if window:
+        say("s21_in_window", float(S21_WINDOW_DB[0] <= gain <= S21_WINDOW_DB[1]))
+        say("s21_db", gain)
+        return
+    say("s21_db", gain)
+    attempt("bw_ghz", lambda: twoport.bandwidth(frequency, s[:, 1, 0], REFERENCE_HZ) / 1e9)
+    attempt("s11_max_db", lambda: twoport.worst_db(frequency, s[:, 0, 0], *MATCH_BAND_HZ)[0])
+    attempt("s22_max_db", lambda: twoport.worst_db(frequency, s[:, 1, 1], *MATCH_BAND_HZ)[0])
+    attempt("k_min", lambda: twoport.least(frequency, twoport.stability(s)[0], *STABILITY_BAND_HZ)[0])
+    attempt("delta_max", lambda: twoport.greatest(frequency, twoport.stability(s)[1], *STABILITY_BAND_HZ)[0])
+    attempt("k_lf_min", lambda: twoport.least(frequency, twoport.stability(s)[0], frequency[0], STABILITY_BAND_HZ[1])[0])
+    attempt("s21_uncal_db", lambda: s21_db(*sweep(folder, "mid")))
+    target = Path(touchstone) if touchstone else folder / "gotrim.s2p"
+    twoport.write_touchstone(target, frequency, s)
+
+
+def step(folder):
+    frequency, s = sweep(folder, "cal")
+    reference = twoport.at(frequency, s[:, 1, 0], REFERENCE_HZ)
+    plot = rawfile.read_plot(folder / "step.raw", "tran")
+    values = log_values(folder)
+    if "step_v" not in values:
+        raise twoport.MeasureError("the deck printed no step_v")
+    time = plot.scale.real
+    response = (plot["v(p2)"].real - plot["v(p2)"].real[0]) * np.sign(reference.real)
+    final = abs(reference) * values["step_v"] / 2
+    say("overshoot_pct", twoport.overshoot(time, response, final))
+
+
+def noise(folder, temp_c):
+    plot = rawfile.read_plot(folder / "noise.raw", "noise")
+    frequency = plot.scale.real
+    density = np.abs(plot["inoise_spectrum"]) ** 2
+    figure = twoport.noise_figure(density, 50.0, temp_c)
+    say("nf_db", float(np.interp(np.log(NOISE_HZ), np.log(frequency), figure)))
+
+
+def drift(folder):
+    frequency, s = sweep(folder, "cal")
+    hot_frequency, hot = sweep(folder, "corner")
+    say("s21_cal_db", s21_db(frequency, s))
+    say("s21_drift_db", s21_db(hot_frequency, hot) - s21_db(frequency, s))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gotrim.benchpost")
+    parser.add_argument("bench", choices=["sparams", "mc", "step", "noise", "drift"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--touchstone")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    folder = Path(args.folder)
+    try:
+        if args.bench in ("sparams", "mc"):
+            sparams(folder, window=args.bench == "mc", touchstone=args.touchstone)
+        elif args.bench == "step":
+            step(folder)
+        elif args.bench == "noise":
+            if "SIGNOFF_TEMP" not in os.environ:
+                raise twoport.MeasureError("SIGNOFF_TEMP is not set, so the source temperature is unknown")
+            noise(folder, float(os.environ["SIGNOFF_TEMP"]))
+        else:
+            drift(folder)
+    except (rawfile.RawFileError, twoport.MeasureError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

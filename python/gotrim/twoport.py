@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# twoport.py  S-parameters, stability and noise figure
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ============================================================================
+# S-matrix from two driven AC runs
+# ============================================================================
+
+def s_matrix(frequency, forward, reverse, source=2.0):
+    """S-matrix from port voltages with port 1 driven (forward) and port 2 driven (reverse).
+
+    Each run drives one port from an open-circuit voltage source through its
+    reference resistance and terminates the other, so the incident wave at
+    the driven port is source / 2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    v1f, v2f = (np.asarray(v, dtype=complex) for v in forward)
+    v1r, v2r = (np.asarray(v, dtype=complex) for v in reverse)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasureError("a frequency sweep of two or more points is needed")
+    if any(v.shape != frequency.shape for v in (v1f, v2f, v1r, v2r)):
+        raise MeasureError("port voltages and frequencies differ in length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    incident = source / 2.0
+    s = np.empty((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = v1f / incident - 1.0
+    s[:, 1, 0] = v2f / incident
+    s[:, 0, 1] = v1r / incident
+    s[:, 1, 1] = v2r / incident - 1.0
+    return s
+
+
+def network(frequency, s, z0=50.0, name="gotrim"):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0, name=name)
+
+
+def write_touchstone(path, frequency, s, z0=50.0):
+    path = str(path)
+    stem = path[:-4] if path.lower().endswith(".s2p") else path
+    network(frequency, s, z0).write_touchstone(stem)
+    return stem + ".s2p"
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def db(values):
+    return 20.0 * np.log10(np.abs(values))
+
+
+def at(frequency, values, where):
+    """Complex value at one frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= where <= frequency[-1]:
+        raise MeasureError(f"{where:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    x = np.log(frequency)
+    values = np.asarray(values, dtype=complex)
+    return complex(np.interp(np.log(where), x, values.real) + 1j * np.interp(np.log(where), x, values.imag))
+
+
+def band(frequency, low, high):
+    frequency = np.asarray(frequency, dtype=float)
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:g} to {high:g} Hz is not inside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    chosen = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if chosen.sum() < 2:
+        raise MeasureError(f"fewer than two points between {low:g} and {high:g} Hz")
+    return chosen
+
+
+def worst_db(frequency, values, low, high):
+    """Greatest magnitude in dB over a band, and the frequency where it lies."""
+    chosen = band(frequency, low, high)
+    levels = db(np.asarray(values)[chosen])
+    index = int(np.argmax(levels))
+    return float(levels[index]), float(np.asarray(frequency)[chosen][index])
+
+
+def bandwidth(frequency, s21, reference=100e6, drop=3.0):
+    """First frequency above the reference where |S21| falls drop dB below its level there."""
+    frequency = np.asarray(frequency, dtype=float)
+    level = db(at(frequency, s21, reference))
+    gains = db(s21)
+    above = np.nonzero(frequency > reference)[0]
+    for index in above:
+        if gains[index] <= level - drop:
+            if index == 0:
+                return float(frequency[0])
+            x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
+            y0, y1 = gains[index - 1], gains[index]
+            return float(np.exp(x0 + (level - drop - y0) * (x1 - x0) / (y1 - y0)))
+    raise MeasureError(f"S21 stays within {drop:g} dB of its {reference:g} Hz level up to {frequency[-1]:g} Hz")
+
+
+def stability(s):
+    """Rollett K and |Delta| at each frequency."""
+    s = np.asarray(s, dtype=complex)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    loop = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(loop == 0):
+        raise MeasureError("S12 x S21 is zero, so K is undefined")
+    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return k, np.abs(delta)
+
+
+def least(frequency, values, low, high):
+    chosen = band(frequency, low, high)
+    picked = np.asarray(values, dtype=float)[chosen]
+    index = int(np.argmin(picked))
+    return float(picked[index]), float(np.asarray(frequency)[chosen][index])
+
+
+def greatest(frequency, values, low, high):
+    chosen = band(frequency, low, high)
+    picked = np.asarray(values, dtype=float)[chosen]
+    index = int(np.argmax(picked))
+    return float(picked[index]), float(np.asarray(frequency)[chosen][index])
+
+
+def noise_figure(input_noise, source_ohm, temp_c):
+    """Noise figure in dB from ngspice's input-referred noise density (V^2/Hz).
+
+    The source resistor is simulated at the circuit's temperature, so its
+    own noise is taken out and the standard 290 K source put back in.
+    """
+    density = np.asarray(input_noise, dtype=float)
+    if np.any(density <= 0) or source_ohm <= 0:
+        raise MeasureError("noise densities and the source resistance must be positive")
+    own = 4 * BOLTZMANN * (temp_c + 273.15) * source_ohm
+    standard = 4 * BOLTZMANN * T0 * source_ohm
+    if np.any(density < own * (1 - 1e-6)):
+        raise MeasureError("input noise lies below the source resistor's own noise")
+    return 10 * np.log10(1 + (density - own) / standard)
+
+
+def overshoot(time, response, final):
+    """Overshoot of a rising step in percent of the final level."""
+    response = np.asarray(response, dtype=float)
+    if final <= 0:
+        raise MeasureError("the step's final level must be positive")
+    return max(0.0, (float(np.max(response)) - final) / final * 100.0)
