@@ -63,6 +63,7 @@ mc: conditions netlists
 
 sweep: conditions netlists
 	signoff sim $(CONFIG) sweep --corner $(CORNER) $(AT)
+	@grep -h '^sweep' "$$(ls -td build/signoff/gotrim.sim.sweep/spec/sweep/*/ | head -1)run.log"
 
 # ============================================================================
 # Checks

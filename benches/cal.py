@@ -46,7 +46,7 @@ rload   p2 0 50
 
 .control
 set num_threads=1
-tran 0.2n {stop} uic
+tran 1n {stop} 0 2n uic
 meas tran done_v   find v(done_a) at={stop}
 meas tran done_at  when v(done_a)={half} rise=1
 meas tran power_a  avg i(vsupply) from={power_from} to={stop}
@@ -69,7 +69,7 @@ AC = """\
 .include "{root}/benches/include/fixture.sp"
 
 .control
-set search_watch = "@m.xdut.xsensor.xma.msky130_fd_pr__nfet_01v8[delvto]"
+set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .endc
 .include "{root}/benches/include/search.ctl"
 
@@ -112,9 +112,9 @@ def measures(output, names):
 
 def power_up(folder, settings, coupling):
     vdd = settings["vdd"]
-    text = TRANSIENT.format(coupling=coupling, vdd=vdd, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S,
+    text = TRANSIENT.format(coupling=coupling, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S,
                             release_end=RELEASE_S + 0.5e-9, stop=STOP_S, power_from=STOP_S - 0.5e-6,
-                            logic=logic(vdd), **settings)
+                            logic=logic(folder, vdd), **settings)
     values = measures(ngspice(folder, f"power_up_{coupling}", text),
                       ["done_v", "done_at", "power_a", "in_early", "in_late"] + [f"bit{n}" for n in range(5)])
     for n in range(5):
@@ -125,14 +125,31 @@ def power_up(folder, settings, coupling):
     return values
 
 
-def logic(vdd):
+def logic(folder, vdd):
+    # ngspice lowers the case of some paths, so the model is linked here
     if not COSIM.is_file():
         fail(f"{COSIM} is missing: run make cosim")
-    return LOGIC.format(vdd=vdd, half=vdd / 2, cosim=COSIM)
+    link = folder / "fsm_cosim.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+    return LOGIC.format(vdd=vdd, half=vdd / 2)
 
 
 LOGIC = """\
-* calibration logic, cosimulated
+* calibration logic through d_cosim, outputs driven through 200 Ohm
+atodigital [clk reset_n cmp] [clk_d reset_d cmp_d] todigital
+.model todigital adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
+afsm [clk_d reset_d cmp_d] [code4_d code3_d code2_d code1_d code0_d en_d done_d] fsm
+.model fsm d_cosim(simulation="./fsm_cosim.so" delay=100p)
+atoanalog [code4_d code3_d code2_d code1_d code0_d en_d done_d] [q4 q3 q2 q1 q0 qen done_a] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=1n t_fall=1n)
+rq4  q4  d4 200
+rq3  q3  d3 200
+rq2  q2  d2 200
+rq1  q1  d1 200
+rq0  q0  d0 200
+rqen qen en 200
+rdone done_a 0 1meg
 """
 
 

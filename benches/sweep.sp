@@ -49,7 +49,6 @@ while $code < 32
   set power = "$&power"
   ac lin 1 100meg 100meg
   let gain = db(v(p2))
-  let gain = real(gain[0])
   let change = gain - $previous
   echo "sweep code $code s21_db $&gain step_db $&change power_mw $power sns_minus_tap_v $drop"
   set previous = "$&gain"

@@ -38,3 +38,7 @@ rport1 s1 p1 50
 rport2 s2 p2 50
 cblock1 p1 in 1u
 cblock2 p2 out 1u
+
+* The comparator's output latch holds either state at an operating point,
+* and a guess saves ngspice a slow gmin stepping search for one.
+.nodeset v(xdut.xcmp.q)=0

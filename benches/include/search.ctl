@@ -47,7 +47,7 @@ while $step < 6
 
   * one decision
   if $step < 5
-    tran 0.1n 45n
+    tran 0.5n 45n 0 0.5n
     meas tran decision find v(cmp) at=40n
     let watched = $search_watch
     set watched = "$&watched"

@@ -30,12 +30,12 @@ def rf1_equation(gm1, rf2, rs2, rs=SOURCE_OHM, rl=LOAD_OHM):
 # Nodal solution
 # ============================================================================
 
-def admittance(gm1, gm2, rf1, rf2, rs2, go1=0.0, go2=0.0, gmb2=0.0, rbias=np.inf):
+def admittance(gm1, gm2, rf1, rf2, rs2, go1=0.0, go2=0.0, gmb2=0.0, gout=0.0, rbias=np.inf):
     """Two-port admittance matrix (IN, OUT) of the pair at low frequency.
 
     Cf1 is a short and Cs2 is open. The internal nodes D1 and S2 are
-    eliminated. go1 loads D1, go2 runs from OUT to S2, and gmb2 is M2's
-    body transconductance with its bulk on VSS.
+    eliminated. go1 loads D1, gout loads OUT, go2 runs from OUT to S2,
+    and gmb2 is M2's body transconductance with its bulk on VSS.
     """
     g_f1, g_f2, g_s2 = 1.0 / rf1, 1.0 / rf2, 1.0 / rs2
     g_bias = 0.0 if np.isinf(rbias) else 1.0 / rbias
@@ -47,7 +47,7 @@ def admittance(gm1, gm2, rf1, rf2, rs2, go1=0.0, go2=0.0, gmb2=0.0, rbias=np.inf
     y[3, 0] -= g_f1
     y[3, 3] += g_f1
 
-    y[1, 1] += g_f2
+    y[1, 1] += g_f2 + gout
     y[1, 2] -= g_f2
     y[2, 1] -= g_f2
     y[2, 2] += g_f2 + go1
@@ -108,6 +108,7 @@ def main(argv=None):
     parser.add_argument("--go1", type=float, default=0.0, help="conductance at D1 in S")
     parser.add_argument("--go2", type=float, default=0.0, help="M2 output conductance in S")
     parser.add_argument("--gmb2", type=float, default=0.0, help="M2 body transconductance in S")
+    parser.add_argument("--gout", type=float, default=0.0, help="source conductance at OUT in S")
     parser.add_argument("--rbias", type=float, default=np.inf, help="bias resistor at IN in ohm")
     args = parser.parse_args(argv)
 
@@ -116,7 +117,8 @@ def main(argv=None):
             parser.error("resistances must be positive")
 
     values = figures(args.gm1, args.gm2, args.rf1, args.rf2, args.rs2,
-                     go1=args.go1, go2=args.go2, gmb2=args.gmb2, rbias=args.rbias)
+                     go1=args.go1, go2=args.go2, gmb2=args.gmb2,
+                     gout=args.gout, rbias=args.rbias)
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

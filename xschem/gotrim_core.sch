@@ -1,0 +1,248 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------------
+* gotrim_core.sch      multiple-feedback amplifier pair and its bias
+* ------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -900 0 0 {name=p1 lab=VDD}
+C {lab_pin.sym} -400 -900 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {iopin.sym} -400 -860 0 0 {name=p3 lab=VSS}
+C {lab_pin.sym} -400 -860 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {ipin.sym} -400 -820 0 0 {name=p5 lab=IN}
+C {lab_pin.sym} -400 -820 0 1 {name=l6 sig_type=std_logic lab=IN}
+C {opin.sym} -400 -780 0 0 {name=p7 lab=OUT}
+C {lab_pin.sym} -400 -780 0 1 {name=l8 sig_type=std_logic lab=OUT}
+C {iopin.sym} -400 -740 0 0 {name=p9 lab=VBN}
+C {lab_pin.sym} -400 -740 0 1 {name=l10 sig_type=std_logic lab=VBN}
+C {opin.sym} -400 -700 0 0 {name=p11 lab=VCAS}
+C {lab_pin.sym} -400 -700 0 1 {name=l12 sig_type=std_logic lab=VCAS}
+T {amplifier pair} 0 -920 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 L=0.15 W=80 nf=20 mult=1 ad=11.6 as=12.76 pd=85.8 ps=94.38 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l13 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 20 -570 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 -600 0 0 {name=l15 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 -600 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {ten units, Gm1 about 21 mS at 230 uA} -60 -675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MC1 L=0.15 W=80 nf=20 mult=1 ad=11.6 as=12.76 pd=85.8 ps=94.38 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -830 0 1 {name=l17 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 20 -770 0 1 {name=l18 sig_type=std_logic lab=X1}
+C {lab_pin.sym} -20 -800 0 0 {name=l19 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 20 -800 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {same fingers as M1, holds it at MB's Vds} -60 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=M2 L=0.15 W=160 nf=40 mult=1 ad=23.2 as=24.36 pd=171.6 ps=180.18 nrd=0.00181 nrs=0.00181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -830 0 1 {name=l21 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 320 -770 0 1 {name=l22 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 280 -800 0 0 {name=l23 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 320 -800 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {twenty units at M1's density, gm2 about 44 mS} 240 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 -800 0 0 {name=RF2 L=5.88 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -830 0 1 {name=l25 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 600 -770 0 1 {name=l26 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 580 -800 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {400 Ohm, sets S21 with Gm1} 540 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 -800 0 0 {name=RF1 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -830 0 1 {name=l28 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 800 -770 0 1 {name=l29 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 780 -800 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {180 Ohm, input match} 740 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=196 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
+C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
+T {357 pF, 44 Ohm at 10 MHz, bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -800 0 0 {name=CS2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -830 0 1 {name=l33 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1200 -770 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {1.8 pF, zero near 4.9 GHz, larger costs S11 at 1 GHz} 1140 -875 0 0 0.2 0.2 {}
+T {Rs2 18 Ohm, ten 180-Ohm segments in parallel (m is ignored by this model)} 300 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 300 -440 0 0 {name=RS2_0 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -470 0 1 {name=l35 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 300 -410 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -440 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 420 -440 0 0 {name=RS2_1 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 -470 0 1 {name=l38 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 420 -410 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -440 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 540 -440 0 0 {name=RS2_2 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 540 -470 0 1 {name=l41 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 540 -410 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 -440 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 660 -440 0 0 {name=RS2_3 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 660 -470 0 1 {name=l44 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 660 -410 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 -440 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 780 -440 0 0 {name=RS2_4 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 780 -470 0 1 {name=l47 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 780 -410 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -440 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 900 -440 0 0 {name=RS2_5 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -470 0 1 {name=l50 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 900 -410 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 -440 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1020 -440 0 0 {name=RS2_6 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 -470 0 1 {name=l53 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1020 -410 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -440 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1140 -440 0 0 {name=RS2_7 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -470 0 1 {name=l56 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1140 -410 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -440 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1260 -440 0 0 {name=RS2_8 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 -470 0 1 {name=l59 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1260 -410 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 -440 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1380 -440 0 0 {name=RS2_9 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 -470 0 1 {name=l62 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1380 -410 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 -440 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {reference and cascode bias} 0 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l65 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 20 30 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l67 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {unit, reference of M1} -60 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 -170 0 1 {name=l70 sig_type=std_logic lab=XB}
+C {lab_pin.sym} -20 -200 0 0 {name=l71 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {unit cascode, VBN at its drain} -60 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l73 sig_type=std_logic lab=XB2}
+C {lab_pin.sym} 320 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 0 0 0 {name=l75 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 320 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {unit, gate bias of M1} 240 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MCB2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l77 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 320 -170 0 1 {name=l78 sig_type=std_logic lab=XB2}
+C {lab_pin.sym} 280 -200 0 0 {name=l79 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 320 -200 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {unit cascode} 240 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 -100 0 0 {name=RB L=9.42 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -130 0 1 {name=l81 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 500 -70 0 1 {name=l82 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 480 -100 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {600 Ohm, IN settles in 5 us through 1 nF} 440 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l84 sig_type=std_logic lab=XN1}
+C {lab_pin.sym} 720 30 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 0 0 0 {name=l86 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
+T {unit copy of IB for the pfet master} 640 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MCN1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l88 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 720 -170 0 1 {name=l89 sig_type=std_logic lab=XN1}
+C {lab_pin.sym} 680 -200 0 0 {name=l90 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 720 -200 0 1 {name=l91 sig_type=std_logic lab=VSS}
+T {unit cascode} 640 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l92 sig_type=std_logic lab=XN2}
+C {lab_pin.sym} 1020 30 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 0 0 0 {name=l94 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 0 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {unit copy of IB for VCASP} 940 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MCN2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l96 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 1020 -170 0 1 {name=l97 sig_type=std_logic lab=XN2}
+C {lab_pin.sym} 980 -200 0 0 {name=l98 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1020 -200 0 1 {name=l99 sig_type=std_logic lab=VSS}
+T {unit cascode} 940 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MV L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19333 nrs=0.19333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l100 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1320 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 0 0 0 {name=l102 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1320 0 0 1 {name=l103 sig_type=std_logic lab=VSS}
+T {weak diode, sets Vds of MB and M1 near 0.29 V} 1240 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -100 0 0 {name=RST L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -130 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -70 0 1 {name=l105 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1480 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {100 kOhm start-up leak into VCAS} 1440 -175 0 0 0.2 0.2 {}
+T {pfet cascode sources, 64 um at L 0.25 a unit of IB} 0 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPV L=0.25 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l107 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 370 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l109 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 400 0 1 {name=l110 sig_type=std_logic lab=VDD}
+T {weak diode, Vsd of the mirror near 0.25 V} -60 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPR L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 430 0 1 {name=l111 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 320 370 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 400 0 0 {name=l113 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 400 0 1 {name=l114 sig_type=std_logic lab=VDD}
+T {master, one unit} 240 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPCR L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l115 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 570 0 1 {name=l116 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 280 600 0 0 {name=l117 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 320 600 0 1 {name=l118 sig_type=std_logic lab=VDD}
+T {master cascode} 240 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP1 L=0.25 W=640 nf=160 mult=1 ad=92.8 as=93.96 pd=686.4 ps=694.98 nrd=0.00045 nrs=0.00045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 430 0 1 {name=l119 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 620 370 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 400 0 0 {name=l121 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 620 400 0 1 {name=l122 sig_type=std_logic lab=VDD}
+T {I1, ten units to match M1} 540 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPC1 L=0.25 W=640 nf=160 mult=1 ad=92.8 as=93.96 pd=686.4 ps=694.98 nrd=0.00045 nrs=0.00045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l123 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 620 570 0 1 {name=l124 sig_type=std_logic lab=A1}
+C {lab_pin.sym} 580 600 0 0 {name=l125 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 620 600 0 1 {name=l126 sig_type=std_logic lab=VDD}
+T {I1 cascode} 540 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP2 L=0.25 W=1280 nf=320 mult=1 ad=185.6 as=186.76 pd=1372.8 ps=1381.38 nrd=0.00023 nrs=0.00023 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 430 0 1 {name=l127 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 920 370 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 400 0 0 {name=l129 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 920 400 0 1 {name=l130 sig_type=std_logic lab=VDD}
+T {I2, twenty units to match M2} 840 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPC2 L=0.25 W=1280 nf=320 mult=1 ad=185.6 as=186.76 pd=1372.8 ps=1381.38 nrd=0.00023 nrs=0.00023 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 630 0 1 {name=l131 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 920 570 0 1 {name=l132 sig_type=std_logic lab=A2}
+C {lab_pin.sym} 880 600 0 0 {name=l133 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 920 600 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {I2 cascode} 840 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP3 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 1 {name=l135 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 1220 370 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 400 0 0 {name=l137 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1220 400 0 1 {name=l138 sig_type=std_logic lab=VDD}
+T {one unit for MB2} 1140 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPC3 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l139 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1220 570 0 1 {name=l140 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 1180 600 0 0 {name=l141 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 1220 600 0 1 {name=l142 sig_type=std_logic lab=VDD}
+T {cascode} 1140 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP4 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 430 0 1 {name=l143 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 1520 370 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 400 0 0 {name=l145 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1520 400 0 1 {name=l146 sig_type=std_logic lab=VDD}
+T {one unit for MV} 1440 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPC4 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 1 {name=l147 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1520 570 0 1 {name=l148 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 1480 600 0 0 {name=l149 sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 1520 600 0 1 {name=l150 sig_type=std_logic lab=VDD}
+T {cascode} 1440 525 0 0 0.2 0.2 {}
+C {capa.sym} 1600 -800 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 -830 0 1 {name=l151 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1600 -770 0 1 {name=l152 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1540 -860 0 0 0.2 0.2 {}
+C {capa.sym} 1750 -800 0 0 {name=Cw_out m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 -830 0 1 {name=l153 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1750 -770 0 1 {name=l154 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1690 -860 0 0 0.2 0.2 {}
+C {capa.sym} 1900 -800 0 0 {name=Cw_d1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1900 -830 0 1 {name=l155 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1900 -770 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1840 -860 0 0 0.2 0.2 {}
+C {capa.sym} 2050 -800 0 0 {name=Cw_s2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2050 -830 0 1 {name=l157 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 2050 -770 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1990 -860 0 0 0.2 0.2 {}

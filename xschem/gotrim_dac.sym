@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2
+* ------------------------------------------------------------------
+* gotrim_dac.sym       five-bit cascode pfet bias current DAC
+* ------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 180 100 180 {}
+L 4 -100 -10 -100 180 {}
+L 4 100 -10 100 180 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=VDD dir=inout}
+B 5 -122.5 27.5 -117.5 32.5 {name=VSS dir=inout}
+B 5 -122.5 47.5 -117.5 52.5 {name=IREF dir=inout}
+B 5 -122.5 67.5 -117.5 72.5 {name=D0 dir=in}
+B 5 -122.5 87.5 -117.5 92.5 {name=D1 dir=in}
+B 5 -122.5 107.5 -117.5 112.5 {name=D2 dir=in}
+B 5 -122.5 127.5 -117.5 132.5 {name=D3 dir=in}
+B 5 -122.5 147.5 -117.5 152.5 {name=D4 dir=in}
+B 5 117.5 7.5 122.5 12.5 {name=IB dir=out}
+B 5 117.5 27.5 122.5 32.5 {name=IDIV dir=out}
+L 7 -120 10 -100 10 {}
+T {VDD} -95 4 0 0 0.2 0.2 {}
+L 7 -120 30 -100 30 {}
+T {VSS} -95 24 0 0 0.2 0.2 {}
+L 7 -120 50 -100 50 {}
+T {IREF} -95 44 0 0 0.2 0.2 {}
+L 7 -120 70 -100 70 {}
+T {D0} -95 64 0 0 0.2 0.2 {}
+L 7 -120 90 -100 90 {}
+T {D1} -95 84 0 0 0.2 0.2 {}
+L 7 -120 110 -100 110 {}
+T {D2} -95 104 0 0 0.2 0.2 {}
+L 7 -120 130 -100 130 {}
+T {D3} -95 124 0 0 0.2 0.2 {}
+L 7 -120 150 -100 150 {}
+T {D4} -95 144 0 0 0.2 0.2 {}
+L 7 100 10 120 10 {}
+T {IB} 95 4 0 1 0.2 0.2 {}
+L 7 100 30 120 30 {}
+T {IDIV} 95 24 0 1 0.2 0.2 {}
+T {@symname} -60 185 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.25 0.25 {}
