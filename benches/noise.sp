@@ -16,7 +16,7 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .control
 alter @rport2[noisy] = 0
 noise v(p2) vport1 dec 20 100meg 2g
-setplot noise1
+setplot previous
 write noise.raw inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -3,7 +3,9 @@
 * startup.sp  bias after a 1 us supply ramp against the operating point
 * ----------------------------------------------------------------------------
 * The supply's DC value serves the operating point, and its PWL the ramp
-* from zero. The code is mid-scale 16 and the sensor is off.
+* from zero. The code is mid-scale 16 and the sensor is off. The ports are
+* coupled through 1 nF, as in the application, because the analyser's 1 uF
+* blocks would take far longer to charge than the ramp bench runs.
 
 .param vdd=1.8
 .include include/fixture.sp
@@ -18,6 +20,9 @@ set current_op = "$&current_op"
 set vbn_op = "$&vbn_op"
 
 alter @vsupply[pwl] = [ 0 0 1u $&supply ]
+alter @iref[pwl] = [ 0 0 1u 20u ]
+alter cblock1 = 1n
+alter cblock2 = 1n
 tran 1n 6u
 meas tran current_ramp avg i(vsupply) from=5.5u to=6u
 meas tran vbn_ramp avg v(xdut.vbn) from=5.5u to=6u
