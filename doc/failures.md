@@ -1,0 +1,45 @@
+# gotrim-wideband-gain design failures
+
+Each entry gives what failed, its cause and the fix. All were seen in ngspice 45 on schematic netlists.
+
+## 1. Core and bias
+
+**Drain reference of the plan could not be built.** The plan held MB's drain at VDR, a replica of M1's drain voltage, with a cascoded diode. VDR lies above VBN, so the diode's cascode would need its drain below its source, and a cascode gate for VDR sits above the supply at ss, 1.62 V, −40 °C. Fix: M1, MB, MB2 and the sensor replicas each sit under an nfet cascode driven from one VCAS, in a low-voltage cascode arrangement, so every reference device sees M1's drain voltage by construction. The core's port VDR became VCAS.
+
+**Sensor bias waited on the input coupling capacitor.** With M1's gate biased from VBN through the bias resistor, each code step at VBN had to recharge the 1 nF at IN. Fix: MB2, a second cascoded diode fed from the core's pfet mirror, biases M1's gate, and VBN drives gates only.
+
+**Fixed VCAS put MB in triode.** A VCAS held at 1.05 V left MB and the replicas at 0.11 to 0.22 V of drain voltage at high codes, so gm fell and the sensor never tripped. Fix: VCAS is made from a weak diode (MV) fed by a copy of IB, so it tracks VBN and holds MB and M1 at about 0.29 V.
+
+**res_high_po ignores m.** The kit's res_high_po subcircuits take `mult` only into their mismatch term. Rs2 drawn as one segment with m = 8 simulated as one segment. Fix: parallel resistors are separate instances (Rs2 is ten segments, R_sense two).
+
+**Multi-finger nrd and nrs.** Taking nrd and nrs per finger instead of per total width added source resistance, and M1 carried only 0.66 of its mirror's current. Fix: 0.29/W of the whole device, as in the kit's template.
+
+**Short pfet mirrors.** pfet_01v8 at L = 0.15 µm gave 6 to 11% mirror error at ss and ff, since the master's drain swings from 0.52 to 1.24 V. Fix: L = 0.25 µm, at a cost of about 0.3 GHz of bandwidth.
+
+**False operating point with an ideal bias current.** At ff, an ideal current into VBN converged to VBN = 2343 V. Fix: only in block-level benches, a soft compliance on the ideal source. The DAC bounds VBN in the whole circuit.
+
+## 2. DAC and sensor
+
+**Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
+
+**pfet threshold at long L.** |Vth| of pfet_01v8 is 1.0 to 1.26 V at L ≥ 0.35 µm, which left the sensor's first pfet loads without headroom. Fix: L = 0.15 µm pfets in the sensor.
+
+**Replica cascode headroom.** Replicas of two units each left the B-side cascode without headroom at ss, 1.62 V, code 31. Fix: one unit each.
+
+**Divider current into VBN.** A degenerated pfet string source with plain nfet mirrors put 4.8 µA into VBN. Fix: cascoded mirrors and a cascoded string source bring it to 0.1 to 0.5 µA.
+
+**IDIV switch could not pass.** A series nfet switch on IDIV could not conduct at ss with the pin near 1.0 V. Fix: a pull-down turns the sensor off.
+
+## 3. Comparator and logic
+
+**Comparator kickback read as a decision.** In the whole circuit every decision was 1. TAP hangs from a 10 kΩ string and SNS from 1.25 kΩ, so the StrongARM's kickback pulled TAP down by 180 mV during evaluation while SNS barely moved. Fix: 1 pF of cap_mim_m3_1 on each of SNS and TAP to VDD, so the kickback stays common mode.
+
+**Comparator offset.** The first sizing (tail 8/0.15, pair 16/0.5, latch nfets 4/0.15) had an offset sigma of about 6.4 mV, because the pair ran at high overdrive. Fix: a current-limited tail (1/0.3), latch nfets of 8/0.5 and a pair of 24/0.5 give about 2.3 mV, and the ss decision time rose from 0.8 to 3.5 ns.
+
+**vlnggen output name.** vlnggen names the shared object after a source ending in `.v`, so SystemVerilog sources gave a hidden file with no base name. Fix: the build script cleans its folder, expects one shared object and renames it.
+
+## 4. Benches
+
+**Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
+
+**Startup error from the analyser's blocks.** The start-up bench first kept the analyser's 1 µF port blocks, which charge far more slowly than the ramp, so ff read 1.3% of bias error. Fix: the start-up bench couples the ports through 1 nF, as the application does.
