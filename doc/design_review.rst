@@ -75,7 +75,9 @@ A finding whose covering bench is not yet built says so.
      - Systematic error at ss of at most 0.3 dB and a mismatch sigma of at
        most 0.25 dB.
      - ``mc`` prints each sample's S21, whose mean and sigma ``signoff sim``
-       reports.
+       reports. The schematic run of 2026-12-24 at ss, 1.62 V, −40 °C gave
+       30 of 30 samples in the window, mean 12.03 dB and sigma 0.27 dB: the
+       yield is met, but sigma is 0.02 dB over its share.
    * - DR-8
      - The power budget names no code and does not add up.
      - medium

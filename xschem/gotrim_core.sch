@@ -111,18 +111,18 @@ C {lab_pin.sym} 20 -170 0 1 {name=l70 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 -200 0 0 {name=l71 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {unit cascode, VBN at its drain} -60 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB2 L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l73 sig_type=std_logic lab=XB2}
 C {lab_pin.sym} 320 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l75 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 320 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {unit, gate bias of M1} 240 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MCB2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four units, gate bias of M1, fast enough to recharge 1 nF at IN} 240 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MCB2 L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l77 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 320 -170 0 1 {name=l78 sig_type=std_logic lab=XB2}
 C {lab_pin.sym} 280 -200 0 0 {name=l79 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 320 -200 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {unit cascode} 240 -275 0 0 0.2 0.2 {}
+T {four unit cascodes} 240 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 500 -100 0 0 {name=RB L=9.42 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -130 0 1 {name=l81 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 500 -70 0 1 {name=l82 sig_type=std_logic lab=IN}
@@ -206,13 +206,13 @@ C {lab_pin.sym} 920 570 0 1 {name=l132 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 880 600 0 0 {name=l133 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 920 600 0 1 {name=l134 sig_type=std_logic lab=VDD}
 T {I2 cascode} 840 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP3 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP3 L=0.25 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 1 {name=l135 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 1220 370 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l137 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1220 400 0 1 {name=l138 sig_type=std_logic lab=VDD}
-T {one unit for MB2} 1140 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPC3 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four units for MB2} 1140 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MPC3 L=0.25 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l139 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1220 570 0 1 {name=l140 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 1180 600 0 0 {name=l141 sig_type=std_logic lab=VCASP}

@@ -48,219 +48,243 @@ C {lab_pin.sym} 860 370 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 340 0 0 {name=l37 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 860 340 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {cuts both replicas when idle} 900 280 0 0 0.2 0.2 {}
-T {replica pair, one unit each} -80 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MRA L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica pair, 4 units each} -80 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MRA L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l42 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 20 710 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 680 0 0 {name=l44 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 20 680 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {one unit of MB, so MB current density} 60 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MRCA L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units of MB at its current density, area set by matching} 60 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MRCA L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 650 0 1 {name=l48 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 440 710 0 1 {name=l49 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 400 680 0 0 {name=l50 sig_type=std_logic lab=VCE}
 C {lab_pin.sym} 440 680 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {copy of MCB, holds Vds of M1} 480 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 680 0 0 {name=MRB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copies of MCB, hold Vds of M1} 480 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 680 0 0 {name=MRB L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 650 0 1 {name=l54 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 860 710 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 680 0 0 {name=l56 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 860 680 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {one unit of MB, so MB current density} 900 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 680 0 0 {name=MRCB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units of MB at its current density, area set by matching} 900 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 680 0 0 {name=MRCB L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 650 0 1 {name=l60 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1280 710 0 1 {name=l61 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1240 680 0 0 {name=l62 sig_type=std_logic lab=VCE}
 C {lab_pin.sym} 1280 680 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {copy of MCB, holds Vds of M1} 1320 620 0 0 0.2 0.2 {}
+T {copies of MCB, hold Vds of M1} 1320 620 0 0 0.2 0.2 {}
 T {current subtraction} -80 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=96 nf=16 mult=1 ad=13.92 as=15.66 pd=100.6 ps=113.2 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l67 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=96 nf=16 mult=1 ad=13.92 as=15.66 pd=100.6 ps=113.2 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=96 nf=16 mult=1 ad=13.92 as=15.66 pd=100.6 ps=113.2 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l78 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {copy of I_B at the same Vsd} 900 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=96 nf=16 mult=1 ad=13.92 as=15.66 pd=100.6 ps=113.2 nrd=0.003021 nrs=0.003021 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 1020 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 1 {name=l89 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 1020 0 0 {name=RS0 L=8.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 1020 0 0 {name=RS0 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 990 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 2080 1020 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {R_sense, units in parallel, L trims the trip} 2140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1360 0 0 {name=RS1 L=8.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1360 0 0 {name=RS1 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1330 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1390 0 1 {name=l101 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {comparator input filters} -80 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1700 0 0 {name=CSNS W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1670 0 1 {name=l105 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 0 1730 0 1 {name=l106 sig_type=std_logic lab=VDD}
-T {equal capacitance on both comparator inputs, so kickback stays common mode} 40 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1700 0 0 {name=CTAP W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 420 1670 0 1 {name=l109 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 420 1730 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {matched to CSNS} 460 1640 0 0 0.2 0.2 {}
-T {IDIV input, self-biased cascode mirror} -80 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2040 0 0 {name=RN L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2010 0 1 {name=l114 sig_type=std_logic lab=IDIV}
-C {lab_pin.sym} 0 2070 0 1 {name=l115 sig_type=std_logic lab=NG}
-C {lab_pin.sym} -20 2040 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {IDIV x RN sets Vds of the mirror} 40 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2040 0 0 {name=MNDC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2010 0 1 {name=l119 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 440 2070 0 1 {name=l120 sig_type=std_logic lab=ND0}
-C {lab_pin.sym} 400 2040 0 0 {name=l121 sig_type=std_logic lab=IDIV}
-C {lab_pin.sym} 440 2040 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2040 0 0 {name=MND L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2010 0 1 {name=l124 sig_type=std_logic lab=ND0}
-C {lab_pin.sym} 860 2070 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2040 0 0 {name=l126 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 860 2040 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {long for output resistance} 900 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2040 0 0 {name=MNOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2010 0 1 {name=l130 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1280 2070 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1240 2040 0 0 {name=l132 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1280 2040 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2040 0 0 {name=MNOFC L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2010 0 1 {name=l135 sig_type=std_logic lab=IDIV}
-C {lab_pin.sym} 1700 2070 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1660 2040 0 0 {name=l137 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1700 2040 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {takes IDIV when idle} 1740 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2040 0 0 {name=MNSC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2010 0 1 {name=l141 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2120 2070 0 1 {name=l142 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 2080 2040 0 0 {name=l143 sig_type=std_logic lab=IDIV}
-C {lab_pin.sym} 2120 2040 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2380 0 0 {name=MNS L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2350 0 1 {name=l146 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 20 2410 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 2380 0 0 {name=l148 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 20 2380 0 1 {name=l149 sig_type=std_logic lab=VSS}
-T {string sink at the lower gate} 60 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2380 0 0 {name=MNRC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2350 0 1 {name=l152 sig_type=std_logic lab=VPS}
-C {lab_pin.sym} 440 2410 0 1 {name=l153 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 400 2380 0 0 {name=l154 sig_type=std_logic lab=IDIV}
-C {lab_pin.sym} 440 2380 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2380 0 0 {name=MNR L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2350 0 1 {name=l157 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 860 2410 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2380 0 0 {name=l159 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 860 2380 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {feeds the string source replica} 900 2320 0 0 0.2 0.2 {}
-T {pfet cascode bias} -80 2610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MNV L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2690 0 1 {name=l164 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 20 2750 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 2720 0 0 {name=l166 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 20 2720 0 1 {name=l167 sig_type=std_logic lab=VSS}
-T {bias only, needs no cascode} 60 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2720 0 0 {name=MPV L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2750 0 1 {name=l170 sig_type=std_logic lab=VPV}
-C {lab_pin.sym} 440 2690 0 1 {name=l171 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 2720 0 0 {name=l172 sig_type=std_logic lab=VPV}
-C {lab_pin.sym} 440 2720 0 1 {name=l173 sig_type=std_logic lab=VDD}
-T {MPB density at mid-scale} 480 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 2720 0 0 {name=RV1 L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 2690 0 1 {name=l176 sig_type=std_logic lab=VPV}
-C {lab_pin.sym} 840 2750 0 1 {name=l177 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 820 2720 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {sets Vsd of MPA and MPB} 880 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 2720 0 0 {name=RV2 L=6.8 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 2690 0 1 {name=l181 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1260 2750 0 1 {name=l182 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 1240 2720 0 0 {name=l183 sig_type=std_logic lab=VSS}
-T {sets Vsd of MPR and MPS} 1300 2660 0 0 0.2 0.2 {}
-T {divider string} -80 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 3060 0 0 {name=RR0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3030 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 3090 0 1 {name=l188 sig_type=std_logic lab=TR1}
-C {lab_pin.sym} -20 3060 0 0 {name=l189 sig_type=std_logic lab=VSS}
-T {replica of the tap units} 40 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 3060 0 0 {name=RR1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 3030 0 1 {name=l192 sig_type=std_logic lab=TR1}
-C {lab_pin.sym} 420 3090 0 1 {name=l193 sig_type=std_logic lab=TR2}
-C {lab_pin.sym} 400 3060 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 3060 0 0 {name=RR2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 3030 0 1 {name=l196 sig_type=std_logic lab=TR2}
-C {lab_pin.sym} 840 3090 0 1 {name=l197 sig_type=std_logic lab=TR3}
-C {lab_pin.sym} 820 3060 0 0 {name=l198 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3060 0 0 {name=RR3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 3030 0 1 {name=l200 sig_type=std_logic lab=TR3}
-C {lab_pin.sym} 1260 3090 0 1 {name=l201 sig_type=std_logic lab=TR}
-C {lab_pin.sym} 1240 3060 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3060 0 0 {name=MPR L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3090 0 1 {name=l204 sig_type=std_logic lab=TRC}
-C {lab_pin.sym} 1700 3030 0 1 {name=l205 sig_type=std_logic lab=TR}
-C {lab_pin.sym} 1660 3060 0 0 {name=l206 sig_type=std_logic lab=VPS}
-C {lab_pin.sym} 1700 3060 0 1 {name=l207 sig_type=std_logic lab=VDD}
-T {sets the string source to IDIV} 1740 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3060 0 0 {name=MPRC L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3090 0 1 {name=l210 sig_type=std_logic lab=VPS}
-C {lab_pin.sym} 2120 3030 0 1 {name=l211 sig_type=std_logic lab=TRC}
-C {lab_pin.sym} 2080 3060 0 0 {name=l212 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 2120 3060 0 1 {name=l213 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 3400 0 0 {name=RT0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3370 0 1 {name=l215 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 3430 0 1 {name=l216 sig_type=std_logic lab=TT1}
-C {lab_pin.sym} -20 3400 0 0 {name=l217 sig_type=std_logic lab=VSS}
-T {n = 4 tap units} 40 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 3400 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 3370 0 1 {name=l220 sig_type=std_logic lab=TT1}
-C {lab_pin.sym} 420 3430 0 1 {name=l221 sig_type=std_logic lab=TT2}
-C {lab_pin.sym} 400 3400 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 3400 0 0 {name=RT2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 3370 0 1 {name=l224 sig_type=std_logic lab=TT2}
-C {lab_pin.sym} 840 3430 0 1 {name=l225 sig_type=std_logic lab=TT3}
-C {lab_pin.sym} 820 3400 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3400 0 0 {name=RT3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 3370 0 1 {name=l228 sig_type=std_logic lab=TT3}
-C {lab_pin.sym} 1260 3430 0 1 {name=l229 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1240 3400 0 0 {name=l230 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3400 0 0 {name=MPS L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3430 0 1 {name=l232 sig_type=std_logic lab=TAPC}
-C {lab_pin.sym} 1700 3370 0 1 {name=l233 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1660 3400 0 0 {name=l234 sig_type=std_logic lab=VPS}
-C {lab_pin.sym} 1700 3400 0 1 {name=l235 sig_type=std_logic lab=VDD}
-T {string source at the Vsd of MPR} 1740 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3400 0 0 {name=MPSC L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3430 0 1 {name=l238 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2120 3370 0 1 {name=l239 sig_type=std_logic lab=TAPC}
-C {lab_pin.sym} 2080 3400 0 0 {name=l240 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 2120 3400 0 1 {name=l241 sig_type=std_logic lab=VDD}
-T {takes up the swing of VBN} 2160 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RGA L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3710 0 1 {name=l244 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 0 3770 0 1 {name=l245 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -20 3740 0 0 {name=l246 sig_type=std_logic lab=VSS}
-T {half of dV above VBN} 40 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RGB L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 3710 0 1 {name=l249 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 3770 0 1 {name=l250 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 400 3740 0 0 {name=l251 sig_type=std_logic lab=VSS}
-T {half of dV below VBN} 460 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 1360 0 0 {name=RS2 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1330 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1390 0 1 {name=l105 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 400 1360 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 1360 0 0 {name=RS3 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1330 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 1390 0 1 {name=l109 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 820 1360 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 1360 0 0 {name=RS4 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1330 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 1390 0 1 {name=l113 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 1240 1360 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1360 0 0 {name=RS5 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1330 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 1390 0 1 {name=l117 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 1660 1360 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 1360 0 0 {name=RS6 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1330 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2100 1390 0 1 {name=l121 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 2080 1360 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1700 0 0 {name=RS7 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1670 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1730 0 1 {name=l125 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} -20 1700 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {comparator input filters} -80 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2040 0 0 {name=CSNS W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 2010 0 1 {name=l129 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 0 2070 0 1 {name=l130 sig_type=std_logic lab=VDD}
+T {equal capacitance on both comparator inputs, so kickback stays common mode} 40 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2040 0 0 {name=CTAP W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 420 2010 0 1 {name=l133 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 420 2070 0 1 {name=l134 sig_type=std_logic lab=VDD}
+T {matched to CSNS} 460 1980 0 0 0.2 0.2 {}
+T {IDIV input, self-biased cascode mirror} -80 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2380 0 0 {name=RN L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2350 0 1 {name=l138 sig_type=std_logic lab=IDIV}
+C {lab_pin.sym} 0 2410 0 1 {name=l139 sig_type=std_logic lab=NG}
+C {lab_pin.sym} -20 2380 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {IDIV x RN sets Vds of the mirror} 40 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2380 0 0 {name=MNDC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2350 0 1 {name=l143 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 440 2410 0 1 {name=l144 sig_type=std_logic lab=ND0}
+C {lab_pin.sym} 400 2380 0 0 {name=l145 sig_type=std_logic lab=IDIV}
+C {lab_pin.sym} 440 2380 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2380 0 0 {name=MND L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2350 0 1 {name=l148 sig_type=std_logic lab=ND0}
+C {lab_pin.sym} 860 2410 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2380 0 0 {name=l150 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 860 2380 0 1 {name=l151 sig_type=std_logic lab=VSS}
+T {long for output resistance} 900 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2380 0 0 {name=MNOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2350 0 1 {name=l154 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 1280 2410 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 2380 0 0 {name=l156 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 2380 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2380 0 0 {name=MNOFC L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2350 0 1 {name=l159 sig_type=std_logic lab=IDIV}
+C {lab_pin.sym} 1700 2410 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 2380 0 0 {name=l161 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1700 2380 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {takes IDIV when idle} 1740 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=MNSC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2350 0 1 {name=l165 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 2120 2410 0 1 {name=l166 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 2080 2380 0 0 {name=l167 sig_type=std_logic lab=IDIV}
+C {lab_pin.sym} 2120 2380 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MNS L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2690 0 1 {name=l170 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 20 2750 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2720 0 0 {name=l172 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 20 2720 0 1 {name=l173 sig_type=std_logic lab=VSS}
+T {string sink at the lower gate} 60 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2720 0 0 {name=MNRC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2690 0 1 {name=l176 sig_type=std_logic lab=VPS}
+C {lab_pin.sym} 440 2750 0 1 {name=l177 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 400 2720 0 0 {name=l178 sig_type=std_logic lab=IDIV}
+C {lab_pin.sym} 440 2720 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2720 0 0 {name=MNR L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2690 0 1 {name=l181 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 860 2750 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2720 0 0 {name=l183 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 860 2720 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {feeds the string source replica} 900 2660 0 0 0.2 0.2 {}
+T {pfet cascode bias} -80 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3060 0 0 {name=MNV L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3030 0 1 {name=l188 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 20 3090 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 3060 0 0 {name=l190 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 20 3060 0 1 {name=l191 sig_type=std_logic lab=VSS}
+T {bias only, needs no cascode} 60 3000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3060 0 0 {name=MPV L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3090 0 1 {name=l194 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
+T {MPB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
+C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 820 3060 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {sets Vsd of MPA and MPB} 880 3000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 3060 0 0 {name=RV2 L=6.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3030 0 1 {name=l205 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1260 3090 0 1 {name=l206 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 1240 3060 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {sets Vsd of MPR and MPS} 1300 3000 0 0 0.2 0.2 {}
+T {divider string} -80 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 3400 0 0 {name=RR0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3370 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 3430 0 1 {name=l212 sig_type=std_logic lab=TR1}
+C {lab_pin.sym} -20 3400 0 0 {name=l213 sig_type=std_logic lab=VSS}
+T {replica of the tap units} 40 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 3400 0 0 {name=RR1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3370 0 1 {name=l216 sig_type=std_logic lab=TR1}
+C {lab_pin.sym} 420 3430 0 1 {name=l217 sig_type=std_logic lab=TR2}
+C {lab_pin.sym} 400 3400 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 3400 0 0 {name=RR2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3370 0 1 {name=l220 sig_type=std_logic lab=TR2}
+C {lab_pin.sym} 840 3430 0 1 {name=l221 sig_type=std_logic lab=TR3}
+C {lab_pin.sym} 820 3400 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3400 0 0 {name=RR3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3370 0 1 {name=l224 sig_type=std_logic lab=TR3}
+C {lab_pin.sym} 1260 3430 0 1 {name=l225 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1240 3400 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 3400 0 0 {name=MPR L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3430 0 1 {name=l228 sig_type=std_logic lab=TRC}
+C {lab_pin.sym} 1700 3370 0 1 {name=l229 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 1660 3400 0 0 {name=l230 sig_type=std_logic lab=VPS}
+C {lab_pin.sym} 1700 3400 0 1 {name=l231 sig_type=std_logic lab=VDD}
+T {sets the string source to IDIV} 1740 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3400 0 0 {name=MPRC L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3430 0 1 {name=l234 sig_type=std_logic lab=VPS}
+C {lab_pin.sym} 2120 3370 0 1 {name=l235 sig_type=std_logic lab=TRC}
+C {lab_pin.sym} 2080 3400 0 0 {name=l236 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 2120 3400 0 1 {name=l237 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RT0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3710 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 3770 0 1 {name=l240 sig_type=std_logic lab=TT1}
+C {lab_pin.sym} -20 3740 0 0 {name=l241 sig_type=std_logic lab=VSS}
+T {n = 4 tap units} 40 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3710 0 1 {name=l244 sig_type=std_logic lab=TT1}
+C {lab_pin.sym} 420 3770 0 1 {name=l245 sig_type=std_logic lab=TT2}
+C {lab_pin.sym} 400 3740 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 3740 0 0 {name=RT2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3710 0 1 {name=l248 sig_type=std_logic lab=TT2}
+C {lab_pin.sym} 840 3770 0 1 {name=l249 sig_type=std_logic lab=TT3}
+C {lab_pin.sym} 820 3740 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3740 0 0 {name=RT3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3710 0 1 {name=l252 sig_type=std_logic lab=TT3}
+C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1240 3740 0 0 {name=l254 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 3740 0 0 {name=MPS L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3770 0 1 {name=l256 sig_type=std_logic lab=TAPC}
+C {lab_pin.sym} 1700 3710 0 1 {name=l257 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1660 3740 0 0 {name=l258 sig_type=std_logic lab=VPS}
+C {lab_pin.sym} 1700 3740 0 1 {name=l259 sig_type=std_logic lab=VDD}
+T {string source at the Vsd of MPR} 1740 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3740 0 0 {name=MPSC L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3770 0 1 {name=l262 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2120 3710 0 1 {name=l263 sig_type=std_logic lab=TAPC}
+C {lab_pin.sym} 2080 3740 0 0 {name=l264 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 2120 3740 0 1 {name=l265 sig_type=std_logic lab=VDD}
+T {takes up the swing of VBN} 2160 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 4080 0 0 {name=RGA L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4050 0 1 {name=l268 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 4110 0 1 {name=l269 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -20 4080 0 0 {name=l270 sig_type=std_logic lab=VSS}
+T {half of dV above VBN} 40 4020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 4080 0 0 {name=RGB L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 4050 0 1 {name=l273 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 420 4110 0 1 {name=l274 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 400 4080 0 0 {name=l275 sig_type=std_logic lab=VSS}
+T {half of dV below VBN} 460 4020 0 0 0.2 0.2 {}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=VBN}

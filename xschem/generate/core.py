@@ -73,6 +73,7 @@ def pin(kind, net, x, y):
 # sizes
 N1 = 10          # M1 and MC1 units
 N2 = 20          # M2 units at M1's density
+NB2 = 4          # MB2 units; its current charges the input coupling capacitor
 UNIT_W, UNIT_NF = 8, 2
 PUNIT_NF = 16    # pfet fingers a unit of IB
 PL = 0.25
@@ -105,8 +106,9 @@ for k in range(RS2_COUNT):
 items.append("T {reference and cascode bias} 0 -260 0 0 0.3 0.3 {}")
 mos("nfet", "MB", X, 0, "XB", "VBN", "VSS", "VSS", UNIT_W, UNIT_NF, note="unit, reference of M1")
 mos("nfet", "MCB", X, -200, "VBN", "VCAS", "XB", "VSS", UNIT_W, UNIT_NF, note="unit cascode, VBN at its drain")
-mos("nfet", "MB2", X + 300, 0, "XB2", "VB2", "VSS", "VSS", UNIT_W, UNIT_NF, note="unit, gate bias of M1")
-mos("nfet", "MCB2", X + 300, -200, "VB2", "VCAS", "XB2", "VSS", UNIT_W, UNIT_NF, note="unit cascode")
+mos("nfet", "MB2", X + 300, 0, "XB2", "VB2", "VSS", "VSS", NB2 * UNIT_W, NB2 * UNIT_NF,
+    note="four units, gate bias of M1, fast enough to recharge 1 nF at IN")
+mos("nfet", "MCB2", X + 300, -200, "VB2", "VCAS", "XB2", "VSS", NB2 * UNIT_W, NB2 * UNIT_NF, note="four unit cascodes")
 res("res_high_po_5p73", "RB", X + 500, -100, "VB2", "IN", 9.42, note="600 Ohm, IN settles in 5 us through 1 nF")
 mos("nfet", "MN1", X + 700, 0, "XN1", "VBN", "VSS", "VSS", UNIT_W, UNIT_NF, note="unit copy of IB for the pfet master")
 mos("nfet", "MCN1", X + 700, -200, "GP", "VCAS", "XN1", "VSS", UNIT_W, UNIT_NF, note="unit cascode")
@@ -127,8 +129,8 @@ mos("pfet", "MP1", X + 600, 400, "A1", "GP", "VDD", "VDD", PW * N1, PUNIT_NF * N
 mos("pfet", "MPC1", X + 600, 600, "D1", "VCASP", "A1", "VDD", PW * N1, PUNIT_NF * N1, l=PL, note="I1 cascode")
 mos("pfet", "MP2", X + 900, 400, "A2", "GP", "VDD", "VDD", PW * N2, PUNIT_NF * N2, l=PL, note="I2, twenty units to match M2")
 mos("pfet", "MPC2", X + 900, 600, "OUT", "VCASP", "A2", "VDD", PW * N2, PUNIT_NF * N2, l=PL, note="I2 cascode")
-mos("pfet", "MP3", X + 1200, 400, "A3", "GP", "VDD", "VDD", PW, PUNIT_NF, l=PL, note="one unit for MB2")
-mos("pfet", "MPC3", X + 1200, 600, "VB2", "VCASP", "A3", "VDD", PW, PUNIT_NF, l=PL, note="cascode")
+mos("pfet", "MP3", X + 1200, 400, "A3", "GP", "VDD", "VDD", PW * NB2, PUNIT_NF * NB2, l=PL, note="four units for MB2")
+mos("pfet", "MPC3", X + 1200, 600, "VB2", "VCASP", "A3", "VDD", PW * NB2, PUNIT_NF * NB2, l=PL, note="cascode")
 mos("pfet", "MP4", X + 1500, 400, "A4", "GP", "VDD", "VDD", PW, PUNIT_NF, l=PL, note="one unit for MV")
 mos("pfet", "MPC4", X + 1500, 600, "VCAS", "VCASP", "A4", "VDD", PW, PUNIT_NF, l=PL, note="cascode")
 

@@ -6,10 +6,11 @@ from schematic_writer import Cell
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parent.parent)
 LSEG = 9.65      # 2.5 kOhm unit, res_high_po 1.41 um wide
-LSENSE = 8.2     # trip at IB = 235 uA, tt
+LSENSE = 8.7     # sets the trip, half an LSB above 12 dB at tt
 NTAP = 4
 CFILTER = 22    # about 1 pF of cap_mim_m3_1 on SNS and on TAP
 NSENSE = 2
+REPLICA = 4      # units in each replica; sets the pair's matching
 LNC2 = 11.5      # 12.5 kOhm
 LNC3 = 6.8       # 7.5 kOhm
 LNC = 11.5       # 12.5 kOhm, res_high_po 0.35 um wide
@@ -35,20 +36,20 @@ def sensor():
     c.mos('p', 'MTGP', 'VCE', 'ENB', 'VCAS', 'VDD', 2, 0.15)
     c.mos('n', 'MCOFF', 'VCE', 'ENB', 'VSS', 'VSS', 0.5, 0.15, why='cuts both replicas when idle')
 
-    c.group('replica pair, one unit each')
-    why = 'one unit of MB, so MB current density'
-    c.mos('n', 'MRA', 'SA', 'GA', 'VSS', 'VSS', 8, 0.15, 2, why=why)
-    c.mos('n', 'MRCA', 'XA', 'VCE', 'SA', 'VSS', 8, 0.15, 2, why='copy of MCB, holds Vds of M1')
-    c.mos('n', 'MRB', 'SB', 'GB', 'VSS', 'VSS', 8, 0.15, 2, why=why)
-    c.mos('n', 'MRCB', 'XB', 'VCE', 'SB', 'VSS', 8, 0.15, 2, why='copy of MCB, holds Vds of M1')
+    c.group('replica pair, %d units each' % REPLICA)
+    why = '%d units of MB at its current density, area set by matching' % REPLICA
+    c.mos('n', 'MRA', 'SA', 'GA', 'VSS', 'VSS', 8 * REPLICA, 0.15, 2 * REPLICA, why=why)
+    c.mos('n', 'MRCA', 'XA', 'VCE', 'SA', 'VSS', 8 * REPLICA, 0.15, 2 * REPLICA, why='copies of MCB, hold Vds of M1')
+    c.mos('n', 'MRB', 'SB', 'GB', 'VSS', 'VSS', 8 * REPLICA, 0.15, 2 * REPLICA, why=why)
+    c.mos('n', 'MRCB', 'XB', 'VCE', 'SB', 'VSS', 8 * REPLICA, 0.15, 2 * REPLICA, why='copies of MCB, hold Vds of M1')
 
     c.group('current subtraction')
-    c.mos('p', 'MPB', 'YB', 'XB', 'VDD', 'VDD', 96, 0.15, 16, why='low-voltage cascode diode of I_B')
-    c.mos('p', 'MPCB', 'XB', 'VCP', 'YB', 'VDD', 96, 0.15, 16)
-    c.mos('p', 'MPA', 'YA', 'XB', 'VDD', 'VDD', 96, 0.15, 16, why='copy of I_B at the same Vsd')
-    c.mos('p', 'MPCA', 'XA', 'VCP', 'YA', 'VDD', 96, 0.15, 16)
-    c.mos('n', 'MCG', 'SNS', 'ENP', 'XA', 'VSS', 32, 0.15, 8, why='common gate, passes I_A - I_B to R_sense')
-    for i in range(NSENSE):
+    c.mos('p', 'MPB', 'YB', 'XB', 'VDD', 'VDD', 96 * REPLICA, 0.15, 16 * REPLICA, why='low-voltage cascode diode of I_B')
+    c.mos('p', 'MPCB', 'XB', 'VCP', 'YB', 'VDD', 96 * REPLICA, 0.15, 16 * REPLICA)
+    c.mos('p', 'MPA', 'YA', 'XB', 'VDD', 'VDD', 96 * REPLICA, 0.15, 16 * REPLICA, why='copy of I_B at the same Vsd')
+    c.mos('p', 'MPCA', 'XA', 'VCP', 'YA', 'VDD', 96 * REPLICA, 0.15, 16 * REPLICA)
+    c.mos('n', 'MCG', 'SNS', 'ENP', 'XA', 'VSS', 32 * REPLICA, 0.15, 8 * REPLICA, why='common gate, passes I_A - I_B to R_sense')
+    for i in range(NSENSE * REPLICA):
         c.res('RS%d' % i, 'VDD', 'SNS', LSENSE, why='R_sense, units in parallel, L trims the trip' if i == 0 else '')
 
     c.group('comparator input filters')

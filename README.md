@@ -22,25 +22,27 @@ IN-| gotrim_core       |  +-->| gotrim_sensor    |SNS | gotrim_cmp  | CMP | gotr
 
 ## 1. Results
 
-The table below gives the figures of the calibrated block. Every figure comes from the schematic netlists (xschem, ngspice 45, no layout extracted yet), from one `signoff run signoff/gotrim.toml` of this tree at the corners tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). The specification's rows hold on the extracted core, which is not drawn yet, so none of these figures signs off a row.
+The table below gives the figures of the calibrated block. Every figure comes from the schematic netlists (xschem, ngspice 45, no layout extracted yet), from one `signoff run signoff/gotrim.toml` of this tree (the run of 2026-12-24) at the corners tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). The specification's rows hold on the extracted core, which is not drawn yet, so none of these figures signs off a row.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Settled code | | 12 | 6 | 26 | cal |
-| S21 at 100 MHz after calibration (dB) | 11 to 13 | 12.32 | 12.34 | 12.40 | cal |
-| 3-dB bandwidth (GHz) | ≥ 1.0 | 2.00 | 1.75 | 2.30 | sparams |
-| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −10.1 | −8.4 | −12.6 | sparams |
-| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −13.1 | −10.8 | −17.2 | sparams |
-| Least Rollett K, 10 MHz to 10 GHz | > 1 | 2.06 | 2.05 | 2.03 | sparams |
-| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.33 | 0.35 | 0.30 | sparams |
-| Step overshoot (%) | ≤ 25 | 0.8 | 0.3 | 1.3 | step |
-| Bias error after a supply ramp (%) | ≤ 2 | 0.32 | 0.10 | 1.34 | startup |
-| Power, calibration done (mW) | ≤ 20 at tt | 15.4 | 10.2 | 26.9 | cal |
-| Noise figure at 500 MHz (dB), stretch | ≤ 5 | 9.8 | | | noise |
-| S21 at code 16, not calibrated (dB) | | 12.93 | 14.03 | 11.29 | sparams |
-| S21 drift after a 27 °C calibration (dB) | | 0 | 0.54 | −0.33 | drift |
+| Settled code (logic through d_cosim) | | 10 | 5 | 25 | cal |
+| Code of the search, same corner | | 11 | 5 | 25 | sparams |
+| S21 at 100 MHz at the settled code (dB) | 11 to 13 | 11.82 | 11.94 | 12.20 | cal |
+| S21 at 100 MHz at the search's code (dB) | 11 to 13 | 12.02 | 11.94 | 12.20 | sparams |
+| 3-dB bandwidth (GHz) | ≥ 1.0 | 1.98 | 1.72 | 2.30 | sparams |
+| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −10.4 | −8.7 | −13.0 | sparams |
+| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −13.2 | −10.8 | −17.4 | sparams |
+| Least Rollett K, 10 MHz to 10 GHz | > 1 | 2.16 | 2.17 | 2.13 | sparams |
+| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.32 | 0.34 | 0.29 | sparams |
+| Step overshoot (%) | ≤ 25 | 0.7 | 0.3 | 1.3 | step |
+| Bias error after a supply ramp (%) | ≤ 2 | 0.03 | 0.10 | 1.50 | startup |
+| Power, calibration done (mW) | ≤ 20 at tt | 15.3 | 10.5 | 28.5 | cal |
+| Noise figure at 500 MHz (dB), stretch | ≤ 5 | 9.9 | | | noise |
+| S21 at code 16, not calibrated (dB) | | 12.81 | 13.93 | 11.16 | sparams |
+| S21 drift after a 27 °C calibration (dB) | | 0 | 0.55 | −0.34 | drift |
 
-At ss, 1.62 V and −40 °C, 28 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.3 dB, sigma 0.42 dB, bench `mc`), against the 29 that the specification asks. This row stands unmet in `signoff/pending`.
+At ss, 1.62 V and −40 °C, 30 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.03 dB, sigma 0.27 dB, least 11.49 dB, greatest 12.77 dB, codes 1 to 10; bench `mc`, same run), against the 29 that the specification asks. The noise figure, a stretch row, is missed: 9.9 dB against 5 dB.
 
 The model, the logic's Icarus bench and flow, and the core's layout are not built yet. `signoff/pending` lists every open item, and CI prints it.
 

@@ -10,6 +10,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Fixed VCAS put MB in triode.** A VCAS held at 1.05 V left MB and the replicas at 0.11 to 0.22 V of drain voltage at high codes, so gm fell and the sensor never tripped. Fix: VCAS is made from a weak diode (MV) fed by a copy of IB, so it tracks VBN and holds MB and M1 at about 0.29 V.
 
+**M1's gate bias slewed after each code step at ss.** With one unit in MB2 and its pfet source, IN settled only slowly after the logic's last code step, and `cal` at ss read IN still 1.06% away from its operating point when power was taken. Fix: four units in MB2, its cascode and its pfet source (same current density), which bring the drift to 0.04%.
+
 **res_high_po ignores m.** The kit's res_high_po subcircuits take `mult` only into their mismatch term. Rs2 drawn as one segment with m = 8 simulated as one segment. Fix: parallel resistors are separate instances (Rs2 is ten segments, R_sense two).
 
 **Multi-finger nrd and nrs.** Taking nrd and nrs per finger instead of per total width added source resistance, and M1 carried only 0.66 of its mirror's current. Fix: 0.29/W of the whole device, as in the kit's template.
@@ -24,7 +26,9 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **pfet threshold at long L.** |Vth| of pfet_01v8 is 1.0 to 1.26 V at L ≥ 0.35 µm, which left the sensor's first pfet loads without headroom. Fix: L = 0.15 µm pfets in the sensor.
 
-**Replica cascode headroom.** Replicas of two units each left the B-side cascode without headroom at ss, 1.62 V, code 31. Fix: one unit each.
+**Replica cascode headroom.** Replicas of two units each left the B-side cascode without headroom at ss, 1.62 V, code 31. Fix: each replica at MB's current density, one unit each in the first cut (see the next note for four).
+
+**Replica mismatch lost the yield.** With one unit in each replica, 28 of 30 mismatch samples at ss, 1.62 V, −40 °C calibrated inside 11 to 13 dB (sigma 0.42 dB): the pair's Vth mismatch moved the trip by more than an LSB. Fix: four units in each replica at the same current density, with the pfet loads, the common-gate device and R_sense scaled by four, and R_sense's length retrimmed to 8.7 µm. The same run then gave 30 of 30 (sigma 0.27 dB).
 
 **Divider current into VBN.** A degenerated pfet string source with plain nfet mirrors put 4.8 µA into VBN. Fix: cascoded mirrors and a cascoded string source bring it to 0.1 to 0.5 µA.
 
