@@ -25,9 +25,11 @@ A finding whose covering bench is not yet built says so.
      - Gain does not follow Gm1·Rf2 at the planned Rs2, because Rs2 keeps
        G'm2·RL near 1 (S21 of 0.6 to 4.2 dB at Rs2 = 40 Ω).
      - high
-     - Core sized from the full nodal solution, with Rs2 of 15 to 30 Ω and
-       Rf2 of 150 to 300 Ω. The trip ratio comes from simulated S21 against
-       the bias current.
+     - Core sized from the full nodal solution and then from simulation:
+       Rf2 406 Ω, Rs2 18.5 Ω and Rf1 185 Ω at tt (``sparams``, run of
+       2026-12-24), above the 150 to 300 Ω of Rf2 first planned; the value was
+       set by simulated S21 and bandwidth at the typical code.
+       The trip ratio comes from simulated S21 against the bias current.
      - ``sparams`` prints the equation, nodal and simulated values side by
        side. ``make sweep`` prints S21 at every code.
    * - DR-2
