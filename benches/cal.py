@@ -192,6 +192,9 @@ def main():
         "in_drift_pct": settle,
         "code_100p": narrow["code"],
         "code_search": int(search[1]),
+        # the settled codes, with 1 nF and 100 pF, against the search's
+        "code_offset_lsb": max(abs(wide["code"] - int(search[1])),
+                               abs(narrow["code"] - int(search[1]))),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -127,7 +127,9 @@ A finding whose covering bench is not yet built says so.
      - high
      - M1's gate is biased from a second cascoded diode, MB2, so VBN drives
        gates only.
-     - ``cal`` with 1 nF and 100 pF gives the search's code.
+     - Row ``code_agreement`` of the project's configuration: ``cal`` with
+       1 nF and with 100 pF must settle within one LSB of the search's code
+       at every corner.
    * - R3-2
      - A cascoded diode cannot hold MB's drain above its gate at VDR, and a
        cascode gate for that drain would sit above the supply at ss.
@@ -135,7 +137,11 @@ A finding whose covering bench is not yet built says so.
      - The drain reference is dropped. M1, MB, MB2 and the sensor replicas
        each sit under an nfet cascode from one VCAS, in a low-voltage
        cascode arrangement.
-     - ``sparams`` prints the ratio of M1's current to N·IB.
+     - Rows of the project's configuration, from ``sparams`` at every
+       corner: ``mirror_ratio`` (M1's current against ten times MB's, 0.97
+       to 1.03), ``replica_drain`` (the replica pair's mean drain against
+       MB's, within 50 mV) and ``sat_margin`` (least Vds − Vdsat of M1, MB,
+       MB2, the replicas and their cascodes, at least 20 mV).
    * - R3-3
      - Each reset in a mismatch search could draw new devices, so no single
        sample would be calibrated.

@@ -44,6 +44,8 @@ The table below gives the figures of the calibrated block. Every figure comes fr
 
 At ss, 1.62 V and −40 °C, 30 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.03 dB, sigma 0.27 dB, least 11.49 dB, greatest 12.77 dB, codes 1 to 10; bench `mc`, same run), against the 29 that the specification asks. The noise figure, a stretch row, is missed: 9.9 dB against 5 dB.
 
+The project's configuration adds four rows of its own, met in the same run: the settled code with 1 nF and with 100 pF coupling lies within one LSB of the operating-point search's code (at most 1 LSB off, at tt), M1 carries 0.977 to 1.013 of ten times MB's current, the replica pair's mean drain lies −6.7 to 28.5 mV from MB's drain, and every reference, replica and cascode device keeps at least 39 mV of Vds over Vdsat (at ss).
+
 The model, the logic's Icarus bench and flow, and the core's layout are not built yet. `signoff/pending` lists every open item, and CI prints it.
 
 ## 2. Use
