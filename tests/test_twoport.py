@@ -191,9 +191,13 @@ def test_truncated_header_fails(two_pole, tmp_path):
 
 
 def test_truncated_ascii_fails(tmp_path):
-    text = (CASES / "ascii_op.raw").read_text()
+    shutil.copy(CASES / "divider_ascii.cir", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "divider_ascii.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    whole = tmp_path / "divider_ascii.raw"
+    assert rawfile.read(whole)[0]["v(b)"][0] == pytest.approx(0.25)
+    text = whole.read_text()
     (tmp_path / "ascii.raw").write_text(text[: text.rindex("\n", 0, len(text) - 2)])
-    assert rawfile.read(CASES / "ascii_op.raw")[0]["v(b)"][0] == pytest.approx(0.25)
     with pytest.raises(rawfile.RawFileError, match="truncated"):
         rawfile.read(tmp_path / "ascii.raw")
 
