@@ -49,8 +49,12 @@ while $code < 32
   set power = "$&power"
   ac lin 1 100meg 100meg
   let gain = db(v(p2))
-  let change = gain - $previous
-  echo "sweep code $code s21_db $&gain step_db $&change power_mw $power sns_minus_tap_v $drop"
+  if $code > 0
+    let change = gain - $previous
+    echo "sweep code $code s21_db $&gain step_db $&change power_mw $power sns_minus_tap_v $drop"
+  else
+    echo "sweep code $code s21_db $&gain step_db none power_mw $power sns_minus_tap_v $drop"
+  end
   set previous = "$&gain"
 
   let code = $code + 1

@@ -78,8 +78,7 @@ The project needs ngspice 45, xschem, Verilator, the SKY130 PDK under `$PDK_ROOT
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells `gotrim_core`, `gotrim_dac`, `gotrim_sensor`, `gotrim_cmp`, with symbols |
-| `xschem/generate/` | the scripts that typed out the leaf schematics (the schematics are generated, not drawn by hand) |
+| `xschem/` | leaf schematics `gotrim_core`, `gotrim_dac`, `gotrim_sensor`, `gotrim_cmp`, with symbols; the netlists are made from these |
 | `spice/gotrim.spice` | hand-written top level |
 | `rtl/` | the calibration FSM, its cosimulation wrapper and build script |
 | `benches/` | ngspice benches and the `cal` command bench |
