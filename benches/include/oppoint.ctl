@@ -11,13 +11,12 @@ let divider_into_vbn_ua = 1e6 * abs(into_vbn)
 let gate_mid_offset_mv = 1000 * ((v(xdut.xsensor.ga) + v(xdut.xsensor.gb)) / 2 - v(xdut.vbn))
 print divider_into_vbn_ua gate_mid_offset_mv
 * least saturation margin (Vds - Vdsat) of the replicas and their cascodes
-let sat_ra = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_rca = @m.xdut.xsensor.xmrca.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrca.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_rb = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_rcb = @m.xdut.xsensor.xmrcb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrcb.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_a = (sat_ra + sat_rca - abs(sat_ra - sat_rca)) / 2
-let sat_b = (sat_rb + sat_rcb - abs(sat_rb - sat_rcb)) / 2
-let sat_sensor = (sat_a + sat_b - abs(sat_a - sat_b)) / 2
+let margins = vector(4)
+let margins[0] = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[1] = @m.xdut.xsensor.xmrca.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrca.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[2] = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[3] = @m.xdut.xsensor.xmrcb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsensor.xmrcb.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_sensor = vecmin(margins)
 * mean drain of the replica pair against MB's drain, and the pair's spread
 let drain_mid_offset_mv = 1000 * ((v(xdut.xsensor.sa) + v(xdut.xsensor.sb)) / 2 - v(xdut.xcore.xb))
 let drain_pair_spread_mv = 1000 * (v(xdut.xsensor.sa) - v(xdut.xsensor.sb))
@@ -39,19 +38,15 @@ let headroom_out_v = $supply - v(out)
 let headroom_vb2_v = $supply - v(xdut.xcore.vb2)
 print m1_mirror_ratio rf2_current_pct headroom_d1_v headroom_out_v headroom_vb2_v
 * least saturation margin of M1, MB, MB2 and their cascodes, and of the replicas
-let sat_m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_mc1 = @m.xdut.xcore.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_mb = @m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_mcb = @m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_mb2 = @m.xdut.xcore.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_mcb2 = @m.xdut.xcore.xmcb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcb2.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_1 = (sat_m1 + sat_mc1 - abs(sat_m1 - sat_mc1)) / 2
-let sat_2 = (sat_mb + sat_mcb - abs(sat_mb - sat_mcb)) / 2
-let sat_3 = (sat_mb2 + sat_mcb2 - abs(sat_mb2 - sat_mcb2)) / 2
-let sat_12 = (sat_1 + sat_2 - abs(sat_1 - sat_2)) / 2
-let sat_core = (sat_12 + sat_3 - abs(sat_12 - sat_3)) / 2
-let sat_sensor = $sensor_margin
-let sat_margin_mv = 1000 * (sat_core + sat_sensor - abs(sat_core - sat_sensor)) / 2
+let margins = vector(7)
+let margins[0] = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[1] = @m.xdut.xcore.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[2] = @m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[3] = @m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcb.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[4] = @m.xdut.xcore.xmb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmb2.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[5] = @m.xdut.xcore.xmcb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmcb2.msky130_fd_pr__nfet_01v8[vdsat]
+let margins[6] = $sensor_margin
+let sat_margin_mv = 1000 * vecmin(margins)
 print sat_margin_mv
 
 * small-signal values for the hand solution

@@ -26,24 +26,14 @@ while $step < 6
   end
   set trial = "$&trial"
   let rest = $trial
-  let bit = floor(rest / 16)
-  let level = bit * $supply
-  alter vb4 dc = $&level
-  let rest = rest - 16 * bit
-  let bit = floor(rest / 8)
-  let level = bit * $supply
-  alter vb3 dc = $&level
-  let rest = rest - 8 * bit
-  let bit = floor(rest / 4)
-  let level = bit * $supply
-  alter vb2 dc = $&level
-  let rest = rest - 4 * bit
-  let bit = floor(rest / 2)
-  let level = bit * $supply
-  alter vb1 dc = $&level
-  let rest = rest - 2 * bit
-  let level = rest * $supply
-  alter vb0 dc = $&level
+  let bit_weight = 16
+  foreach n 4 3 2 1 0
+    let bit = floor(rest / bit_weight)
+    let level = bit * $supply
+    alter vb$n dc = $&level
+    let rest = rest - bit_weight * bit
+    let bit_weight = bit_weight / 2
+  end
 
   * one decision
   if $step < 5
