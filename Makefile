@@ -12,17 +12,29 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 COSIM    := build/cosim/gotrim_fsm_cosim.so
 CONFIG   := signoff/gotrim.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all netlists cosim cal sparams mc sweep test check conditions
+.PHONY: all venv netlists cosim cal sparams mc sweep test check conditions
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+all: venv netlists cosim
 
 # ============================================================================
 # Build
 # ============================================================================
+
+# The distribution's Python refuses pip (PEP 668), so the measurement code
+# runs from a virtual environment of its own.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check \
+	    "numpy>=1.26" "scipy>=1.11" "scikit-rf>=1.0" "pytest>=8"
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -42,7 +54,7 @@ $(COSIM): rtl/gotrim_fsm.sv rtl/gotrim_fsm_cosim.sv rtl/build_cosim.sh
 
 # Operating conditions, refused outside the specification's ranges
 conditions:
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use tt, ss or ff"; exit 2;; esac
+	@case "$(CORNER)" in tt|ss|ff|ff_low_vdd|ff_high_rc) ;; *) echo "unknown corner '$(CORNER)': use tt, ss, ff, ff_low_vdd or ff_high_rc"; exit 2;; esac
 	@[ -z "$(VDD)" ] || python3 -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else "VDD=%s is outside 1.62 to 1.98 V" % sys.argv[1])' "$(VDD)"
 	@[ -z "$(TEMP)" ] || python3 -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else "TEMP=%s is outside -40 to 85 C" % sys.argv[1])' "$(TEMP)"
 	@case "$(VIEW)" in schematic) ;; extracted) echo "VIEW=extracted: the core has no layout yet"; exit 2;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
@@ -52,13 +64,13 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 cal: conditions all
 	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT)
 
-sparams: conditions netlists
+sparams: conditions venv netlists
 	signoff sim $(CONFIG) sparams --corner $(CORNER) $(AT)
 	@mkdir -p build/sparams
 	@cp "$$(ls -td build/signoff/gotrim.sim.sparams/spec/sparams/*/ | head -1)gotrim.s2p" build/sparams/gotrim_$(CORNER).s2p
 	@echo "Touchstone file: build/sparams/gotrim_$(CORNER).s2p"
 
-mc: conditions netlists
+mc: conditions venv netlists
 	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT)
 
 sweep: conditions netlists
@@ -69,8 +81,8 @@ sweep: conditions netlists
 # Checks
 # ============================================================================
 
-test:
-	python3 -m pytest -q tests
+test: venv
+	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
 # that all that failed stands in signoff/pending.

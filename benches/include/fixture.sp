@@ -4,6 +4,10 @@
 
 .include ../../spice/gotrim.spice
 
+.control
+set num_threads=1
+.endc
+
 xdut vdd 0 in out iref clk d0 d1 d2 d3 d4 en cmp gotrim
 
 * supply and reference
