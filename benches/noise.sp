@@ -1,6 +1,6 @@
 * noise  noise figure after calibration
 * ----------------------------------------------------------------------------
-* noise.sp  input-referred noise around 500 MHz
+* noise.sp  noise figure and its largest contributors
 * ----------------------------------------------------------------------------
 
 .param vdd=1.8
@@ -12,11 +12,12 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .include include/search.ctl
 
 * The output termination is made noiseless, as the noise figure counts
-* only what the block adds to the source's noise.
+* only what the block adds to the source's noise. One point per summary
+* keeps every device's own output noise in the spectrum plot.
 .control
 alter @rport2[noisy] = 0
-noise v(p2) vport1 dec 20 100meg 2g
+noise v(p2) vport1 dec 20 100meg 2g 1
 setplot previous
-write noise.raw inoise_spectrum onoise_spectrum
+write noise.raw all
 .endc
 .end

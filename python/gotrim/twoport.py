@@ -146,9 +146,52 @@ def noise_figure(input_noise, source_ohm, temp_c):
     return 10 * np.log10(1 + (density - own) / standard)
 
 
-def overshoot(time, response, final):
-    """Overshoot of a rising step in percent of the final level."""
+def step_figures(time, response, stimulus, tail_from=None, settle_pct=1.0, creep_limit_pct=5.0, min_gain=0.1):
+    """Overshoot of the fast poles and the slow creep of a step response.
+
+    The plateau is a straight line fitted to the tail of the window, where
+    the fast poles have settled and only the slow creep of the open global
+    loop remains. Overshoot is the peak of the response above that line, in
+    percent of the line's level at the peak. The response is referred to the
+    sign of the stimulus, so an inverting block fails, as do a response
+    under min_gain of the stimulus and one that is still moving in the tail.
+    """
+    time = np.asarray(time, dtype=float)
     response = np.asarray(response, dtype=float)
-    if final <= 0:
-        raise MeasureError("the step's final level must be positive")
-    return max(0.0, (float(np.max(response)) - final) / final * 100.0)
+    if time.ndim != 1 or time.size < 10 or response.shape != time.shape:
+        raise MeasureError("the step response needs ten or more points, one for each time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("step times must rise")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("the step response holds values that are not finite")
+    if stimulus == 0 or not np.isfinite(stimulus):
+        raise MeasureError("the stimulus step must be finite and not zero")
+    if tail_from is None:
+        tail_from = time[0] + 0.5 * (time[-1] - time[0])
+    tail = time >= tail_from
+    if tail.sum() < 5 or tail_from <= time[0]:
+        raise MeasureError(f"fewer than five points after {tail_from:g} s to fit the plateau")
+
+    # plateau of the fast poles
+    referred = response * np.sign(stimulus)
+    slope, offset = np.polyfit(time[tail], referred[tail], 1)
+    plateau = slope * time + offset
+    level = plateau[tail][0]
+    gain = level / abs(stimulus)
+    if gain <= -min_gain:
+        raise MeasureError(f"the response is inverted (plateau {gain:.3g} times the step)")
+    if gain < min_gain:
+        raise MeasureError(f"no response (plateau {gain:.3g} times the step, under {min_gain:g})")
+    ripple = float(np.max(np.abs(referred[tail] - plateau[tail]))) / level * 100
+    if ripple > settle_pct:
+        raise MeasureError(f"the response has not settled: {ripple:.3g}% off its plateau in the tail, over {settle_pct:g}%")
+    creep = slope * (time[-1] - tail_from) / level * 100
+    if abs(creep) > creep_limit_pct:
+        raise MeasureError(f"the plateau moves {creep:.3g}% across the tail, over {creep_limit_pct:g}%")
+
+    # peak above the plateau
+    excess = referred - plateau
+    peak = int(np.argmax(excess))
+    return {"overshoot_pct": float(excess[peak] / plateau[peak] * 100),
+            "creep_pct_per_ns": float(slope * 1e-9 / level * 100),
+            "step_gain": float(gain)}
