@@ -1,11 +1,14 @@
 * startup  core bias after a supply ramp
 * ----------------------------------------------------------------------------
-* startup.sp  bias after a 1 us supply ramp against the operating point
+* startup.sp  bias after a 1 us supply ramp against a run without the ramp
 * ----------------------------------------------------------------------------
-* The supply's DC value serves the operating point, and its PWL the ramp
-* from zero. The code is mid-scale 16 and the sensor is off. The ports are
-* coupled through 1 nF, as in the application, because the analyser's 1 uF
-* blocks would take far longer to charge than the ramp bench runs.
+* The code is mid-scale 16 and the sensor is off. The ports are coupled
+* through 1 nF, as in the application, because the analyser's 1 uF blocks
+* would take far longer to charge than the ramp bench runs.
+*
+* The comparator clock draws supply current at every edge, so the reference
+* is a transient from the operating point at full supply under the same
+* clock, averaged over the same window, and not the operating point itself.
 
 .param vdd=1.8
 .include include/fixture.sp
@@ -13,27 +16,32 @@
 .control
 let supply = @vsupply[dc]
 alter vb4 dc = $&supply
-op
-let current_op = -i(vsupply)
-let vbn_op = v(xdut.vbn)
-set current_op = "$&current_op"
-set vbn_op = "$&vbn_op"
-
-alter @vsupply[pwl] = [ 0 0 1u $&supply ]
-alter @iref[pwl] = [ 0 0 1u 20u ]
 alter cblock1 = 1n
 alter cblock2 = 1n
+
+* reference: full supply from the operating point, same clock
+tran 1n 6u
+meas tran current_ref avg i(vsupply) from=5.5u to=6u
+meas tran vbn_ref avg v(xdut.vbn) from=5.5u to=6u
+set current_ref = "$&current_ref"
+set vbn_ref = "$&vbn_ref"
+
+* supply and reference current ramped from zero
+alter @vsupply[pwl] = [ 0 0 1u $&supply ]
+alter @iref[pwl] = [ 0 0 1u 20u ]
 tran 1n 6u
 meas tran current_ramp avg i(vsupply) from=5.5u to=6u
 meas tran vbn_ramp avg v(xdut.vbn) from=5.5u to=6u
-let current_error = abs(-current_ramp - $current_op) / $current_op
-let vbn_error = abs(vbn_ramp - $vbn_op) / $vbn_op
+
+let current_error = abs(current_ramp - $current_ref) / abs($current_ref)
+let vbn_error = abs(vbn_ramp - $vbn_ref) / $vbn_ref
 let bias_error_pct = 100 * current_error
 if vbn_error > current_error
   let bias_error_pct = 100 * vbn_error
 end
-let current_ma = 1000 * $current_op
-print current_ma vbn_ramp
+let current_ma = -1000 * $current_ref
+let vbn_ref = $vbn_ref
+print current_ma vbn_ref vbn_ramp
 print bias_error_pct
 .endc
 .end
