@@ -16,8 +16,18 @@ COSIM = ROOT / "build" / "cosim" / "gotrim_fsm_cosim.so"
 
 RAMP_S = 1e-6
 RELEASE_S = 2e-6
-SETTLE_S = 5e-6
-STOP_S = 9.5e-6
+POWER_WINDOW_S = 0.5e-6
+
+# The stated coupling keeps S11 at 10 MHz under -8 dB at any phase of a core
+# that just meets its own -8.5 dB (twoport.least_coupling gives 6.1 nF, and
+# the next E12 value is taken). IN then settles through M1's gate bias
+# resistor for tens of microseconds (36 us to 1 mV at tt), so that run is the
+# longest.
+STATED = "6.8n"
+STATED_F = 6.8e-9
+COUPLINGS = {STATED: 70e-6, "1n": 12e-6, "100p": 6e-6}
+IN_TOLERANCE_V = 1e-3
+APPLICATION_HZ = 10e6
 
 TRANSIENT = """\
 * cal  power-up and calibration with {coupling} coupling
@@ -47,11 +57,10 @@ rload   p2 0 50
 .control
 set num_threads=1
 tran 1n {stop} 0 2n uic
+write {raw} v(in)
 meas tran done_v   find v(done_a) at={stop}
 meas tran done_at  when v(done_a)={half} rise=1
 meas tran power_a  avg i(vsupply) from={power_from} to={stop}
-meas tran in_early find v(in) at={power_from}
-meas tran in_late  find v(in) at={stop}
 meas tran bit0 find v(d0) at={stop}
 meas tran bit1 find v(d1) at={stop}
 meas tran bit2 find v(d2) at={stop}
@@ -75,6 +84,9 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 
 .control
 {alters}
+op
+let in_op_v = v(in)
+print in_op_v
 set fwd_file = cal_fwd.raw
 set rev_file = cal_rev.raw
 .endc
@@ -111,18 +123,28 @@ def measures(output, names):
 
 
 def power_up(folder, settings, coupling):
-    vdd = settings["vdd"]
+    vdd, stop = settings["vdd"], COUPLINGS[coupling]
+    name = f"power_up_{coupling}"
     text = TRANSIENT.format(coupling=coupling, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S,
-                            release_end=RELEASE_S + 0.5e-9, stop=STOP_S, power_from=STOP_S - 0.5e-6,
-                            logic=logic(folder, vdd), **settings)
-    values = measures(ngspice(folder, f"power_up_{coupling}", text),
-                      ["done_v", "done_at", "power_a", "in_early", "in_late"] + [f"bit{n}" for n in range(5)])
+                            release_end=RELEASE_S + 0.5e-9, stop=stop, power_from=stop - POWER_WINDOW_S,
+                            raw=f"{name}.raw", logic=logic(folder, vdd), **settings)
+    values = measures(ngspice(folder, name, text), ["done_v", "done_at", "power_a"] + [f"bit{n}" for n in range(5)])
     for n in range(5):
         level = values[f"bit{n}"]
         if 0.1 * vdd < level < 0.9 * vdd:
             fail(f"code bit {n} rests at {level:.3g} V, not at a rail")
+    if values["done_v"] < vdd / 2:
+        fail(f"done is not asserted at the end of the run with {coupling} coupling")
     values["code"] = sum((values[f"bit{n}"] > vdd / 2) << n for n in range(5))
+    values["stop"] = stop
+    values["raw"] = folder / f"{name}.raw"
     return values
+
+
+def settling(run, in_op):
+    """Time from done until IN stays within IN_TOLERANCE_V of its operating point."""
+    plot = rawfile.read_plot(run["raw"], "tran")
+    return twoport.settle_time(plot.scale.real, plot["v(in)"].real, in_op, IN_TOLERANCE_V, run["done_at"])
 
 
 def logic(folder, vdd):
@@ -161,14 +183,16 @@ def main():
     except KeyError as missing:
         fail(f"{missing} is not set; this bench runs under signoff")
 
-    wide = power_up(folder, settings, "1n")
-    narrow = power_up(folder, settings, "100p")
+    runs = {coupling: power_up(folder, settings, coupling) for coupling in COUPLINGS}
+    stated = runs[STATED]
 
-    alters = "\n".join(f"alter vb{n} dc = {settings['vdd'] if wide['code'] >> n & 1 else 0}" for n in range(5))
+    # search and AC at the code settled with the stated coupling
+    alters = "\n".join(f"alter vb{n} dc = {settings['vdd'] if stated['code'] >> n & 1 else 0}" for n in range(5))
     output = ngspice(folder, "ac", AC.format(alters=alters, **settings))
     search = re.search(r"(?m)^code = (\d+)", output)
     if not search:
         fail("the operating-point search printed no code")
+    in_op = measures(output, ["in_op_v"])["in_op_v"]
 
     try:
         frequency, s = benchpost.sweep(folder, "cal")
@@ -176,25 +200,38 @@ def main():
         bandwidth = twoport.bandwidth(frequency, s[:, 1, 0], benchpost.REFERENCE_HZ)
         s11 = twoport.worst_db(frequency, s[:, 0, 0], *benchpost.MATCH_BAND_HZ)[0]
         s22 = twoport.worst_db(frequency, s[:, 1, 1], *benchpost.MATCH_BAND_HZ)[0]
+        pin = twoport.at(frequency, s[:, 0, 0], APPLICATION_HZ)
+        application = {
+            "s11_app_10mhz_db": float(twoport.db(twoport.coupled_match(pin, APPLICATION_HZ, STATED_F))),
+            "s11_app_worst_10mhz_db": twoport.worst_phase_db(abs(pin), APPLICATION_HZ, STATED_F),
+            "s11_app_1n_10mhz_db": float(twoport.db(twoport.coupled_match(pin, APPLICATION_HZ, 1e-9))),
+        }
+        settle = settling(stated, in_op)
     except (rawfile.RawFileError, twoport.MeasureError) as error:
         fail(str(error))
 
-    settle = abs(wide["in_late"] - wide["in_early"]) / abs(wide["in_late"]) * 100
+    # power is read only once IN has settled
+    power_from = stated["stop"] - POWER_WINDOW_S
+    if stated["done_at"] + settle > power_from:
+        fail(f"IN settles {settle * 1e6:.3g} us after done, after the power window opens at {power_from * 1e6:.3g} us")
+
+    code_search = int(search[1])
     figures = {
-        "code": wide["code"],
-        "done": float(wide["done_v"] > settings["vdd"] / 2),
-        "done_us": wide["done_at"] * 1e6,
+        "code": stated["code"],
+        "done": 1.0,
+        "done_us": stated["done_at"] * 1e6,
         "s21_db": gain,
         "s11_max_db": s11,
         "s22_max_db": s22,
         "bw_ghz": bandwidth / 1e9,
-        "power_mw": -wide["power_a"] * settings["vdd"] * 1e3,
-        "in_drift_pct": settle,
-        "code_100p": narrow["code"],
-        "code_search": int(search[1]),
-        # the settled codes, with 1 nF and 100 pF, against the search's
-        "code_offset_lsb": max(abs(wide["code"] - int(search[1])),
-                               abs(narrow["code"] - int(search[1]))),
+        "power_mw": -stated["power_a"] * settings["vdd"] * 1e3,
+        "in_settle_us": settle * 1e6,
+        **application,
+        "code_1n": runs["1n"]["code"],
+        "code_100p": runs["100p"]["code"],
+        "code_search": code_search,
+        # every settled code against the search's
+        "code_offset_lsb": max(abs(run["code"] - code_search) for run in runs.values()),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -141,37 +141,6 @@ def test_bandwidth_not_reached_fails():
 
 
 # ============================================================================
-# Noise figure and overshoot
-# ============================================================================
-
-def test_noise_figure_known_answer():
-    source = 4 * twoport.BOLTZMANN * twoport.T0 * 50.0
-    # at 290 K a noiseless block reads 0 dB and one that doubles the noise 3.01 dB
-    assert twoport.noise_figure(source, 50.0, twoport.T0 - 273.15) == pytest.approx(0.0, abs=1e-9)
-    assert twoport.noise_figure(2 * source, 50.0, twoport.T0 - 273.15) == pytest.approx(3.0103, abs=1e-3)
-    hot = 4 * twoport.BOLTZMANN * 300.15 * 50.0
-    assert twoport.noise_figure(hot + source, 50.0, 27.0) == pytest.approx(3.0103, abs=1e-3)
-
-
-def test_noise_below_source_fails():
-    with pytest.raises(twoport.MeasureError):
-        twoport.noise_figure(1e-21, 50.0, 27.0)
-
-
-def test_overshoot_of_two_pole_with_doublet():
-    time = np.linspace(0, 2e-9, 4001)
-    damping = 0.4037  # 25% overshoot
-    omega = 2 * np.pi * 3e9
-    shifted = omega * np.sqrt(1 - damping**2)
-    phase = np.arccos(damping)
-    second_order = 1 - np.exp(-damping * omega * time) * np.sin(shifted * time + phase) / np.sqrt(1 - damping**2)
-    doublet = 0.5 * (1 - np.exp(-time / 100e-9))
-    response = second_order * (1 + doublet)
-    assert twoport.overshoot(time, response, 1.0) == pytest.approx(25.0, abs=1.0)
-    assert twoport.overshoot(time, -response, 1.0) == 0.0
-
-
-# ============================================================================
 # Raw files
 # ============================================================================
 

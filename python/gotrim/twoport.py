@@ -195,3 +195,78 @@ def step_figures(time, response, stimulus, tail_from=None, settle_pct=1.0, creep
     return {"overshoot_pct": float(excess[peak] / plateau[peak] * 100),
             "creep_pct_per_ns": float(slope * 1e-9 / level * 100),
             "step_gain": float(gain)}
+
+
+# ============================================================================
+# Application coupling
+# ============================================================================
+
+def coupled_match(gamma, frequency, capacitance, z0=50.0):
+    """Reflection seen through a series coupling capacitor ahead of a port of reflection gamma."""
+    gamma = np.asarray(gamma, dtype=complex)
+    if np.any(np.abs(gamma) >= 1):
+        raise MeasureError("a port reflection of magnitude 1 or more has no finite impedance")
+    if capacitance <= 0 or frequency <= 0:
+        raise MeasureError("the coupling capacitance and the frequency must be positive")
+    impedance = z0 * (1 + gamma) / (1 - gamma) - 1j / (2 * np.pi * frequency * capacitance)
+    return (impedance - z0) / (impedance + z0)
+
+
+def worst_phase_db(magnitude, frequency, capacitance, z0=50.0, phases=3600):
+    """Worst reflection in dB through the coupling capacitor over every phase of the port's own."""
+    angle = np.linspace(0, 2 * np.pi, phases, endpoint=False)
+    return float(np.max(db(coupled_match(magnitude * np.exp(1j * angle), frequency, capacitance, z0))))
+
+
+def least_coupling(magnitude, frequency, limit_db, z0=50.0, iterations=60):
+    """Least series capacitance that keeps the reflection under limit_db at any phase."""
+    if magnitude > 0 and 20 * np.log10(magnitude) >= limit_db:
+        raise MeasureError(f"the port itself reflects {20 * np.log10(magnitude):.2f} dB, over {limit_db:g} dB")
+    low, high = 1e-15, 1.0
+    if worst_phase_db(magnitude, frequency, high, z0) > limit_db:
+        raise MeasureError(f"no coupling capacitor keeps {limit_db:g} dB at {frequency:g} Hz")
+    for _ in range(iterations):
+        middle = np.sqrt(low * high)
+        if worst_phase_db(magnitude, frequency, middle, z0) > limit_db:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+E12 = (1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 3.9, 4.7, 5.6, 6.8, 8.2)
+
+
+def standard_above(value):
+    """Next E12 value at or above value."""
+    if value <= 0:
+        raise MeasureError("a standard value needs a positive value")
+    decade = 10 ** np.floor(np.log10(value))
+    for step in E12 + (10.0,):
+        if step * decade >= value * (1 - 1e-9):
+            return step * decade
+    raise MeasureError(f"no E12 value above {value:g}")
+
+
+# ============================================================================
+# Settling
+# ============================================================================
+
+def settle_time(time, value, final, tolerance, after):
+    """Time after 'after' at which value last leaves final +- tolerance; fails if it is still out at the end."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape or time.size < 2:
+        raise MeasureError("settling needs one value for each time")
+    if not time[0] <= after < time[-1]:
+        raise MeasureError(f"{after:g} s lies outside the waveform")
+    outside = np.nonzero((time >= after) & (np.abs(value - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError(f"still {abs(value[-1] - final) * 1e3:.3g} mV from {final:.4g} at the end of the run")
+    # cross the band between the last point outside and the next one inside
+    error0, error1 = abs(value[last] - final), abs(value[last + 1] - final)
+    fraction = (error0 - tolerance) / (error0 - error1) if error0 != error1 else 0.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - after)
