@@ -6,6 +6,7 @@ CORNER ?= tt
 VDD    ?=
 TEMP   ?=
 VIEW   ?= schematic
+SAMPLES ?=
 
 CELLS    := gotrim_core gotrim_dac gotrim_sensor gotrim_cmp
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -17,7 +18,7 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim cal sparams mc sweep test check conditions
+.PHONY: all venv netlists cosim cal sparams mc sweep core crossings test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim
@@ -53,11 +54,12 @@ $(COSIM): rtl/gotrim_fsm.sv rtl/gotrim_fsm_cosim.sv rtl/build_cosim.sh
 # ============================================================================
 
 # Operating conditions, refused outside the specification's ranges
-conditions:
+conditions: venv
 	@case "$(CORNER)" in tt|ss|ff|ff_low_vdd|ff_high_rc) ;; *) echo "unknown corner '$(CORNER)': use tt, ss, ff, ff_low_vdd or ff_high_rc"; exit 2;; esac
-	@[ -z "$(VDD)" ] || python3 -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else "VDD=%s is outside 1.62 to 1.98 V" % sys.argv[1])' "$(VDD)"
-	@[ -z "$(TEMP)" ] || python3 -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else "TEMP=%s is outside -40 to 85 C" % sys.argv[1])' "$(TEMP)"
+	@[ -z "$(VDD)" ] || $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else "VDD=%s is outside 1.62 to 1.98 V" % sys.argv[1])' "$(VDD)"
+	@[ -z "$(TEMP)" ] || $(PYTHON) -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else "TEMP=%s is outside -40 to 85 C" % sys.argv[1])' "$(TEMP)"
 	@case "$(VIEW)" in schematic) ;; extracted) echo "VIEW=extracted: the core has no layout yet"; exit 2;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
+	@[ -z "$(SAMPLES)" ] || case "$(SAMPLES)" in *[!0-9]*) echo "SAMPLES=$(SAMPLES) is not a whole number"; exit 2;; esac
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
@@ -71,11 +73,19 @@ sparams: conditions venv netlists
 	@echo "Touchstone file: build/sparams/gotrim_$(CORNER).s2p"
 
 mc: conditions venv netlists
-	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT) $(if $(SAMPLES),--samples $(SAMPLES))
 
 sweep: conditions netlists
 	signoff sim $(CONFIG) sweep --corner $(CORNER) $(AT)
 	@grep -h '^sweep' "$$(ls -td build/signoff/gotrim.sim.sweep/spec/sweep/*/ | head -1)run.log"
+
+# The core alone, biased by a bench current for 12 dB
+core: conditions venv netlists
+	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
+
+# sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
+crossings: venv netlists
+	$(PYTHON) doc/crossings.py
 
 # ============================================================================
 # Checks

@@ -8,6 +8,7 @@
 .include ../../benches/include/fixture.sp
 
 .control
+set num_threads=1
 let supply = @vsupply[dc]
 set supply = "$&supply"
 alter ven dc = $supply
