@@ -47,3 +47,21 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
 
 **Startup error from the analyser's blocks.** The start-up bench first kept the analyser's 1 µF port blocks, which charge far more slowly than the ramp, so ff read 1.3% of bias error. Fix: the start-up bench couples the ports through 1 nF, as the application does.
+
+**Step figure passed an inverted or absent response.** The overshoot was referred to |S21| at 100 MHz, multiplied by the sign of Re S21 and clamped at zero, so a flipped step read 0% and the 0.74% printed at tt was the global loop's creep at the end of the window. Fix: the post script fits the plateau of the fast poles over the second half of a 4 ns window, takes the peak above it referred to the sign of the input step, prints the creep apart, and fails on an inverted, absent or unsettled response. tt now reads 0.07% with 0.43%/ns of creep.
+
+**Start-up figure was the comparator clock.** The bench compared the clocked average supply current with a clock-low operating point, so ff read 1.50% with or without the ramp. Fix: the reference is a transient from the operating point at full supply under the same clock, averaged over the same window. ff reads 0.011%, and the same bench without the ramp 0.0005%.
+
+**Values lost between analyses.** A `meas` result or `let` vector belongs to the plot of its analysis, so the next `tran` or `ac` made it invalid ("RHS invalid", "no such variable"). Fix: keep such values in shell variables (`set name = "$&name"`), as the search does.
+
+**IN settles slowly with the stated coupling.** With 6.8 nF at IN, the pin charges from zero at power-up through M1's gate bias resistor (about 5.7 µs), and stays more than 1 mV from its operating point until 36 µs after done at tt. The 9.5 µs transient had read power before that. Fix: the stated-coupling run lasts 70 µs, and cal fails if IN has not settled before the power window.
+
+## 5. Measurement code and tests
+
+**Ten mutations of the measurement code survived.** The tests checked K only for K > 1 and had no networks whose rows differ or whose worst match lies outside the band. Fix: hand-computed K and Δ in both port orders, an asymmetric network through the sparams post in both orders, the step and noise figure through their post scripts on simulated networks of known answer, the mc window's edges and the nodal solution against a controlled-source copy. All ten are caught now.
+
+**Port node named like an inner node.** The nodal test deck first named M2's source s2, which is also port 2's source node, so the network was shorted there and disagreed with the hand solution. Fix: inner nodes get names of their own.
+
+**Two spellings of noise contributions.** ngspice names a MOS device's output noise onoise.DEVICE and its sources onoise.DEVICE.SOURCE, but a resistor's onoise_DEVICE and onoise_DEVICE_SOURCE. Fix: the noise post accepts both separators, sums the sources of each schematic instance and fails unless the shares add up to the total within 1%.
+
+**CI found no PDK under a plain environment.** Under `env -i` with a plain PATH the clone has no PDK_ROOT, so `.ci/run` stopped before building. Fix: it defaults to the image's `/opt/pdk` and still checks that sky130A is there.
