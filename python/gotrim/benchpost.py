@@ -16,6 +16,8 @@ S21_WINDOW_DB = (11.0, 13.0)
 REFERENCE_HZ = 100e6
 MATCH_BAND_HZ = (10e6, 1e9)
 STABILITY_BAND_HZ = (10e6, 10e9)
+APPLICATION_HZ = 10e6
+APPLICATION_S11_DB = -8.0
 NOISE_HZ = 500e6
 NOISE_ALSO_HZ = {"nf_100mhz_db": 100e6, "nf_1ghz_db": 1e9}
 CONTRIBUTORS = 5
@@ -170,7 +172,10 @@ def core(folder):
     attempt("bw_ghz", lambda: twoport.bandwidth(frequency, s[:, 1, 0], REFERENCE_HZ) / 1e9)
     attempt("s11_max_db", lambda: twoport.worst_db(frequency, s[:, 0, 0], *MATCH_BAND_HZ)[0])
     attempt("s22_max_db", lambda: twoport.worst_db(frequency, s[:, 1, 1], *MATCH_BAND_HZ)[0])
-    attempt("s11_10mhz_db", lambda: float(twoport.db(twoport.at(frequency, s[:, 0, 0], 10e6))))
+    attempt("s11_10mhz_db", lambda: float(twoport.db(twoport.at(frequency, s[:, 0, 0], APPLICATION_HZ))))
+    # least series coupling at IN for the application's S11 at 10 MHz, at any phase of the core's own
+    attempt("coupling_min_nf", lambda: 1e9 * twoport.least_coupling(
+        abs(twoport.at(frequency, s[:, 0, 0], APPLICATION_HZ)), APPLICATION_HZ, APPLICATION_S11_DB))
 
 
 def drift(folder):
