@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from gotrim import benchpost, twoport
+from gotrim import benchpost, rawfile, twoport
 from helpers import printed, run_case
 
 OVERSHOOT_04 = 100 * math.exp(-math.pi * 0.4 / math.sqrt(1 - 0.4**2))
@@ -137,3 +137,30 @@ def test_noise_without_contributions_fails(tmp_path):
     run_case("noise_shunt", tmp_path, lambda text: text.replace("2g 1\n", "2g\n"))
     with pytest.raises(twoport.MeasureError, match="contributions"):
         benchpost.noise(tmp_path, 27.0)
+
+
+def test_contributions_group_kit_devices():
+    frequency = np.array([100e6, 1e9])
+    # M1 of 0.6 and Rf2 of 0.3 (body and head) of a unit output noise power
+    vectors = {
+        "frequency": frequency,
+        "onoise_spectrum": np.full(2, 1.0),
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": np.full(2, np.sqrt(0.6)),
+        "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id": np.full(2, np.sqrt(0.5)),
+        "onoise_r.xdut.xcore.xrf2.x0.rbody": np.full(2, np.sqrt(0.2)),
+        "onoise_r.xdut.xcore.xrf2.x0.rbody_thermal": np.full(2, np.sqrt(0.2)),
+        "onoise_r.xdut.xcore.xrf2.x0.rhead": np.full(2, np.sqrt(0.1)),
+        "onoise_rport1": np.full(2, np.sqrt(0.1)),
+    }
+    plot = rawfile.Plot("noise", "Noise Spectral Density Curves", False, vectors)
+    shares = benchpost.contributions(plot, 500e6)
+    assert [name for name, _ in shares] == ["xcore.xm1", "xcore.xrf2", "rport1"]
+    assert [share for _, share in shares] == pytest.approx([0.6, 0.3, 0.1])
+
+
+def test_contributions_that_do_not_add_up_fail():
+    frequency = np.array([100e6, 1e9])
+    vectors = {"frequency": frequency, "onoise_spectrum": np.full(2, 1.0), "onoise_rport1": np.full(2, 0.5)}
+    plot = rawfile.Plot("noise", "Noise Spectral Density Curves", False, vectors)
+    with pytest.raises(twoport.MeasureError, match="add up"):
+        benchpost.contributions(plot, 500e6)
