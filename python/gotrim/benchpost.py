@@ -135,8 +135,9 @@ def noise(folder, temp_c):
         say("noise_pct_" + re.sub(r"\W", "_", device), 100 * share)
 
 
-# ngspice names a device's own noise onoise_DEVICE or onoise.DEVICE, and each
-# of its sources that name with a suffix after '_' or '.'.
+# ngspice names a device's output noise onoise_DEVICE or onoise.DEVICE, and
+# each of its sources with one more suffix. The kit wraps every device in a
+# subcircuit, whose inner names are dropped to give the schematic instance.
 KIT_INNER = re.compile(r"^(msky130_\w+|rbody|rhead|x0)$")
 
 
