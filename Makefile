@@ -5,7 +5,7 @@
 CORNER ?= tt
 VDD    ?=
 TEMP   ?=
-VIEW   ?= schematic
+VIEW   ?= extracted
 SAMPLES ?=
 
 CELLS    := gotrim_core gotrim_dac gotrim_sensor gotrim_cmp
@@ -18,10 +18,10 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim cal sparams mc sweep core crossings test check conditions
+.PHONY: all venv netlists cosim layout layout-png cal sparams mc sweep core crossings test check conditions
 .DELETE_ON_ERROR:
 
-all: venv netlists cosim
+all: venv netlists cosim layout
 
 # ============================================================================
 # Build
@@ -46,6 +46,22 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 
 cosim: $(COSIM)
 
+# The core is drawn by one Magic script, which also prints the estimated
+# resistance of the source paths that capacitance-only extraction leaves out.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gotrim_core.gds
+
+build/layout/gotrim_core.gds: layout/gotrim_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gotrim_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^layout: wrote' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "the layout script did not finish"; exit 1; }
+	@grep '^path' build/layout/magic.log
+
+# Committed picture of the layout, made from the built GDS
+layout-png: build/layout/gotrim_core.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/gotrim_core_layout.png
+
 $(COSIM): rtl/gotrim_fsm.sv rtl/gotrim_fsm_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh $(@D)
 
@@ -58,33 +74,33 @@ conditions: venv
 	@case "$(CORNER)" in tt|ss|ff|ff_low_vdd|ff_high_rc) ;; *) echo "unknown corner '$(CORNER)': use tt, ss, ff, ff_low_vdd or ff_high_rc"; exit 2;; esac
 	@[ -z "$(VDD)" ] || $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(0 if 1.62 <= v <= 1.98 else "VDD=%s is outside 1.62 to 1.98 V" % sys.argv[1])' "$(VDD)"
 	@[ -z "$(TEMP)" ] || $(PYTHON) -c 'import sys; t = float(sys.argv[1]); sys.exit(0 if -40 <= t <= 85 else "TEMP=%s is outside -40 to 85 C" % sys.argv[1])' "$(TEMP)"
-	@case "$(VIEW)" in schematic) ;; extracted) echo "VIEW=extracted: the core has no layout yet"; exit 2;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
+	@case "$(VIEW)" in schematic|extracted) ;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
 	@[ -z "$(SAMPLES)" ] || case "$(SAMPLES)" in *[!0-9]*) echo "SAMPLES=$(SAMPLES) is not a whole number"; exit 2;; esac
 
-AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(filter schematic,$(VIEW)),--schematic)
 
 cal: conditions all
 	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT)
 
-sparams: conditions venv netlists
+sparams: conditions venv netlists layout
 	signoff sim $(CONFIG) sparams --corner $(CORNER) $(AT)
 	@mkdir -p build/sparams
 	@cp "$$(ls -td build/signoff/gotrim.sim.sparams/spec/sparams/*/ | head -1)gotrim.s2p" build/sparams/gotrim_$(CORNER).s2p
 	@echo "Touchstone file: build/sparams/gotrim_$(CORNER).s2p"
 
-mc: conditions venv netlists
+mc: conditions venv netlists layout
 	signoff sim $(CONFIG) mc --corner $(CORNER) $(AT) $(if $(SAMPLES),--samples $(SAMPLES))
 
-sweep: conditions netlists
+sweep: conditions netlists layout
 	signoff sim $(CONFIG) sweep --corner $(CORNER) $(AT)
 	@grep -h '^sweep' "$$(ls -td build/signoff/gotrim.sim.sweep/spec/sweep/*/ | head -1)run.log"
 
 # The core alone, biased by a bench current for 12 dB
-core: conditions venv netlists
+core: conditions venv netlists layout
 	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
 
 # sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
-crossings: venv netlists
+crossings: venv netlists layout
 	$(PYTHON) doc/crossings.py
 
 # ============================================================================

@@ -88,10 +88,10 @@ set resistors {
     RB     5p73 9.42  1    IN    VB2   0.6  0.6
     RST    0p35 89.4  1    VDD   VCAS  0.3  0.6
 }
-# MIM arrays: name  W L nx ny  top bottom
+# MIM arrays: name  W L nx ny  stacked  top (metal4) bottom (metal3)
 set mims {
-    CF1  30 30 14 14  F1 S2
-    CS2  30 30 1  1   S2 VSS
+    CF1  30 30 10 7   1  F1 S2
+    CS2  30 30 1  1   0  S2 VSS
 }
 
 # Tracks from the bottom of the channel, with their widths in um. VSSK is
@@ -497,89 +497,7 @@ foreach {rail net layer} {vss VSS metal2 vdd VDD metal4} {
     stub $net $xs $ry 1.0 $layer
 }
 
-# ============================================================================
-# MIM capacitors
-# ============================================================================
-
-# One unit is generated, then repeated. Units abut in x, so their metal3
-# bottom plates merge; a 1 um row gap keeps the capm spacing, and metal3
-# fills it. Each unit's top plate joins the next one's by a metal4 strap,
-# and the columns meet in a metal4 bar above the array. Each unit carries
-# its bottom plate up to metal4 on its right edge, clear of those straps.
-set unit [dict create]
-proc mim_unit {name W L} {
-    global unit
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $W
-    dict set p l $L
-    set def [gen sky130 sky130_fd_pr__cap_mim_m3_1 $name $p]
-    if {![dict exists $unit $W,$L]} {
-        set m3 [cell_rects $def metal3]
-        set cap [cell_rects $def mimcapcontact]
-        dict set unit $W,$L [dict create \
-            left [lmin [column $m3 0]] right [lmax [column $m3 2]] \
-            bottom [lmin [column $m3 1]] top [lmax [column $m3 3]] \
-            cap_left [lmin [column $cap 0]] cap_right [lmax [column $cap 2]] \
-            cap_bottom [lmin [column $cap 1]] cap_top [lmax [column $cap 3]]]
-    }
-    return [dict get $unit $W,$L]
-}
-
-# Array of nx by ny units whose metal3 right edge is at x_right, with its
-# vertical centre (anchor mid) or its top edge (anchor top) at y_ref.
-proc mim_array {name W L nx ny x_right y_ref anchor} {
-    set first [mim_unit ${name}_0_0 $W $L]
-    set pitch_x [expr {[dict get $first right] - [dict get $first left]}]
-    set pitch_y [expr {[dict get $first top] - [dict get $first bottom] + [U 1.0]}]
-    set x0 [expr {$x_right - [dict get $first right] - ($nx - 1) * $pitch_x}]
-    if {$anchor eq "mid"} {
-        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y / 2}]
-    } else {
-        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y - [dict get $first top]}]
-    }
-    set strap_half [expr {min([U 5.0], ([dict get $first cap_right] - [dict get $first cap_left]) / 3)}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set instance ${name}_${i}_${j}
-            if {$i > 0 || $j > 0} { mim_unit $instance $W $L }
-            place $instance [expr {$x0 + $i * $pitch_x}] [expr {$y0 + $j * $pitch_y}]
-        }
-    }
-    set cap_mid [expr {([dict get $first cap_left] + [dict get $first cap_right]) / 2}]
-    set x_last [expr {$x0 + ($nx - 1) * $pitch_x}]
-    set y_last [expr {$y0 + ($ny - 1) * $pitch_y}]
-
-    # bottom plates across the row gaps
-    for {set j 0} {$j < $ny - 1} {incr j} {
-        rect metal3 [expr {$x0 + [dict get $first left]}] [expr {$y0 + $j * $pitch_y + [dict get $first top]}] \
-            [expr {$x_last + [dict get $first right]}] [expr {$y0 + ($j + 1) * $pitch_y + [dict get $first bottom]}]
-    }
-
-    # top plates up each column to the bar
-    set bar_bottom [expr {$y_last + [dict get $first top] + [U 1.0]}]
-    set bar_top [expr {$bar_bottom + [U 3.0]}]
-    for {set i 0} {$i < $nx} {incr i} {
-        set cx [expr {$x0 + $i * $pitch_x + $cap_mid}]
-        rect metal4 [expr {$cx - $strap_half}] [expr {$y0 + [dict get $first cap_top] - [U 0.5]}] [expr {$cx + $strap_half}] $bar_bottom
-    }
-    rect metal4 [expr {$x0 + [dict get $first cap_left]}] $bar_bottom [expr {$x_last + [dict get $first right] + [U 4.0]}] $bar_top
-    return [dict create left [expr {$x0 + [dict get $first left]}] right [expr {$x_last + [dict get $first right]}] \
-        bottom [expr {$y0 + [dict get $first bottom]}] top [expr {$y_last + [dict get $first top]}] \
-        bar_bottom $bar_bottom bar_top $bar_top cap_left [expr {$x0 + [dict get $first cap_left]}] \
-        cap_right [expr {$x_last + [dict get $first cap_right]}] cap_mid [expr {$x0 + $cap_mid}] strap_half $strap_half \
-        cap_top [expr {$y_last + [dict get $first cap_top]}]]
-}
-
-# CS2 below the channel, left of the rails; CF1 left of it, centred on the channel
-set tracks_left [expr {$rail_left - [U 2.0]}]
-foreach {name W L nx ny top bottom} $mims { dict set mim $name [list $W $L $nx $ny $top $bottom] }
-lassign [dict get $mim CS2] W L nx ny
-set cs2 [mim_array CS2 $W $L $nx $ny [expr {$tracks_left - [U 6.0]}] [expr {$channel_bottom - [U 8.0]}] top]
-lassign [dict get $mim CF1] W L nx ny
-set cf1 [mim_array CF1 $W $L $nx $ny [expr {[dict get $cs2 left] - [U 8.0]}] \
-    [expr {($channel_bottom + $channel_top) / 2}] mid]
-
-# plate connections, as extra reach of the tracks
+# Extra reach of the tracks, for plates and the mesh
 set reach [dict create]
 proc reach {net x} {
     global reach
@@ -590,27 +508,149 @@ proc track_y {net} {
     return [dict get $track $net]
 }
 
-# CF1: metal3 bottom plate straight onto its track, top plate from the bar
-lassign [dict get $mim CF1] W L nx ny top bottom
+# ============================================================================
+# MIM capacitors
+# ============================================================================
+
+# Each site holds a cap_mim_m3_1 and, when stacked, a cap_mim_m3_2 over it,
+# in parallel: metal4 is the top plate of the first and the bottom plate of
+# the second, and the stacked unit sits 1.6 um left so its metal4 clears
+# the lower unit's metal4 tab on the right, which carries the metal3 plate.
+# One metal3 sheet under the array joins the metal3 plates; metal4 straps
+# join the metal4 plates up each column to a bar above the array, and metal5
+# straps join the top plates of the stacked units down to a bar below it,
+# where via3 and via4 bring them onto the metal3 sheet.
+set unit [dict create]
+proc mim_unit {name kind W L} {
+    global unit
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    dict set p w $W
+    dict set p l $L
+    set def [gen sky130 sky130_fd_pr__${kind} $name $p]
+    if {![dict exists $unit $kind,$W,$L]} {
+        set plate [expr {$kind eq "cap_mim_m3_1" ? "metal3" : "metal4"}]
+        set cut [expr {$kind eq "cap_mim_m3_1" ? "mimcapcontact" : "mimcap2contact"}]
+        set upper [expr {$kind eq "cap_mim_m3_1" ? "metal4" : "metal5"}]
+        set bottom [cell_rects $def $plate]
+        set cap [cell_rects $def $cut]
+        set cap_right [lmax [column $cap 2]]
+        set tab [lsearch -all -inline -regexp [lmap r [cell_rects $def $upper] {expr {[lindex $r 0] > $cap_right ? $r : ""}}] {.}]
+        dict set unit $kind,$W,$L [dict create \
+            left [lmin [column $bottom 0]] right [lmax [column $bottom 2]] \
+            bottom [lmin [column $bottom 1]] top [lmax [column $bottom 3]] \
+            cap_left [lmin [column $cap 0]] cap_right $cap_right \
+            cap_bottom [lmin [column $cap 1]] cap_top [lmax [column $cap 3]] \
+            tab_left [lmin [column $tab 0]] tab_right [lmax [column $tab 2]]]
+    }
+    return [dict get $unit $kind,$W,$L]
+}
+
+# Array of nx by ny sites whose metal3 right edge is at x_right, with its
+# vertical centre (anchor mid) or its top edge (anchor top) at y_ref
+proc mim_array {name W L nx ny stacked x_right y_ref anchor} {
+    set first [mim_unit ${name}_0_0 cap_mim_m3_1 $W $L]
+    set pitch_x [expr {[dict get $first right] - [dict get $first left]}]
+    set height [expr {[dict get $first top] - [dict get $first bottom]}]
+    set shift 0
+    if {$stacked} {
+        set upper [mim_unit ${name}_0_0_s cap_mim_m3_2 $W $L]
+        set shift [expr {[dict get $upper right] - [dict get $first tab_left] + [U 0.3]}]
+        set pitch_x [expr {max($pitch_x, [dict get $first tab_right] + [U 0.3] + $shift - [dict get $upper left])}]
+        set height [expr {max($height, [dict get $upper top] - [dict get $upper bottom])}]
+    }
+    set pitch_y [expr {$height + [U 1.0]}]
+    set x0 [expr {$x_right - [dict get $first right] - ($nx - 1) * $pitch_x}]
+    if {$anchor eq "mid"} {
+        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y / 2}]
+    } else {
+        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y - $height / 2}]
+    }
+    set strap_half [expr {min([U 5.0], ([dict get $first cap_right] - [dict get $first cap_left]) / 3)}]
+    set cap_mid [expr {([dict get $first cap_left] + [dict get $first cap_right]) / 2}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set cx [expr {$x0 + $i * $pitch_x}]
+            set cy [expr {$y0 + $j * $pitch_y}]
+            if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j} cap_mim_m3_1 $W $L }
+            place ${name}_${i}_${j} $cx $cy
+            if {$stacked} {
+                if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j}_s cap_mim_m3_2 $W $L }
+                place ${name}_${i}_${j}_s [expr {$cx - $shift}] $cy
+            }
+        }
+    }
+    set x_last [expr {$x0 + ($nx - 1) * $pitch_x}]
+    set y_last [expr {$y0 + ($ny - 1) * $pitch_y}]
+    set left   [expr {$x0 + [dict get $first left]}]
+    set right  [expr {$x_last + [dict get $first right]}]
+    set bottom [expr {$y0 - $height / 2}]
+    set top    [expr {$y_last + $height / 2}]
+
+    # metal3 sheet
+    rect metal3 $left [expr {$y0 + [dict get $first bottom]}] $right [expr {$y_last + [dict get $first top]}]
+
+    # metal4 plates up each column to the bar
+    set bar_bottom [expr {$top + [U 1.0]}]
+    set bar_top [expr {$bar_bottom + [U 3.0]}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set cx [expr {$x0 + $i * $pitch_x + $cap_mid}]
+        rect metal4 [expr {$cx - $strap_half}] [expr {$y0 + [dict get $first cap_top] - [U 0.5]}] [expr {$cx + $strap_half}] $bar_bottom
+    }
+    rect metal4 [expr {$x0 + [dict get $first cap_left]}] $bar_bottom [expr {$right + [U 5.0]}] $bar_top
+
+    # stacked top plates down each column to the metal5 bar, and onto metal3
+    if {$stacked} {
+        set low_top [expr {$bottom - [U 0.5]}]
+        set low_bottom [expr {$low_top - [U 2.0]}]
+        set mid5 [expr {([dict get $upper cap_left] + [dict get $upper cap_right]) / 2 - $shift}]
+        for {set i 0} {$i < $nx} {incr i} {
+            set cx [expr {$x0 + $i * $pitch_x + $mid5}]
+            rect metal5 [expr {$cx - $strap_half}] $low_bottom [expr {$cx + $strap_half}] [expr {$y_last + [dict get $upper cap_top] - [U 0.5]}]
+        }
+        rect metal5 $left $low_bottom $right $low_top
+        rect metal4 $left $low_bottom $right $low_top
+        rect metal3 $left $low_bottom $right [expr {$y0 + [dict get $first bottom]}]
+        rect via3 [expr {$left + [U 0.2]}] [expr {$low_bottom + [U 0.2]}] [expr {$right - [U 0.2]}] [expr {$low_top - [U 0.2]}]
+        rect via4 [expr {$left + [U 0.3]}] [expr {$low_bottom + [U 0.3]}] [expr {$right - [U 0.3]}] [expr {$low_top - [U 0.3]}]
+        set bottom $low_bottom
+    }
+    return [dict create left $left right $right bottom $bottom top $top \
+        bar_bottom $bar_bottom bar_top $bar_top cap_mid [expr {$x0 + $cap_mid}] strap_half $strap_half \
+        cap_top [expr {$y_last + [dict get $first cap_top]}] sites [expr {$nx * $ny}]]
+}
+
+set tracks_left [expr {$rail_left - [U 2.0]}]
+foreach {name W L nx ny stacked top bottom} $mims { dict set mim $name [list $W $L $nx $ny $stacked $top $bottom] }
+
+# CS2, where there is one, below the channel, left of the rails
+set cf1_right [expr {$tracks_left - [U 6.0]}]
+if {[dict exists $mim CS2]} {
+    lassign [dict get $mim CS2] W L nx ny stacked top bottom
+    set cs2 [mim_array CS2 $W $L $nx $ny $stacked [expr {$tracks_left - [U 6.0]}] [expr {$channel_bottom - [U 8.0]}] top]
+    set cf1_right [expr {[dict get $cs2 left] - [U 8.0]}]
+
+    # top plate up in metal4, bottom plate up in metal3
+    lassign [track_y $top] t1 t2
+    set x_top [dict get $cs2 cap_mid]
+    set half [dict get $cs2 strap_half]
+    rect metal4 [expr {$x_top - $half}] [dict get $cs2 cap_top] [expr {$x_top + $half}] $t2
+    rect via3 [expr {$x_top - $half}] [expr {$t1 + [U 0.07]}] [expr {$x_top + $half}] [expr {$t2 - [U 0.07]}]
+    reach $top [expr {$x_top - $half}]
+    lassign [track_y $bottom] b1 b2
+    set x_bottom [expr {[dict get $cs2 left] + [U 2.0]}]
+    rect metal3 [expr {$x_bottom - [U 1.0]}] [dict get $cs2 top] [expr {$x_bottom + [U 1.0]}] $b2
+    reach $bottom [expr {$x_bottom - [U 1.0]}]
+}
+
+# CF1 centred on the channel: metal3 straight onto its track, metal4 from the bar
+lassign [dict get $mim CF1] W L nx ny stacked top bottom
+set cf1 [mim_array CF1 $W $L $nx $ny $stacked $cf1_right [expr {($channel_bottom + $channel_top) / 2}] mid]
 reach $bottom [expr {[dict get $cf1 right] - [U 1.0]}]
 set x_top [expr {[dict get $cf1 right] + [U 4.0]}]
 lassign [track_y $top] t1 t2
 rect metal4 [expr {$x_top - [U 0.5]}] $t1 [expr {$x_top + [U 0.5]}] [dict get $cf1 bar_top]
 rect via3 [expr {$x_top - [U 0.5]}] [expr {$t1 + [U 0.07]}] [expr {$x_top + [U 0.5]}] [expr {$t2 - [U 0.07]}]
 reach $top [expr {$x_top - [U 0.5]}]
-
-# CS2: top plate up in metal4, bottom plate up in metal3
-lassign [dict get $mim CS2] W L nx ny top bottom
-lassign [track_y $top] t1 t2
-set x_top [dict get $cs2 cap_mid]
-set half [dict get $cs2 strap_half]
-rect metal4 [expr {$x_top - $half}] [dict get $cs2 cap_top] [expr {$x_top + $half}] $t2
-rect via3 [expr {$x_top - $half}] [expr {$t1 + [U 0.07]}] [expr {$x_top + $half}] [expr {$t2 - [U 0.07]}]
-reach $top [expr {$x_top - $half}]
-lassign [track_y $bottom] b1 b2
-set x_bottom [expr {[dict get $cs2 left] + [U 2.0]}]
-rect metal3 [expr {$x_bottom - [U 1.0]}] [dict get $cs2 top] [expr {$x_bottom + [U 1.0]}] $b2
-reach $bottom [expr {$x_bottom - [U 1.0]}]
 
 # p-tap mesh under CF1: its metal3 plate couples to the substrate, whose
 # return must not wander. Stripes every 10 um join a metal1 spine that drops

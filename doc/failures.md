@@ -65,3 +65,17 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Two spellings of noise contributions.** ngspice names a MOS device's output noise onoise.DEVICE and its sources onoise.DEVICE.SOURCE, but a resistor's onoise_DEVICE and onoise_DEVICE_SOURCE. Fix: the noise post accepts both separators, sums the sources of each schematic instance and fails unless the shares add up to the total within 1%.
 
 **CI found no PDK under a plain environment.** Under `env -i` with a plain PATH the clone has no PDK_ROOT, so `.ci/run` stopped before building. Fix: it defaults to the image's `/opt/pdk` and still checks that sky130A is there.
+
+## 6. Layout
+
+**Stacked Cf1 could not be drawn with the kit's generators.** A cap_mim_m3_2 placed over each cap_mim_m3_1 fails cap2m.8 (the via4 contact of the upper capacitor must not cross the via3 contact of the lower one) unless both contacts coincide, and where they coincide the upper unit's metal4 plate covers the lower unit's metal4 tab, which carries the lower metal3 plate, and shorts the two nodes. Shifting the upper unit 1.6 µm clears the tab but then the contacts cross, and cap2m.11 and met5.2 fail against the neighbours. Fix: Cf1 stays a single layer of cap_mim_m3_1 units, and its plate is carried in the schematic and extracted.
+
+**A second device with the same parameters was not placed.** The generator names its cell by a hash of the parameters and, when asked for the same parameters again, placed no new instance, so every second identical device was missing. Fix: each device gets a tag parameter of its own, which makes its cell unique.
+
+**Stubs of neighbouring devices overlapped.** Devices were spaced by a fixed margin, so the wide drain stub of MC1 and the source stub of M2 merged and shorted D1 to S2 and, through the pfet row, to VDD. Fix: each device's margin includes its own stub widths.
+
+**Cut regions that partly overlap.** Where a bus strap and a stub strap each carried a via2 region and the regions overlapped in an L, Magic filled each tile with its own grid of cuts, which broke via2 spacing by thousands. Fix: every strap takes an explicit cut region, and stubs start their cuts clear of the bus they leave.
+
+**Via on a track's edge.** Vias drawn to a track's full height left the metal3 enclosure at zero where the track ended, and small landings broke the metal3 minimum area. Fix: vias are inset from the track's edges, tracks reach 0.1 µm past their last via, and landings are at least 0.5 µm square.
+
+**Long stubs under a tall resistor.** With rows centred, the 89 µm RST set the lower row's height and every nfet stub ran about 45 µm of metal2 to the channel, several ohms in M1's source and more than 20% of Rs2 in M2's. Fix: rows are aligned on their edges towards the channel, and the lower row's buses and stubs carry metal3 in parallel (metal4 too for S2).
