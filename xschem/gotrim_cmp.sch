@@ -7,7 +7,7 @@ S {}
 E {}
 T {==============================================
 gotrim_cmp.sch
-StrongARM comparator with SR latch and clock gate
+Preamplifier, StrongARM, SR latch and clock gate
 ==============================================} 0 -320 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 -120 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -80 0 0 {name=p2 lab=VSS}
@@ -25,13 +25,13 @@ T {Current-limited tail lowers the pair overdrive, 2.9 ns at ss} 380 -40 0 0 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 820 -80 0 0 {name=MINP W=24 L=0.5 nf=6 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -110 0 0 {name=l_MINP_0 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 840 -50 0 0 {name=l_MINP_1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 800 -80 0 0 {name=l_MINP_2 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 800 -80 0 0 {name=l_MINP_2 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 840 -80 2 0 {name=l_MINP_3 sig_type=std_logic lab=VSS}
 T {12 um2 a side for a pair offset sigma of 1.5 mV} 900 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -80 0 0 {name=MINN W=24 L=0.5 nf=6 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -110 0 0 {name=l_MINN_0 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1360 -50 0 0 {name=l_MINN_1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1320 -80 0 0 {name=l_MINN_2 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1320 -80 0 0 {name=l_MINN_2 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1360 -80 2 0 {name=l_MINN_3 sig_type=std_logic lab=VSS}
 T {Matched to MINP in a common-centroid pair} 1420 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -80 0 0 {name=MNLN W=8 L=0.5 nf=2 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
@@ -274,3 +274,73 @@ C {devices/lab_pin.sym} 1360 1950 0 0 {name=l_MPGD_1 sig_type=std_logic lab=gclk
 C {devices/lab_pin.sym} 1320 1920 0 0 {name=l_MPGD_2 sig_type=std_logic lab=gclkb}
 C {devices/lab_pin.sym} 1360 1920 2 0 {name=l_MPGD_3 sig_type=std_logic lab=VDD}
 T {Sub-ns gated rise at ss} 1420 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2120 0 0 {name=MAIP W=40 L=1 nf=8 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2090 0 0 {name=l_MAIP_0 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 320 2150 0 0 {name=l_MAIP_1 sig_type=std_logic lab=atail}
+C {devices/lab_pin.sym} 280 2120 0 0 {name=l_MAIP_2 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 2120 2 0 {name=l_MAIP_3 sig_type=std_logic lab=VSS}
+T {40 um2 a side, pair offset sigma near 1 mV} 380 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2120 0 0 {name=MAIN W=40 L=1 nf=8 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2090 0 0 {name=l_MAIN_0 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 840 2150 0 0 {name=l_MAIN_1 sig_type=std_logic lab=atail}
+C {devices/lab_pin.sym} 800 2120 0 0 {name=l_MAIN_2 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 840 2120 2 0 {name=l_MAIN_3 sig_type=std_logic lab=VSS}
+T {Matched to MAIP} 900 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1340 2120 0 0 {name=RALP L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 2090 0 0 {name=l_RALP_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 2150 0 0 {name=l_RALP_1 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1320 2120 0 0 {name=l_RALP_2 sig_type=std_logic lab=VSS}
+T {Load sets a gain near 5 and the latch's input level} 1380 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1860 2120 0 0 {name=RALN L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 2090 0 0 {name=l_RALN_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1860 2150 0 0 {name=l_RALN_1 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 1840 2120 0 0 {name=l_RALN_2 sig_type=std_logic lab=VSS}
+T {Matched to RALP} 1900 2160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2320 0 0 {name=MAT W=80 L=1 nf=16 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2290 0 0 {name=l_MAT_0 sig_type=std_logic lab=atail}
+C {devices/lab_pin.sym} 320 2350 0 0 {name=l_MAT_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 2320 0 0 {name=l_MAT_2 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 320 2320 2 0 {name=l_MAT_3 sig_type=std_logic lab=VSS}
+T {Twice the bias diode} 380 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2320 0 0 {name=MAD W=40 L=1 nf=8 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2290 0 0 {name=l_MAD_0 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 840 2350 0 0 {name=l_MAD_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 2320 0 0 {name=l_MAD_2 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 840 2320 2 0 {name=l_MAD_3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2320 0 0 {name=MAS W=2 L=0.15 nf=1 model=pfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2290 0 0 {name=l_MAS_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1360 2350 0 0 {name=l_MAS_1 sig_type=std_logic lab=atop}
+C {devices/lab_pin.sym} 1320 2320 0 0 {name=l_MAS_2 sig_type=std_logic lab=enn}
+C {devices/lab_pin.sym} 1360 2320 2 0 {name=l_MAS_3 sig_type=std_logic lab=VDD}
+T {Opens the bias branch when EN is low, no threshold in series} 1420 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 2320 0 0 {name=MAO W=0.42 L=0.15 nf=1 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 2290 0 0 {name=l_MAO_0 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 1880 2350 0 0 {name=l_MAO_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 2320 0 0 {name=l_MAO_2 sig_type=std_logic lab=enn}
+C {devices/lab_pin.sym} 1880 2320 2 0 {name=l_MAO_3 sig_type=std_logic lab=VSS}
+T {Holds the tail off when EN is low} 1940 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2520 0 0 {name=MAEP W=0.84 L=0.15 nf=1 model=pfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2490 0 0 {name=l_MAEP_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 2550 0 0 {name=l_MAEP_1 sig_type=std_logic lab=enn}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=l_MAEP_2 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 320 2520 2 0 {name=l_MAEP_3 sig_type=std_logic lab=VDD}
+T {Minimum logic size} 380 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2520 0 0 {name=MAEN W=0.42 L=0.15 nf=1 model=nfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 840 2490 0 0 {name=l_MAEN_0 sig_type=std_logic lab=enn}
+C {devices/lab_pin.sym} 840 2550 0 0 {name=l_MAEN_1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 2520 0 0 {name=l_MAEN_2 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 840 2520 2 0 {name=l_MAEN_3 sig_type=std_logic lab=VSS}
+T {Minimum logic size} 900 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1340 2520 0 0 {name=RAB0 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 2490 0 0 {name=l_RAB0_0 sig_type=std_logic lab=atop}
+C {devices/lab_pin.sym} 1340 2550 0 0 {name=l_RAB0_1 sig_type=std_logic lab=ab1}
+C {devices/lab_pin.sym} 1320 2520 0 0 {name=l_RAB0_2 sig_type=std_logic lab=VSS}
+T {Bias resistor in series segments, load type, so the load drop tracks VDD - Vgs} 1380 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1860 2520 0 0 {name=RAB1 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 2490 0 0 {name=l_RAB1_0 sig_type=std_logic lab=ab1}
+C {devices/lab_pin.sym} 1860 2550 0 0 {name=l_RAB1_1 sig_type=std_logic lab=ab2}
+C {devices/lab_pin.sym} 1840 2520 0 0 {name=l_RAB1_2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 2720 0 0 {name=RAB2 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2690 0 0 {name=l_RAB2_0 sig_type=std_logic lab=ab2}
+C {devices/lab_pin.sym} 300 2750 0 0 {name=l_RAB2_1 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 280 2720 0 0 {name=l_RAB2_2 sig_type=std_logic lab=VSS}
