@@ -13,6 +13,12 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .endc
 .include include/search.ctl
 
+* threshold difference of the comparator's preamplifier pair in this sample
+.control
+let preamp_offset_mv = 1000 * (@m.xdut.xcmp.xmaip.msky130_fd_pr__nfet_01v8[delvto] - @m.xdut.xcmp.xmain.msky130_fd_pr__nfet_01v8[delvto])
+print preamp_offset_mv
+.endc
+
 .control
 set fwd_file = cal_fwd.raw
 set rev_file = cal_rev.raw
