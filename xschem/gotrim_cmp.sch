@@ -307,6 +307,7 @@ C {devices/lab_pin.sym} 840 2290 0 0 {name=l_MAD_0 sig_type=std_logic lab=abias}
 C {devices/lab_pin.sym} 840 2350 0 0 {name=l_MAD_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 2320 0 0 {name=l_MAD_2 sig_type=std_logic lab=abias}
 C {devices/lab_pin.sym} 840 2320 2 0 {name=l_MAD_3 sig_type=std_logic lab=VSS}
+T {Wide, so its Vgs and the tail current move little at ss} 900 2360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 2320 0 0 {name=MAS W=2 L=0.15 nf=1 model=pfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2290 0 0 {name=l_MAS_0 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1360 2350 0 0 {name=l_MAS_1 sig_type=std_logic lab=atop}

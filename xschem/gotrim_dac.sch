@@ -26,14 +26,14 @@ C {lab_pin.sym} 840 -30 0 1 {name=l14 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 840 30 0 1 {name=l15 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 820 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {IREF x RB adds to Vsd of the sources} 880 -60 0 0 0.2 0.2 {}
-T {fixed part, ten units} -80 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MSF L=0.25 W=4.5 nf=1 mult=10 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed part, nine units} -80 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MSF L=0.25 W=5.1 nf=1 mult=9 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l20 sig_type=std_logic lab=YF}
 C {lab_pin.sym} 20 310 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 340 0 0 {name=l22 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 20 340 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {unit 11 uA, span for the crossings and mismatch} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MCF L=0.15 W=4.5 nf=1 mult=10 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unit 12 uA, span for the crossings and mismatch} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MCF L=0.15 W=5.1 nf=1 mult=9 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l26 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 440 310 0 1 {name=l27 sig_type=std_logic lab=YF}
 C {lab_pin.sym} 400 340 0 0 {name=l28 sig_type=std_logic lab=IREF}
@@ -94,19 +94,19 @@ C {lab_pin.sym} 440 1330 0 1 {name=l82 sig_type=std_logic lab=CX0}
 C {lab_pin.sym} 440 1390 0 1 {name=l83 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 400 1360 0 0 {name=l84 sig_type=std_logic lab=DN0}
 C {lab_pin.sym} 440 1360 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1360 0 0 {name=MS0 L=0.25 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1360 0 0 {name=MS0 L=0.25 W=5.1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1390 0 1 {name=l87 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 860 1330 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1360 0 0 {name=l89 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 860 1360 0 1 {name=l90 sig_type=std_logic lab=VDD}
 T {1 units} 900 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1360 0 0 {name=MC0 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1360 0 0 {name=MC0 L=0.15 W=5.1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1390 0 1 {name=l93 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 1330 0 1 {name=l94 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1240 1360 0 0 {name=l95 sig_type=std_logic lab=CG0}
 C {lab_pin.sym} 1280 1360 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {cascode and switch, steers to IB} 1320 1300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1360 0 0 {name=MX0 L=0.15 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1360 0 0 {name=MX0 L=0.15 W=5.1 nf=1 mult=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1390 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 1330 0 1 {name=l100 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 1660 1360 0 0 {name=l101 sig_type=std_logic lab=CX0}
@@ -156,19 +156,19 @@ C {lab_pin.sym} 440 2010 0 1 {name=l144 sig_type=std_logic lab=CX1}
 C {lab_pin.sym} 440 2070 0 1 {name=l145 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 400 2040 0 0 {name=l146 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 440 2040 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2040 0 0 {name=MS1 L=0.25 W=4.5 nf=1 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2040 0 0 {name=MS1 L=0.25 W=5.1 nf=1 mult=2 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2070 0 1 {name=l149 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 860 2010 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 2040 0 0 {name=l151 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 860 2040 0 1 {name=l152 sig_type=std_logic lab=VDD}
 T {2 units} 900 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2040 0 0 {name=MC1 L=0.15 W=4.5 nf=1 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2040 0 0 {name=MC1 L=0.15 W=5.1 nf=1 mult=2 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2070 0 1 {name=l155 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 2010 0 1 {name=l156 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1240 2040 0 0 {name=l157 sig_type=std_logic lab=CG1}
 C {lab_pin.sym} 1280 2040 0 1 {name=l158 sig_type=std_logic lab=VDD}
 T {cascode and switch, steers to IB} 1320 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2040 0 0 {name=MX1 L=0.15 W=4.5 nf=1 mult=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2040 0 0 {name=MX1 L=0.15 W=5.1 nf=1 mult=2 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2070 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 2010 0 1 {name=l162 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1660 2040 0 0 {name=l163 sig_type=std_logic lab=CX1}
@@ -218,19 +218,19 @@ C {lab_pin.sym} 440 2690 0 1 {name=l206 sig_type=std_logic lab=CX2}
 C {lab_pin.sym} 440 2750 0 1 {name=l207 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 400 2720 0 0 {name=l208 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 440 2720 0 1 {name=l209 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2720 0 0 {name=MS2 L=0.25 W=4.5 nf=1 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2720 0 0 {name=MS2 L=0.25 W=5.1 nf=1 mult=4 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2750 0 1 {name=l211 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 860 2690 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 2720 0 0 {name=l213 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 860 2720 0 1 {name=l214 sig_type=std_logic lab=VDD}
 T {4 units} 900 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2720 0 0 {name=MC2 L=0.15 W=4.5 nf=1 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2720 0 0 {name=MC2 L=0.15 W=5.1 nf=1 mult=4 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2750 0 1 {name=l217 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 2690 0 1 {name=l218 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1240 2720 0 0 {name=l219 sig_type=std_logic lab=CG2}
 C {lab_pin.sym} 1280 2720 0 1 {name=l220 sig_type=std_logic lab=VDD}
 T {cascode and switch, steers to IB} 1320 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2720 0 0 {name=MX2 L=0.15 W=4.5 nf=1 mult=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2720 0 0 {name=MX2 L=0.15 W=5.1 nf=1 mult=4 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2750 0 1 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 2690 0 1 {name=l224 sig_type=std_logic lab=Y3}
 C {lab_pin.sym} 1660 2720 0 0 {name=l225 sig_type=std_logic lab=CX2}
@@ -280,19 +280,19 @@ C {lab_pin.sym} 440 3370 0 1 {name=l268 sig_type=std_logic lab=CX3}
 C {lab_pin.sym} 440 3430 0 1 {name=l269 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 400 3400 0 0 {name=l270 sig_type=std_logic lab=DN3}
 C {lab_pin.sym} 440 3400 0 1 {name=l271 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3400 0 0 {name=MS3 L=0.25 W=4.5 nf=1 mult=8 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3400 0 0 {name=MS3 L=0.25 W=5.1 nf=1 mult=8 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 3430 0 1 {name=l273 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 860 3370 0 1 {name=l274 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 3400 0 0 {name=l275 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 860 3400 0 1 {name=l276 sig_type=std_logic lab=VDD}
 T {8 units} 900 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3400 0 0 {name=MC3 L=0.15 W=4.5 nf=1 mult=8 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3400 0 0 {name=MC3 L=0.15 W=5.1 nf=1 mult=8 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 3430 0 1 {name=l279 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 3370 0 1 {name=l280 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1240 3400 0 0 {name=l281 sig_type=std_logic lab=CG3}
 C {lab_pin.sym} 1280 3400 0 1 {name=l282 sig_type=std_logic lab=VDD}
 T {cascode and switch, steers to IB} 1320 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3400 0 0 {name=MX3 L=0.15 W=4.5 nf=1 mult=8 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 3400 0 0 {name=MX3 L=0.15 W=5.1 nf=1 mult=8 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3430 0 1 {name=l285 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 3370 0 1 {name=l286 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1660 3400 0 0 {name=l287 sig_type=std_logic lab=CX3}
@@ -342,19 +342,19 @@ C {lab_pin.sym} 440 4050 0 1 {name=l330 sig_type=std_logic lab=CX4}
 C {lab_pin.sym} 440 4110 0 1 {name=l331 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 400 4080 0 0 {name=l332 sig_type=std_logic lab=DN4}
 C {lab_pin.sym} 440 4080 0 1 {name=l333 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 4080 0 0 {name=MS4 L=0.25 W=4.5 nf=1 mult=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 4080 0 0 {name=MS4 L=0.25 W=5.1 nf=1 mult=16 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 4110 0 1 {name=l335 sig_type=std_logic lab=Y5}
 C {lab_pin.sym} 860 4050 0 1 {name=l336 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 4080 0 0 {name=l337 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 860 4080 0 1 {name=l338 sig_type=std_logic lab=VDD}
 T {16 units} 900 4020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 4080 0 0 {name=MC4 L=0.15 W=4.5 nf=1 mult=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 4080 0 0 {name=MC4 L=0.15 W=5.1 nf=1 mult=16 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 4110 0 1 {name=l341 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 4050 0 1 {name=l342 sig_type=std_logic lab=Y5}
 C {lab_pin.sym} 1240 4080 0 0 {name=l343 sig_type=std_logic lab=CG4}
 C {lab_pin.sym} 1280 4080 0 1 {name=l344 sig_type=std_logic lab=VDD}
 T {cascode and switch, steers to IB} 1320 4020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 4080 0 0 {name=MX4 L=0.15 W=4.5 nf=1 mult=16 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 4080 0 0 {name=MX4 L=0.15 W=5.1 nf=1 mult=16 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 4110 0 1 {name=l347 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 4050 0 1 {name=l348 sig_type=std_logic lab=Y5}
 C {lab_pin.sym} 1660 4080 0 0 {name=l349 sig_type=std_logic lab=CX4}

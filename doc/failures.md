@@ -34,6 +34,10 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **IDIV switch could not pass.** A series nfet switch on IDIV could not conduct at ss with the pin near 1.0 V. Fix: a pull-down turns the sensor off.
 
+**DAC span too narrow for mismatch at ff_low_vdd.** With IB = 10 µA·(12 + code), ff_low_vdd settled at code 29, and 14 of 30 mismatch samples there reached code 31. Two causes added up. The comparator's kickback pushed every decision towards 1, about five codes at ff_low_vdd (the static trip lies at code 24), and the sensor's mismatch spreads the trip current there by 9% (σ 32 µA about 359 µA, 289 to 414 µA over 30 samples with an ideal bias current). Fix: the preamplifier of section 3 removes the push, and the DAC unit grows to W = 5.1 µm (about 11.6 µA) over a fixed part of nine units, so IB runs from about 105 µA at code 0 to about 470 µA at code 30 at ff_low_vdd.
+
+**LSB above 0.3 dB at ss.** S21 rises by about 5.3 dB per unit of ln(IB) near 160 µA at ss, so the step above ss's code must stay under 5.6% of IB to keep 0.3 dB. A linear 5-bit DAC cannot do that and also span the 3.1:1 that the crossings and ff_low_vdd's mismatch need, since the first asks for Iu ≤ 9 µA and the second for Iu·(K + 30) ≥ 440 µA with Iu·(K + 2) ≤ 141 µA. The old DAC already gave 0.33 dB there. Not fixed: the span was given priority and the step at ss is about 0.37 dB. A sixth bit, or finer steps at low codes, would meet both.
+
 ## 3. Comparator and logic
 
 **Comparator kickback read as a decision.** In the whole circuit every decision was 1. TAP hangs from a 10 kΩ string and SNS from 1.25 kΩ, so the StrongARM's kickback pulled TAP down by 180 mV during evaluation while SNS barely moved. Fix: 1 pF of cap_mim_m3_1 on each of SNS and TAP to VDD, so the kickback stays common mode.
@@ -42,8 +46,14 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **vlnggen output name.** vlnggen names the shared object after a source ending in `.v`, so SystemVerilog sources gave a hidden file with no base name. Fix: the build script cleans its folder, expects one shared object and renames it.
 
+**Kickback moved the calibration threshold with history.** The StrongARM kicked SNS (285 Ω of R_sense) and TAP (10 kΩ of string) by tens of millivolts before it resolved, and the two sources recover at different rates, so the decision followed the kick. The search's threshold moved by 1 to 2 LSB with the previous decision, and at ff_low_vdd the search settled five codes above the static trip. Fix: a resistively loaded nfet pair with a gain of about 5 drives the StrongARM, so the kick lands on two equal 12.5 kΩ loads and stays common mode. The cmp bench finds the threshold within 0.25 mV of zero after either decision at every corner and crossing.
+
+**Preamplifier starved at ss.** The first bias branch had an nfet enable switch in series with a narrow diode, so at ss, 1.62 V and −40 °C the switch was nearly off and the tail carried 10 µA instead of 37 µA, with a gain of 1.8. Fix: a pfet switch at the top of the bias resistor and a 40/1 diode in weak inversion, which hold the tail at 29 to 53 µA and the gain at 3.8 to 6.4 over every corner and crossing.
+
 ## 4. Benches
 
 **Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
 
 **Startup error from the analyser's blocks.** The start-up bench first kept the analyser's 1 µF port blocks, which charge far more slowly than the ramp, so ff read 1.3% of bias error. Fix: the start-up bench couples the ports through 1 nF, as the application does.
+
+**Bisection state lost between transients.** In the cmp bench, vectors made with let vanished after each tran, because every analysis opens a new plot, and the loop's bounds read as empty. Fix: the loop keeps its state in control variables (set) and reads them back with $.
