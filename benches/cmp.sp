@@ -2,12 +2,11 @@
 * ----------------------------------------------------------------------------
 * cmp.sp  comparator threshold, decision time and preamplifier headroom
 * ----------------------------------------------------------------------------
-* The inputs copy the sensor's own source networks: R_sense (eight 1p41
-* units of L 8.7 um in parallel) on SNS, the four-unit TAP string on TAP,
-* and 1 pF of MIM from each to VDD. Both sit at VDD - 0.2 V, the drop that
-* the sensor gives near its trip, set by ideal Thevenin sources behind the
-* resistors. The input difference is applied on the SNS side, as the code
-* steps move SNS and leave TAP alone.
+* The inputs see the sensor's own source networks (R_sense's eight units in
+* parallel on SNS, the four-unit TAP string on TAP, 1 pF of MIM from each to
+* VDD). Ideal Thevenin sources behind the resistors hold both at VDD - 0.2 V,
+* the sensor's drop near its trip. The difference is applied on SNS alone,
+* since a code step moves SNS and leaves TAP.
 
 .param vdd=1.8
 
