@@ -332,16 +332,22 @@ C {devices/lab_pin.sym} 840 2550 0 0 {name=l_MAEN_1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 2520 0 0 {name=l_MAEN_2 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 840 2520 2 0 {name=l_MAEN_3 sig_type=std_logic lab=VSS}
 T {Minimum logic size} 900 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1340 2520 0 0 {name=RAB0 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1340 2490 0 0 {name=l_RAB0_0 sig_type=std_logic lab=atop}
-C {devices/lab_pin.sym} 1340 2550 0 0 {name=l_RAB0_1 sig_type=std_logic lab=ab1}
-C {devices/lab_pin.sym} 1320 2520 0 0 {name=l_RAB0_2 sig_type=std_logic lab=VSS}
-T {Bias resistor in series segments, load type, so the load drop tracks VDD - Vgs} 1380 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1860 2520 0 0 {name=RAB1 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1860 2490 0 0 {name=l_RAB1_0 sig_type=std_logic lab=ab1}
-C {devices/lab_pin.sym} 1860 2550 0 0 {name=l_RAB1_1 sig_type=std_logic lab=ab2}
-C {devices/lab_pin.sym} 1840 2520 0 0 {name=l_RAB1_2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 2720 0 0 {name=RAB2 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 2690 0 0 {name=l_RAB2_0 sig_type=std_logic lab=ab2}
-C {devices/lab_pin.sym} 300 2750 0 0 {name=l_RAB2_1 sig_type=std_logic lab=abias}
-C {devices/lab_pin.sym} 280 2720 0 0 {name=l_RAB2_2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 2520 0 0 {name=MPK W=0.42 L=4 nf=1 model=pfet_01v8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 2490 0 0 {name=l_MPK_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1360 2550 0 0 {name=l_MPK_1 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1320 2520 0 0 {name=l_MPK_2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1360 2520 2 0 {name=l_MPK_3 sig_type=std_logic lab=VDD}
+T {About 1 uA on qb, so a failed gmin step cannot leave the latch at mid-rail} 1420 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1860 2520 0 0 {name=RAB0 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1860 2490 0 0 {name=l_RAB0_0 sig_type=std_logic lab=atop}
+C {devices/lab_pin.sym} 1860 2550 0 0 {name=l_RAB0_1 sig_type=std_logic lab=ab1}
+C {devices/lab_pin.sym} 1840 2520 0 0 {name=l_RAB0_2 sig_type=std_logic lab=VSS}
+T {Bias resistor in series segments, load type, so the load drop tracks VDD - Vgs} 1900 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 2720 0 0 {name=RAB1 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 2690 0 0 {name=l_RAB1_0 sig_type=std_logic lab=ab1}
+C {devices/lab_pin.sym} 300 2750 0 0 {name=l_RAB1_1 sig_type=std_logic lab=ab2}
+C {devices/lab_pin.sym} 280 2720 0 0 {name=l_RAB1_2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 2720 0 0 {name=RAB2 L=18.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 2690 0 0 {name=l_RAB2_0 sig_type=std_logic lab=ab2}
+C {devices/lab_pin.sym} 820 2750 0 0 {name=l_RAB2_1 sig_type=std_logic lab=abias}
+C {devices/lab_pin.sym} 800 2720 0 0 {name=l_RAB2_2 sig_type=std_logic lab=VSS}
