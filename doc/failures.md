@@ -50,6 +50,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Preamplifier starved at ss.** The first bias branch had an nfet enable switch in series with a narrow diode, so at ss, 1.62 V and −40 °C the switch was nearly off and the tail carried 10 µA instead of 37 µA, with a gain of 1.8. Fix: a pfet switch at the top of the bias resistor and a 40/1 diode in weak inversion, which hold the tail at 29 to 53 µA and the gain at 3.8 to 6.4 over every corner and crossing.
 
+**Output latch left at mid-rail by the operating point.** In the mismatch run at ss, sample 17 hung in the search. Dynamic gmin stepping failed at a trial code, true gmin stepping then settled the SR latch at its symmetric point (q and qb near 0.7 V), and the next one-clock transient crawled at 3 ps steps. With the old comparator the same sample had landed on a rail by chance, and a second node set on qb in the fixture still left sample 9 at mid-rail. Fix: a weak pfet (0.42/4, about 1 µA) pulls qb up, so the gmin path leads to one state. The StrongARM's set and reset overpower it within the clock's high phase.
+
 ## 4. Benches
 
 **Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
