@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **IDIV switch could not pass.** A series nfet switch on IDIV could not conduct at ss with the pin near 1.0 V. Fix: a pull-down turns the sensor off.
 
-**DAC span too narrow for mismatch at ff_low_vdd.** With IB = 10 µA·(12 + code), ff_low_vdd settled at code 29, and 14 of 30 mismatch samples there reached code 31. Two causes added up. The comparator's kickback pushed every decision towards 1, about five codes at ff_low_vdd (the static trip lies at code 24), and the sensor's mismatch spreads the trip current there by 9% (σ 32 µA about 359 µA, 289 to 414 µA over 30 samples with an ideal bias current). Fix: the preamplifier of section 3 removes the push, and the DAC unit grows to W = 5.1 µm (about 11.6 µA) over a fixed part of nine units, so IB runs from about 107 µA at code 0 to about 470 µA at code 30 at ff_low_vdd. The 30 samples there now settle at codes 13 to 27.
+**DAC span too narrow for mismatch at ff_low_vdd.** With IB = 10 µA·(12 + code), ff_low_vdd settled at code 29, and 14 of 30 mismatch samples there reached code 31. Two causes added up. The comparator's kickback pushed every decision towards 1, about five codes at ff_low_vdd (the static trip lies at code 24), and the sensor's mismatch spreads the trip current there by 9% (σ 32 µA about 359 µA, 289 to 414 µA over 30 samples with an ideal bias current). Fix: the preamplifier of section 3 removes the push, and the DAC unit grows to W = 5.1 µm (11.2 µA at ss, 11.8 µA at tt, 12.1 µA at ff_low_vdd) over a fixed part of nine units, so IB runs from 110 µA at code 0 to 472 µA at code 30 at ff_low_vdd. The 30 samples there now settle at codes 13 to 27.
 
 **LSB above 0.3 dB at ss.** S21 rises by about 5.3 dB per unit of ln(IB) near 160 µA at ss, so the step above ss's code must stay under 5.6% of IB to keep 0.3 dB. A linear 5-bit DAC cannot do that and also span the 3.1:1 that the crossings and ff_low_vdd's mismatch need, since the first asks for Iu ≤ 9 µA and the second for Iu·(K + 30) ≥ 440 µA with Iu·(K + 2) ≤ 141 µA. The old DAC already gave 0.33 dB there. Not fixed: the span was given priority, and the step above ss's code 5 is 0.34 dB (0.29 dB at ff_high_rc, 0.42 dB at the ff_cold_high_rc crossing). A sixth bit, or finer steps at low codes, would meet both.
 
