@@ -34,6 +34,10 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **IDIV switch could not pass.** A series nfet switch on IDIV could not conduct at ss with the pin near 1.0 V. Fix: a pull-down turns the sensor off.
 
+**DAC span too narrow for mismatch at ff_low_vdd.** With IB = 10 µA·(12 + code), ff_low_vdd settled at code 29, and 14 of 30 mismatch samples there reached code 31. Two causes added up. The comparator's kickback pushed every decision towards 1, about five codes at ff_low_vdd (the static trip lies at code 24), and the sensor's mismatch spreads the trip current there by 9% (σ 32 µA about 359 µA, 289 to 414 µA over 30 samples with an ideal bias current). Fix: the preamplifier of section 3 removes the push, and the DAC unit grows to W = 5.1 µm (11.2 µA at ss, 11.8 µA at tt, 12.1 µA at ff_low_vdd) over a fixed part of nine units, so IB runs from 110 µA at code 0 to 472 µA at code 30 at ff_low_vdd. The 30 samples there now settle at codes 13 to 27.
+
+**LSB above 0.3 dB at ss.** S21 rises by about 5.3 dB per unit of ln(IB) near 160 µA at ss, so the step above ss's code must stay under 5.6% of IB to keep 0.3 dB. A linear 5-bit DAC cannot do that and also span the 3.1:1 that the crossings and ff_low_vdd's mismatch need, since the first asks for Iu ≤ 9 µA and the second for Iu·(K + 30) ≥ 440 µA with Iu·(K + 2) ≤ 141 µA. The old DAC already gave 0.33 dB there. Not fixed: the span was given priority, and the step above ss's code 5 is 0.34 dB (0.29 dB at ff_high_rc, 0.42 dB at the ff_cold_high_rc crossing). A sixth bit, or finer steps at low codes, would meet both.
+
 ## 3. Comparator and logic
 
 **Comparator kickback read as a decision.** In the whole circuit every decision was 1. TAP hangs from a 10 kΩ string and SNS from 1.25 kΩ, so the StrongARM's kickback pulled TAP down by 180 mV during evaluation while SNS barely moved. Fix: 1 pF of cap_mim_m3_1 on each of SNS and TAP to VDD, so the kickback stays common mode.
@@ -41,6 +45,12 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Comparator offset.** The first sizing (tail 8/0.15, pair 16/0.5, latch nfets 4/0.15) had an offset sigma of about 6.4 mV, because the pair ran at high overdrive. Fix: a current-limited tail (1/0.3), latch nfets of 8/0.5 and a pair of 24/0.5 give about 2.3 mV, and the ss decision time rose from 0.8 to 3.5 ns.
 
 **vlnggen output name.** vlnggen names the shared object after a source ending in `.v`, so SystemVerilog sources gave a hidden file with no base name. Fix: the build script cleans its folder, expects one shared object and renames it.
+
+**Kickback moved the calibration threshold with history.** The StrongARM kicked SNS (285 Ω of R_sense) and TAP (10 kΩ of string) by tens of millivolts before it resolved, and the two sources recover at different rates, so the decision followed the kick. The search's threshold moved by 1 to 2 LSB with the previous decision, and at ff_low_vdd the search settled five codes above the static trip. Fix: a resistively loaded nfet pair with a gain of about 5 drives the StrongARM, so the kick lands on two equal 12.5 kΩ loads and stays common mode. The cmp bench finds the threshold within 0.25 mV of zero after either decision at every corner and crossing.
+
+**Preamplifier starved at ss.** The first bias branch had an nfet enable switch in series with a narrow diode, so at ss, 1.62 V and −40 °C the switch was nearly off and the tail carried 10 µA instead of 37 µA, with a gain of 1.8. Fix: a pfet switch at the top of the bias resistor and a 40/1 diode in weak inversion, which hold the tail at 29 to 53 µA and the gain at 3.8 to 6.4 over every corner and crossing.
+
+**Output latch left at mid-rail by the operating point.** In the mismatch run at ss, sample 17 hung in the search. Dynamic gmin stepping failed at a trial code, true gmin stepping then settled the SR latch at its symmetric point (q and qb near 0.7 V), and the next one-clock transient crawled at 3 ps steps. With the old comparator the same sample had landed on a rail by chance, and a second node set on qb in the fixture still left sample 9 at mid-rail. Fix: a weak pfet (0.42/4, about 1 µA) pulls qb up, so the gmin path leads to one state. The StrongARM's set and reset overpower it within the clock's high phase.
 
 ## 4. Benches
 
@@ -55,6 +65,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Values lost between analyses.** A `meas` result or `let` vector belongs to the plot of its analysis, so the next `tran` or `ac` made it invalid ("RHS invalid", "no such variable"). Fix: keep such values in shell variables (`set name = "$&name"`), as the search does.
 
 **IN settles slowly with the stated coupling.** With 6.8 nF at IN, the pin charges from zero at power-up through M1's gate bias resistor (about 5.7 µs), and stays more than 1 mV from its operating point until 36 µs after done at tt. The 9.5 µs transient had read power before that. Fix: the stated-coupling run lasts 70 µs, and cal fails if IN has not settled before the power window.
+
+**Bisection state lost between transients.** In the cmp bench, vectors made with let vanished after each tran, because every analysis opens a new plot, and the loop's bounds read as empty. Fix: the loop keeps its state in control variables (set) and reads them back with $.
 
 ## 5. Measurement code and tests
 
