@@ -39,24 +39,38 @@ C {lab_pin.sym} 320 -770 0 1 {name=l22 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 280 -800 0 0 {name=l23 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 320 -800 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {twenty units at M1's density, gm2 about 44 mS} 240 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 600 -800 0 0 {name=RF2 L=5.88 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -830 0 1 {name=l25 sig_type=std_logic lab=OUT}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 -800 0 0 {name=RF2A L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -830 0 1 {name=l25 sig_type=std_logic lab=MF2}
 C {lab_pin.sym} 600 -770 0 1 {name=l26 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 580 -800 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {400 Ohm, sets S21 with Gm1} 540 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 800 -800 0 0 {name=RF1 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {Rf2 430 Ohm, 1.5 units of R_sense's 285 Ohm unit, sets S21 with Gm1} 540 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 600 -1000 0 0 {name=RF2B L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -1030 0 1 {name=l159 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 600 -970 0 1 {name=l160 sig_type=std_logic lab=MF2}
+C {lab_pin.sym} 580 -1000 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 700 -1000 0 0 {name=RF2C L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -1030 0 1 {name=l162 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 700 -970 0 1 {name=l163 sig_type=std_logic lab=MF2}
+C {lab_pin.sym} 680 -1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 -800 0 0 {name=RF1 L=1.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -830 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 800 -770 0 1 {name=l29 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 780 -800 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {180 Ohm, input match} 740 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=196 model=cap_mim_m3_1 spiceprefix=X}
+T {165 Ohm, input match at the ff and high-resistance corner} 740 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1A W=30 L=30 MF=70 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
-T {357 pF, 44 Ohm at 10 MHz, bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -800 0 0 {name=CS2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 -830 0 1 {name=l33 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1200 -770 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {1.8 pF, zero near 4.9 GHz, larger costs S11 at 1 GHz} 1140 -875 0 0 0.2 0.2 {}
+T {Cf1 255 pF, 62 Ohm at 10 MHz, metal3 bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -1000 0 0 {name=CF1B W=30 L=30 MF=70 model=cap_mim_m3_2 spiceprefix=X}
+C {lab_pin.sym} 1000 -1030 0 1 {name=l33 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1000 -970 0 1 {name=l34 sig_type=std_logic lab=F1}
+T {stacked over CF1A, metal5 top on S2, shared metal4 on F1} 940 -1075 0 0 0.2 0.2 {}
+C {capa.sym} 1200 -800 0 0 {name=Cplate m=1 value=0.875p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 -830 0 1 {name=l165 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1200 -770 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {plate estimate, leaves with the layout: 70 stacked units, 7 x 10 at 31 um pitch,
+one metal3 sheet of 217 x 310 um = 67270 um2 x 12.37 aF/um2 = 0.832 pF,
+plus 1054 um of edge x 41 aF/um = 0.043 pF. It is all of Cs2, so Cs2 has no MIM of its own.} 1140 -875 0 0 0.2 0.2 {}
 T {Rs2 18 Ohm, ten 180-Ohm segments in parallel (m is ignored by this model)} 300 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -440 0 0 {name=RS2_0 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -470 0 1 {name=l35 sig_type=std_logic lab=S2}
@@ -141,35 +155,41 @@ C {lab_pin.sym} 680 -200 0 0 {name=l90 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 720 -200 0 1 {name=l91 sig_type=std_logic lab=VSS}
 T {unit cascode} 640 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l92 sig_type=std_logic lab=XN2}
+C {lab_pin.sym} 1020 -30 0 1 {name=l92 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1020 30 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l94 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1020 0 0 1 {name=l95 sig_type=std_logic lab=VSS}
-T {unit copy of IB for VCASP} 940 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MCN2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 1 {name=l96 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 1020 -170 0 1 {name=l97 sig_type=std_logic lab=XN2}
-C {lab_pin.sym} 980 -200 0 0 {name=l98 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1020 -200 0 1 {name=l99 sig_type=std_logic lab=VSS}
-T {unit cascode} 940 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MV L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19333 nrs=0.19333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l100 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1320 30 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 0 0 0 {name=l102 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1320 0 0 1 {name=l103 sig_type=std_logic lab=VSS}
-T {weak diode, sets Vds of MB and M1 near 0.29 V} 1240 -75 0 0 0.2 0.2 {}
+T {unit copy of IB for VCASP, no cascode: VCASP sits near 0.2 V at ss and 1.62 V} 940 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MVA L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l_MVA_d sig_type=std_logic lab=YV}
+C {lab_pin.sym} 1320 30 0 1 {name=l_MVA_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 0 0 0 {name=l_MVA_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1320 0 0 1 {name=l_MVA_b sig_type=std_logic lab=VSS}
+T {triode by design, its Vds sets Vds of M1 and MB just above Vdsat} 1240 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=MVB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l_MVB_d sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1320 -170 0 1 {name=l_MVB_s sig_type=std_logic lab=YV}
+C {lab_pin.sym} 1280 -200 0 0 {name=l_MVB_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1320 -200 0 1 {name=l_MVB_b sig_type=std_logic lab=VSS}
+T {unit, same density and body bias as MC1} 1240 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -100 0 0 {name=RST L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -130 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 -70 0 1 {name=l105 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1480 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {100 kOhm start-up leak into VCAS} 1440 -175 0 0 0.2 0.2 {}
 T {pfet cascode sources, 64 um at L 0.25 a unit of IB} 0 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPV L=0.25 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l107 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 20 370 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 400 0 0 {name=l109 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 20 400 0 1 {name=l110 sig_type=std_logic lab=VDD}
-T {weak diode, Vsd of the mirror near 0.25 V} -60 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPVA L=0.25 W=12.0 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l_MPVA_d sig_type=std_logic lab=YP}
+C {lab_pin.sym} 20 370 0 1 {name=l_MPVA_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l_MPVA_g sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 400 0 1 {name=l_MPVA_b sig_type=std_logic lab=VDD}
+T {triode by design, its Vsd sets Vsd of the pfet sources} -60 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPVB L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l_MPVB_d sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 570 0 1 {name=l_MPVB_s sig_type=std_logic lab=YP}
+C {lab_pin.sym} -20 600 0 0 {name=l_MPVB_g sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 20 600 0 1 {name=l_MPVB_b sig_type=std_logic lab=VDD}
+T {unit, same density as MPC1} -60 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPR L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l111 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 320 370 0 1 {name=l112 sig_type=std_logic lab=VDD}
@@ -219,17 +239,11 @@ C {lab_pin.sym} 1180 600 0 0 {name=l141 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1220 600 0 1 {name=l142 sig_type=std_logic lab=VDD}
 T {cascode} 1140 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP4 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 430 0 1 {name=l143 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 1520 430 0 1 {name=l143 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1520 370 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l145 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1520 400 0 1 {name=l146 sig_type=std_logic lab=VDD}
-T {one unit for MV} 1440 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPC4 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l147 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1520 570 0 1 {name=l148 sig_type=std_logic lab=A4}
-C {lab_pin.sym} 1480 600 0 0 {name=l149 sig_type=std_logic lab=VCASP}
-C {lab_pin.sym} 1520 600 0 1 {name=l150 sig_type=std_logic lab=VDD}
-T {cascode} 1440 525 0 0 0.2 0.2 {}
+T {one unit for the VCAS stack, no cascode: VCAS leaves no room for one at ff and 1.62 V} 1440 325 0 0 0.2 0.2 {}
 C {capa.sym} 1600 -800 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 -830 0 1 {name=l151 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1600 -770 0 1 {name=l152 sig_type=std_logic lab=VSS}

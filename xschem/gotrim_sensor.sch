@@ -102,39 +102,23 @@ C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 1020 0 0 {name=RS0 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 1020 0 0 {name=RS0 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 990 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=MSA}
 C {lab_pin.sym} 2080 1020 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {R_sense, units in parallel, L trims the trip} 2140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1360 0 0 {name=RS1 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1330 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {R_sense, four Rf2 units as two series pairs in parallel, 2/3 of Rf2 at every corner} 2140 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 1360 0 0 {name=RS1 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1330 0 1 {name=l100 sig_type=std_logic lab=MSA}
 C {lab_pin.sym} 0 1390 0 1 {name=l101 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 1360 0 0 {name=RS2 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 420 1360 0 0 {name=RS2 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1330 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1390 0 1 {name=l105 sig_type=std_logic lab=SNS}
+C {lab_pin.sym} 420 1390 0 1 {name=l105 sig_type=std_logic lab=MSB}
 C {lab_pin.sym} 400 1360 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 1360 0 0 {name=RS3 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 1330 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po_5p73.sym} 840 1360 0 0 {name=RS3 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1330 0 1 {name=l108 sig_type=std_logic lab=MSB}
 C {lab_pin.sym} 840 1390 0 1 {name=l109 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 820 1360 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1260 1360 0 0 {name=RS4 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 1330 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1260 1390 0 1 {name=l113 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 1240 1360 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1680 1360 0 0 {name=RS5 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 1330 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 1390 0 1 {name=l117 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 1660 1360 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 1360 0 0 {name=RS6 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1330 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 1390 0 1 {name=l121 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 2080 1360 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1700 0 0 {name=RS7 L=8.7 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1670 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 1730 0 1 {name=l125 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} -20 1700 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {comparator input filters} -80 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2040 0 0 {name=CSNS W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2010 0 1 {name=l129 sig_type=std_logic lab=SNS}
@@ -207,7 +191,7 @@ C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
 T {MPB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 3060 0 0 {name=l202 sig_type=std_logic lab=VSS}
