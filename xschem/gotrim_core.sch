@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l67 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 0 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {unit, reference of M1} -60 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCB L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MCB L=0.2 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -170 0 1 {name=l70 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 -200 0 0 {name=l71 sig_type=std_logic lab=VCAS}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 720 30 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 0 0 0 {name=l86 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 720 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {unit copy of IB for the pfet master} 640 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MCN1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MCN1 L=0.2 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l88 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 720 -170 0 1 {name=l89 sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 680 -200 0 0 {name=l90 sig_type=std_logic lab=VCAS}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1500 -70 0 1 {name=l105 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1480 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {100 kOhm start-up leak into VCAS} 1440 -175 0 0 0.2 0.2 {}
 T {pfet cascode sources, 64 um at L 0.25 a unit of IB} 0 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPVA L=0.25 W=12.0 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPVA L=0.25 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l_MPVA_d sig_type=std_logic lab=YP}
 C {lab_pin.sym} 20 370 0 1 {name=l_MPVA_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l_MPVA_g sig_type=std_logic lab=VCASP}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l_MPVB_s sig_type=std_logic lab=YP}
 C {lab_pin.sym} -20 600 0 0 {name=l_MPVB_g sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 20 600 0 1 {name=l_MPVB_b sig_type=std_logic lab=VDD}
 T {unit, same density as MPC1} -60 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPR L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPR L=0.25 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l111 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 320 370 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 400 0 0 {name=l113 sig_type=std_logic lab=GP}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 320 570 0 1 {name=l116 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 280 600 0 0 {name=l117 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 320 600 0 1 {name=l118 sig_type=std_logic lab=VDD}
 T {master cascode} 240 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP1 L=0.25 W=640 nf=160 mult=1 ad=92.8 as=93.96 pd=686.4 ps=694.98 nrd=0.00045 nrs=0.00045 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP1 L=0.25 W=1280 nf=320 mult=1 ad=185.6 as=186.8 pd=1373 ps=1381 nrd=0.0002266 nrs=0.0002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 430 0 1 {name=l119 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 620 370 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l121 sig_type=std_logic lab=GP}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l124 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 580 600 0 0 {name=l125 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 620 600 0 1 {name=l126 sig_type=std_logic lab=VDD}
 T {I1 cascode} 540 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP2 L=0.25 W=1280 nf=320 mult=1 ad=185.6 as=186.76 pd=1372.8 ps=1381.38 nrd=0.00023 nrs=0.00023 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP2 L=0.25 W=2560 nf=640 mult=1 ad=371.2 as=372.4 pd=2746 ps=2754 nrd=0.0001133 nrs=0.0001133 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 430 0 1 {name=l127 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 920 370 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l129 sig_type=std_logic lab=GP}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 920 570 0 1 {name=l132 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 880 600 0 0 {name=l133 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 920 600 0 1 {name=l134 sig_type=std_logic lab=VDD}
 T {I2 cascode} 840 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP3 L=0.25 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MP3 L=0.25 W=512 nf=128 mult=1 ad=74.24 as=75.4 pd=549.1 ps=557.7 nrd=0.0005664 nrs=0.0005664 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 430 0 1 {name=l135 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 1220 370 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l137 sig_type=std_logic lab=GP}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l140 sig_type=std_logic lab=A3}
 C {lab_pin.sym} 1180 600 0 0 {name=l141 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1220 600 0 1 {name=l142 sig_type=std_logic lab=VDD}
 T {cascode} 1140 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP4 L=0.25 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP4 L=0.25 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 430 0 1 {name=l143 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1520 370 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l145 sig_type=std_logic lab=GP}
