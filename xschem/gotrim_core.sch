@@ -124,7 +124,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l69 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -170 0 1 {name=l70 sig_type=std_logic lab=XB}
 C {lab_pin.sym} -20 -200 0 0 {name=l71 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 20 -200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {unit cascode, VBN at its drain} -60 -275 0 0 0.2 0.2 {}
+T {L 0.2 against DIBL, matches MCN1 whose drain GP moves with VDD} -60 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB2 L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l73 sig_type=std_logic lab=XB2}
 C {lab_pin.sym} 320 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 720 -230 0 1 {name=l88 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 720 -170 0 1 {name=l89 sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 680 -200 0 0 {name=l90 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 720 -200 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {unit cascode} 640 -275 0 0 0.2 0.2 {}
+T {L 0.2, same as MCB} 640 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN2 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l92 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 1020 30 0 1 {name=l93 sig_type=std_logic lab=VSS}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1500 -130 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 -70 0 1 {name=l105 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1480 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {100 kOhm start-up leak into VCAS} 1440 -175 0 0 0.2 0.2 {}
-T {pfet cascode sources, 64 um at L 0.25 a unit of IB} 0 240 0 0 0.3 0.3 {}
+T {pfet cascode sources, 128 um at L 0.25 a unit of IB (half density lifts GP for MCN1 at ss)} 0 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPVA L=0.25 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l_MPVA_d sig_type=std_logic lab=YP}
 C {lab_pin.sym} 20 370 0 1 {name=l_MPVA_s sig_type=std_logic lab=VDD}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l_MPVB_d sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 20 570 0 1 {name=l_MPVB_s sig_type=std_logic lab=YP}
 C {lab_pin.sym} -20 600 0 0 {name=l_MPVB_g sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 20 600 0 1 {name=l_MPVB_b sig_type=std_logic lab=VDD}
-T {unit, same density as MPC1} -60 525 0 0 0.2 0.2 {}
+T {same density as MPC1} -60 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MPR L=0.25 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 1 {name=l111 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 320 370 0 1 {name=l112 sig_type=std_logic lab=VDD}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 1520 430 0 1 {name=l143 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1520 370 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l145 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1520 400 0 1 {name=l146 sig_type=std_logic lab=VDD}
-T {one unit for the VCAS stack, no cascode: VCAS leaves no room for one at ff and 1.62 V} 1440 325 0 0 0.2 0.2 {}
+T {one unit for the VCAS stack, no cascode, which finds no headroom above VCAS at ff and 1.62 V} 1440 325 0 0 0.2 0.2 {}
 C {capa.sym} 1600 -800 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 -830 0 1 {name=l151 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1600 -770 0 1 {name=l152 sig_type=std_logic lab=VSS}
