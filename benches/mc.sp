@@ -13,6 +13,18 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .endc
 .include include/search.ctl
 
+* replica pair's threshold offset against the gate step, signed to raise the sensed gm
+.control
+alter ven dc = $supply
+op
+let step_v = v(xdut.xsensor.ga) - v(xdut.xsensor.gb)
+let delvto_a = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]
+let delvto_b = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[delvto]
+let pair_error_pct = 100 * (delvto_b - delvto_a) / step_v
+print pair_error_pct
+alter ven dc = 0
+.endc
+
 .control
 set fwd_file = cal_fwd.raw
 set rev_file = cal_rev.raw
