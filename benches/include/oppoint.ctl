@@ -9,6 +9,8 @@
 *   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMTGN/P (VCAS pass gate),
 *          XMCOFF, XMNOFF, XMNOFC (pull-downs), XMCG (gate at VDD, passes
 *          I_A - I_B into R_sense)
+* MVA and MPVA in the core run in triode by design: their Vds sets the Vds
+* of the nfet and pfet sources in the VCAS and VCASP stacks.
 * A bit's XMS and XMC are counted only while the bit is on, since an off
 * unit's cascode is held off with its gate at VDD.
 

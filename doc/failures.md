@@ -20,6 +20,18 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **False operating point with an ideal bias current.** At ff, an ideal current into VBN converged to VBN = 2343 V. Fix: only in block-level benches, a soft compliance on the ideal source. The DAC bounds VBN in the whole circuit.
 
+**Cf1's plate left out, S11 near its limit.** The kit's MIM model has no bottom-plate capacitance, and Cf1 as 196 single-layer units carries about 2.2 pF of metal3 to substrate on S2, more than Cs2. With the old sizes S11 at ff_high_rc was −8.16 dB before the plate. Fix: Cf1 is 70 cap_mim_m3_2 units stacked on 70 cap_mim_m3_1 units (255 pF), its plate is carried as a 0.875 pF estimate on S2 and is all of Cs2 (no MIM of its own), and Rf1 is 1.6 µm long (165 Ω). S11 is then −9.9 dB at ff_high_rc.
+
+**VCASP cascode sink in triode.** MCN2, the nfet cascode under the VCASP diode, had 71 mV of Vds against 125 mV of Vdsat at ss, 1.62 V, −40 °C. The pfet stack needs VCASP near 0.2 V there, and an nfet cascode under it needs about 0.35 V, so no sizing of one weak diode closes. Fix: MCN2 is removed, MN2 sinks VCASP directly, and VCASP comes from a self-biased pair (MPVA in triode over MPVB at MPC1's density), whose Vsd tracks the pfet sources' Vdsat over corner and code.
+
+**VCAS rose with current and crushed MPC4.** The weak diode MV gave VCAS of 1.32 V at ff, 1.62 V, code 30, which left MPC4 (the cascode feeding VCAS) 322 mV into triode and M1 190 mV above Vdsat. Fix: VCAS comes from a self-biased pair (MVA in triode under MVB at MC1's density), and MP4 feeds VCAS without a cascode, since the stack MP4, MPC4 and VCAS needs 1.69 V there.
+
+**Mirror ratio moved with supply.** MCN1's drain is GP, 0.4 V at 1.62 V and 1.0 V at 1.98 V, while MCB's drain is VBN. DIBL of the 0.15 µm cascodes put MN1 and MB at different Vds, and M1 carried 0.948 of ten times MB's current at ff_cold_low_vdd. Fix: MCB and MCN1 at 12/0.2 µm, and the pfet sources at half density (128 µm a unit), which lifts GP by about 50 mV and gives MCN1 its headroom at ss_low_rc. The ratio is 0.979 to 1.015 over the five corners and seven crossings.
+
+**Bias cascodes at L 0.3 µm shifted the code.** MCB and MCN1 at 8/0.3 µm held the mirror but put MB's drain below M1's, so VBN rose against VB2, the replicas read high and ff_cold_low_vdd settled at 11.16 dB. At 16/0.3 µm MCN1 lost its headroom at ss_low_rc (−56 mV), since the longer device has the lower threshold. Fix: 12/0.2 µm.
+
+**Lower VCAS pushed the code up.** Widening MVA lowered M1's Vds but also the replicas', whose gm then read low: tt settled at code 18 instead of 10. Fix: MVA stays 2/0.15 µm.
+
 ## 2. DAC and sensor
 
 **Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
@@ -34,6 +46,10 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **IDIV switch could not pass.** A series nfet switch on IDIV could not conduct at ss with the pin near 1.0 V. Fix: a pull-down turns the sensor off.
 
+**Rf2 and R_sense of different resistors.** Rf2 was one res_high_po_5p73 (about 15% head) and R_sense eight res_high_po_1p41 (about 10% head), so their ratio moved by 1.4% between the resistor corners. Fix: one unit (res_high_po_5p73, L 3.75 µm, 285 Ω at tt) for both, Rf2 as 1.5 units (one in series with two in parallel) and R_sense as one (two series pairs in parallel). R_sense keeps its old value, so the trip current is unchanged, and the higher Rf2 makes up the gain that the shorter Rf1 takes away.
+
+**Sensor pfet loads short of headroom at ff.** MPA and MPB had 26 to 42 mV over Vdsat at ff and ff_low_vdd, because the VCP generator runs on IDIV while the loads carry the code's current. Fix: RV1 16 µm long (was 11.5 µm), which moves VCP down and shifts margin from the load cascodes (330 mV) to the loads.
+
 ## 3. Comparator and logic
 
 **Comparator kickback read as a decision.** In the whole circuit every decision was 1. TAP hangs from a 10 kΩ string and SNS from 1.25 kΩ, so the StrongARM's kickback pulled TAP down by 180 mV during evaluation while SNS barely moved. Fix: 1 pF of cap_mim_m3_1 on each of SNS and TAP to VDD, so the kickback stays common mode.
@@ -47,3 +63,5 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
 
 **Startup error from the analyser's blocks.** The start-up bench first kept the analyser's 1 µF port blocks, which charge far more slowly than the ramp, so ff read 1.3% of bias error. Fix: the start-up bench couples the ports through 1 nF, as the application does.
+
+**A search transient hung at tt.** With R_sense and Rf2 made of a 3.6 µm unit, one decision transient of the tt search ran for more than ten minutes and was stopped. The 3.75 µm unit does not show it. The cause was not found.
