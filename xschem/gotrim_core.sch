@@ -260,3 +260,27 @@ C {capa.sym} 2050 -800 0 0 {name=Cw_s2 m=1 value=20f footprint=1206 device="cera
 C {lab_pin.sym} 2050 -830 0 1 {name=l157 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2050 -770 0 1 {name=l158 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1990 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MDVCAS L=10 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l_MDVCAS_d sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 30 0 1 {name=l_MDVCAS_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 0 0 0 {name=l_MDVCAS_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1820 0 0 1 {name=l_MDVCAS_b sig_type=std_logic lab=VSS}
+T {decoupling, about 17 pF of gate against bias-node noise} 1740 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MDVBN L=10 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l_MDVBN_d sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 30 0 1 {name=l_MDVBN_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2080 0 0 0 {name=l_MDVBN_g sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2120 0 0 1 {name=l_MDVBN_b sig_type=std_logic lab=VSS}
+T {decoupling, about 17 pF of gate against bias-node noise} 2040 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=MDGP L=10 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 430 0 1 {name=l_MDGP_d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 370 0 1 {name=l_MDGP_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 400 0 0 {name=l_MDGP_g sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2420 400 0 1 {name=l_MDGP_b sig_type=std_logic lab=VDD}
+T {decoupling, about 17 pF of gate against bias-node noise} 2340 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=MDVCASP L=10 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 430 0 1 {name=l_MDVCASP_d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 370 0 1 {name=l_MDVCASP_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2680 400 0 0 {name=l_MDVCASP_g sig_type=std_logic lab=VCASP}
+C {lab_pin.sym} 2720 400 0 1 {name=l_MDVCASP_b sig_type=std_logic lab=VDD}
+T {decoupling, about 17 pF of gate against bias-node noise} 2640 325 0 0 0.2 0.2 {}
