@@ -32,6 +32,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Lower VCAS pushed the code up.** Widening MVA lowered M1's Vds but also the replicas', whose gm then read low: tt settled at code 18 instead of 10. Fix: MVA stays 2/0.15 µm.
 
+**Decoupling VB2 raised the noise figure.** A 17 pF MOS capacitor on VB2 took the noise figure at 500 MHz from 9.46 to 9.54 dB at tt, while those on VCAS, VBN, GP and VCASP had taken it from 9.99 to 9.46 dB. Fix: VB2 is left without one.
+
 ## 2. DAC and sensor
 
 **Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
@@ -49,6 +51,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Rf2 and R_sense of different resistors.** Rf2 was one res_high_po_5p73 (about 15% head) and R_sense eight res_high_po_1p41 (about 10% head), so their ratio moved by 1.4% between the resistor corners. Fix: one unit (res_high_po_5p73, L 3.75 µm, 285 Ω at tt) for both, Rf2 as 1.5 units (one in series with two in parallel) and R_sense as one (two series pairs in parallel). R_sense keeps its old value, so the trip current is unchanged, and the higher Rf2 makes up the gain that the shorter Rf1 takes away.
 
 **Sensor pfet loads short of headroom at ff.** MPA and MPB had 26 to 42 mV over Vdsat at ff and ff_low_vdd, because the VCP generator runs on IDIV while the loads carry the code's current. Fix: RV1 16 µm long (was 11.5 µm), which moves VCP down and shifts margin from the load cascodes (330 mV) to the loads.
+
+**Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV falls 6.7% (ss) to 15.0% (ff_low_vdd) short of the replicas' mean gm. The two replica cascodes carry currents about 2:1 apart, so SA sits 75 mV below SB, and the replicas' output conductance across that spread accounts for all but 1% (tt) to 4% (ff) of the error. The sensed current reaches R_sense within −4.2 to +4.0%, the rest of the spread being the pfet loads' copy at ff. Not fixed yet: the replica drains need to be held equal (a regulated or much wider cascode), with the mean drain still on MB's.
 
 ## 3. Comparator and logic
 
