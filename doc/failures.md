@@ -20,6 +20,20 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **False operating point with an ideal bias current.** At ff, an ideal current into VBN converged to VBN = 2343 V. Fix: only in block-level benches, a soft compliance on the ideal source. The DAC bounds VBN in the whole circuit.
 
+**Cf1's plate left out, S11 near its limit.** The kit's MIM model has no bottom-plate capacitance, and Cf1 as 196 single-layer units carries about 2.2 pF of metal3 to substrate on S2, more than Cs2. With the old sizes S11 at ff_high_rc was −8.16 dB before the plate. Fix: Cf1 is 70 cap_mim_m3_2 units stacked on 70 cap_mim_m3_1 units (255 pF), its plate is carried as a 0.875 pF estimate on S2 and is all of Cs2 (no MIM of its own), and Rf1 is 1.6 µm long (165 Ω). S11 is then −9.9 dB at ff_high_rc.
+
+**VCASP cascode sink in triode.** MCN2, the nfet cascode under the VCASP diode, had 71 mV of Vds against 125 mV of Vdsat at ss, 1.62 V, −40 °C. The pfet stack needs VCASP near 0.2 V there, and an nfet cascode under it needs about 0.35 V, so no sizing of one weak diode closes. Fix: MCN2 is removed, MN2 sinks VCASP directly, and VCASP comes from a self-biased pair (MPVA in triode over MPVB at MPC1's density), whose Vsd tracks the pfet sources' Vdsat over corner and code.
+
+**VCAS rose with current and crushed MPC4.** The weak diode MV gave VCAS of 1.32 V at ff, 1.62 V, code 30, which left MPC4 (the cascode feeding VCAS) 322 mV into triode and M1 190 mV above Vdsat. Fix: VCAS comes from a self-biased pair (MVA in triode under MVB at MC1's density), and MP4 feeds VCAS without a cascode, since the stack MP4, MPC4 and VCAS needs 1.69 V there.
+
+**Mirror ratio moved with supply.** MCN1's drain is GP, 0.4 V at 1.62 V and 1.0 V at 1.98 V, while MCB's drain is VBN. DIBL of the 0.15 µm cascodes put MN1 and MB at different Vds, and M1 carried 0.948 of ten times MB's current at ff_cold_low_vdd. Fix: MCB and MCN1 at 12/0.2 µm, and the pfet sources at half density (128 µm a unit), which lifts GP by about 50 mV and gives MCN1 its headroom at ss_low_rc. The ratio is 0.979 to 1.015 over the five corners and seven crossings.
+
+**Bias cascodes at L 0.3 µm shifted the code.** MCB and MCN1 at 8/0.3 µm held the mirror but put MB's drain below M1's, so VBN rose against VB2, the replicas read high and ff_cold_low_vdd settled at 11.16 dB. At 16/0.3 µm MCN1 lost its headroom at ss_low_rc (−56 mV), since the longer device has the lower threshold. Fix: 12/0.2 µm.
+
+**Lower VCAS pushed the code up.** Widening MVA lowered M1's Vds but also the replicas', whose gm then read low: tt settled at code 18 instead of 10. Fix: MVA stays 2/0.15 µm.
+
+**Decoupling VB2 raised the noise figure.** A 17 pF MOS capacitor on VB2 took the noise figure at 500 MHz from 9.46 to 9.54 dB at tt, while those on VCAS, VBN, GP and VCASP had taken it from 9.99 to 9.46 dB. Fix: VB2 is left without one.
+
 ## 2. DAC and sensor
 
 **Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
@@ -37,6 +51,12 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **DAC span too narrow for mismatch at ff_low_vdd.** With IB = 10 µA·(12 + code), ff_low_vdd settled at code 29, and 14 of 30 mismatch samples there reached code 31. Two causes added up. The comparator's kickback pushed every decision towards 1, about five codes at ff_low_vdd (the static trip lies at code 24), and the sensor's mismatch spreads the trip current there by 9% (σ 32 µA about 359 µA, 289 to 414 µA over 30 samples with an ideal bias current). Fix: the preamplifier of section 3 removes the push, and the DAC unit grows to W = 5.1 µm (11.2 µA at ss, 11.8 µA at tt, 12.1 µA at ff_low_vdd) over a fixed part of nine units, so IB runs from 110 µA at code 0 to 472 µA at code 30 at ff_low_vdd. The 30 samples there now settle at codes 13 to 27.
 
 **LSB above 0.3 dB at ss.** S21 rises by about 5.3 dB per unit of ln(IB) near 160 µA at ss, so the step above ss's code must stay under 5.6% of IB to keep 0.3 dB. A linear 5-bit DAC cannot do that and also span the 3.1:1 that the crossings and ff_low_vdd's mismatch need, since the first asks for Iu ≤ 9 µA and the second for Iu·(K + 30) ≥ 440 µA with Iu·(K + 2) ≤ 141 µA. The old DAC already gave 0.33 dB there. Not fixed: the span was given priority, and the step above ss's code 5 is 0.34 dB (0.29 dB at ff_high_rc, 0.42 dB at the ff_cold_high_rc crossing). A sixth bit, or finer steps at low codes, would meet both.
+
+**Rf2 and R_sense of different resistors.** Rf2 was one res_high_po_5p73 (about 15% head) and R_sense eight res_high_po_1p41 (about 10% head), so their ratio moved by 1.4% between the resistor corners. Fix: one unit (res_high_po_5p73, L 3.75 µm, 285 Ω at tt) for both, Rf2 as 1.5 units (one in series with two in parallel) and R_sense as one (two series pairs in parallel). R_sense keeps its old value, so the trip current is unchanged, and the higher Rf2 makes up the gain that the shorter Rf1 takes away.
+
+**Sensor pfet loads short of headroom at ff.** MPA and MPB had 26 to 42 mV over Vdsat at ff and ff_low_vdd, because the VCP generator runs on IDIV while the loads carry the code's current. Fix: RV1 16 µm long (was 11.5 µm), which moves VCP down and shifts margin from the load cascodes (330 mV) to the loads.
+
+**Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV falls 6.7% (ss) to 15.0% (ff_low_vdd) short of the replicas' mean gm. The two replica cascodes carry currents about 2:1 apart, so SA sits 75 mV below SB, and the replicas' output conductance across that spread accounts for all but 1% (tt) to 4% (ff) of the error. The sensed current reaches R_sense within −4.2 to +4.0%, the rest of the spread being the pfet loads' copy at ff. Not fixed yet: the replica drains need to be held equal (a regulated or much wider cascode), with the mean drain still on MB's.
 
 ## 3. Comparator and logic
 
@@ -65,6 +85,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Values lost between analyses.** A `meas` result or `let` vector belongs to the plot of its analysis, so the next `tran` or `ac` made it invalid ("RHS invalid", "no such variable"). Fix: keep such values in shell variables (`set name = "$&name"`), as the search does.
 
 **IN settles slowly with the stated coupling.** With 6.8 nF at IN, the pin charges from zero at power-up through M1's gate bias resistor (about 5.7 µs), and stays more than 1 mV from its operating point until 36 µs after done at tt. The 9.5 µs transient had read power before that. Fix: the stated-coupling run lasts 70 µs, and cal fails if IN has not settled before the power window.
+
+**A search transient hung at tt.** With R_sense and Rf2 made of a 3.6 µm unit, one decision transient of the tt search ran for more than ten minutes and was stopped. The 3.75 µm unit does not show it. The cause was not found.
 
 **Bisection state lost between transients.** In the cmp bench, vectors made with let vanished after each tran, because every analysis opens a new plot, and the loop's bounds read as empty. Fix: the loop keeps its state in control variables (set) and reads them back with $.
 
