@@ -57,20 +57,16 @@ C {lab_pin.sym} 800 -830 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 800 -770 0 1 {name=l29 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 780 -800 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {165 Ohm, input match at the ff and high-resistance corner} 740 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1A W=30 L=30 MF=70 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=140 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
-T {Cf1 255 pF, 62 Ohm at 10 MHz, metal3 bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -1000 0 0 {name=CF1B W=30 L=30 MF=70 model=cap_mim_m3_2 spiceprefix=X}
-C {lab_pin.sym} 1000 -1030 0 1 {name=l33 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1000 -970 0 1 {name=l34 sig_type=std_logic lab=F1}
-T {stacked over CF1A, metal5 top on S2, shared metal4 on F1} 940 -1075 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -800 0 0 {name=Cplate m=1 value=0.875p footprint=1206 device="ceramic capacitor"}
+T {Cf1 255 pF in one layer, 62 Ohm at 10 MHz, metal3 bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
+C {capa.sym} 1200 -800 0 0 {name=Cplate m=1 value=1.79p footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1200 -830 0 1 {name=l165 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1200 -770 0 1 {name=l166 sig_type=std_logic lab=VSS}
-T {plate estimate, leaves with the layout: 70 stacked units, 7 x 10 at 31 um pitch,
-one metal3 sheet of 217 x 310 um = 67270 um2 x 12.37 aF/um2 = 0.832 pF,
-plus 1054 um of edge x 41 aF/um = 0.043 pF. It is all of Cs2, so Cs2 has no MIM of its own.} 1140 -875 0 0 0.2 0.2 {}
+T {plate estimate, leaves with the layout: 140 units, 14 x 10 at 31.9 x 31.4 um pitch,
+one metal3 sheet of 446 x 313 um = 139600 um2 x 12.37 aF/um2 = 1.73 pF,
+plus 1518 um of edge x 41 aF/um = 0.06 pF. It is all of Cs2, so Cs2 has no MIM of its own.} 1140 -875 0 0 0.2 0.2 {}
 T {Rs2 18 Ohm, ten 180-Ohm segments in parallel (m is ignored by this model)} 300 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -440 0 0 {name=RS2_0 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -470 0 1 {name=l35 sig_type=std_logic lab=S2}

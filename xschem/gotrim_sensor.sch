@@ -234,7 +234,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RT0 L=9.65 model=res_high
 C {lab_pin.sym} 0 3710 0 1 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 3770 0 1 {name=l240 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} -20 3740 0 0 {name=l241 sig_type=std_logic lab=VSS}
-T {n = 4 tap units} 40 3680 0 0 0.2 0.2 {}
+T {4 tap units and a sixth of one, so the trip sits at 25/24 of the old ratio, half an LSB above 12 dB} 40 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3710 0 1 {name=l244 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} 420 3770 0 1 {name=l245 sig_type=std_logic lab=TT2}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 840 3770 0 1 {name=l249 sig_type=std_logic lab=TT3}
 C {lab_pin.sym} 820 3740 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3740 0 0 {name=RT3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3710 0 1 {name=l252 sig_type=std_logic lab=TT3}
-C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TT4}
 C {lab_pin.sym} 1240 3740 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 3740 0 0 {name=MPS L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3770 0 1 {name=l256 sig_type=std_logic lab=TAPC}
@@ -277,3 +277,28 @@ C {ipin.sym} -600 160 0 0 {name=p4 lab=IDIV}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=EN}
 C {opin.sym} -600 240 0 0 {name=p6 lab=SNS}
 C {opin.sym} -600 280 0 0 {name=p7 lab=TAP}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 4100 0 0 {name=RT4_0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4070 0 1 {name=l900 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 0 4130 0 1 {name=l901 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} -20 4100 0 0 {name=l902 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 4100 0 0 {name=RT4_1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 4070 0 1 {name=l903 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 420 4130 0 1 {name=l904 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 400 4100 0 0 {name=l905 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 840 4100 0 0 {name=RT4_2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 840 4070 0 1 {name=l906 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 840 4130 0 1 {name=l907 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 820 4100 0 0 {name=l908 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1260 4100 0 0 {name=RT4_3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 4070 0 1 {name=l909 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 1260 4130 0 1 {name=l910 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1240 4100 0 0 {name=l911 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1680 4100 0 0 {name=RT4_4 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 4070 0 1 {name=l912 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 1680 4130 0 1 {name=l913 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1660 4100 0 0 {name=l914 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2100 4100 0 0 {name=RT4_5 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 4070 0 1 {name=l915 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 2100 4130 0 1 {name=l916 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 2080 4100 0 0 {name=l917 sig_type=std_logic lab=VSS}
+T {six tap units in parallel} 40 4040 0 0 0.2 0.2 {}
