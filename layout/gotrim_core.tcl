@@ -31,22 +31,25 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Lower row, left to right. M1 is split in two halves about MB, with MB2's
 # halves outside them, so all three share one centroid; dummies close the
-# group. M2 has its source (terminal b) on the right, next to Rs2.
+# group. M2 has its source (terminal b) on the right, next to Rs2. The MOS
+# capacitors decouple the bias nodes.
 # name kind W L nf  terminal-a terminal-b gate  stub width (um)
 set nfets {
-    MV     nfet  1.5 0.15  1   VSS   VCAS  VCAS  0.4
-    MCN2   nfet  8   0.15  2   XN2   VCASP VCAS  0.4
-    MN2    nfet  8   0.15  2   VSS   XN2   VBN   0.4
-    MCN1   nfet  8   0.15  2   XN1   GP    VCAS  0.4
+    MDVCAS nfet  200 10    4   VSS   VSS   VCAS  0.4
+    MDVBN  nfet  200 10    4   VSS   VSS   VBN   0.4
+    MVA    nfet  2   0.15  1   VSS   YV    VCAS  0.4
+    MVB    nfet  8   0.15  2   YV    VCAS  VCAS  0.4
+    MN2    nfet  8   0.15  2   VSS   VCASP VBN   0.4
+    MCN1   nfet  12  0.2   2   XN1   GP    VCAS  0.4
     MN1    nfet  8   0.15  2   VSS   XN1   VBN   0.4
     MCB2   nfet  32  0.15  8   XB2   VB2   VCAS  0.4
-    MCB    nfet  8   0.15  2   XB    VBN   VCAS  0.4
+    MCB    nfet  12  0.2   2   XB    VBN   VCAS  0.4
     DNL    nfet  8   0.15  2   VSS   VSS   VSS   0.4
-    MB2_A  nfet  16  0.15  4   VSSK  XB2   VB2   0.6
+    MB2_A  nfet  16  0.15  4   VSSK  XB2   VB2   1.2
     M1_A   nfet  40  0.15  10  VSSK  X1    IN    1.5
     MB     nfet  8   0.15  2   VSSK  XB    VBN   0.3
     M1_B   nfet  40  0.15  10  VSSK  X1    IN    1.5
-    MB2_B  nfet  16  0.15  4   VSSK  XB2   VB2   0.6
+    MB2_B  nfet  16  0.15  4   VSSK  XB2   VB2   1.2
     DNR    nfet  8   0.15  2   VSS   VSS   VSS   0.4
     MC1    nfet  80  0.15  20  X1    D1    VCAS  1.2
     M2     nfet  160 0.15  40  OUT   S2    D1    2.0
@@ -54,28 +57,29 @@ set nfets {
 # Upper row: the pfet sources and their master MPR in halves mirrored about
 # the row's centre, each beside its cascode, with dummies at the ends.
 set pfets {
-    MPV     pfet  8    0.25  2   VDD   VCASP VCASP 0.4
+    MDGP    pfet  200  10    4   VDD   VDD   GP    0.4
+    MDVCASP pfet  200  10    4   VDD   VDD   VCASP 0.4
+    MPVA    pfet  14   0.25  4   VDD   YP    VCASP 0.4
+    MPVB    pfet  64   0.25  8   YP    VCASP VCASP 0.4
     DPL     pfet  32   0.25  4   VDD   VDD   VDD   0.4
-    MPC4_A  pfet  32   0.25  4   A4    VCAS  VCASP 0.4
-    MP4_A   pfet  32   0.25  4   VDD   A4    GP    0.4
+    MP4_A   pfet  64   0.25  4   VDD   VCAS  GP    0.4
     MPC3_A  pfet  128  0.25  8   A3    VB2   VCASP 0.6
-    MP3_A   pfet  128  0.25  8   VDD   A3    GP    0.6
+    MP3_A   pfet  256  0.25  16  VDD   A3    GP    0.8
     MPC1_A  pfet  320  0.25  20  A1    D1    VCASP 1.0
-    MP1_A   pfet  320  0.25  20  VDD   A1    GP    1.0
+    MP1_A   pfet  640  0.25  40  VDD   A1    GP    1.2
     MPC2_A  pfet  640  0.25  40  A2    OUT   VCASP 1.2
-    MP2_A   pfet  640  0.25  40  VDD   A2    GP    1.2
+    MP2_A   pfet  1280 0.25  80  VDD   A2    GP    1.5
     MPCR_A  pfet  32   0.25  4   AP    GP    VCASP 0.4
-    MPR_A   pfet  32   0.25  4   VDD   AP    GP    0.4
-    MPR_B   pfet  32   0.25  4   VDD   AP    GP    0.4
+    MPR_A   pfet  64   0.25  4   VDD   AP    GP    0.4
+    MPR_B   pfet  64   0.25  4   VDD   AP    GP    0.4
     MPCR_B  pfet  32   0.25  4   AP    GP    VCASP 0.4
-    MP2_B   pfet  640  0.25  40  VDD   A2    GP    1.2
+    MP2_B   pfet  1280 0.25  80  VDD   A2    GP    1.5
     MPC2_B  pfet  640  0.25  40  A2    OUT   VCASP 1.2
-    MP1_B   pfet  320  0.25  20  VDD   A1    GP    1.0
+    MP1_B   pfet  640  0.25  40  VDD   A1    GP    1.2
     MPC1_B  pfet  320  0.25  20  A1    D1    VCASP 1.0
-    MP3_B   pfet  128  0.25  8   VDD   A3    GP    0.6
+    MP3_B   pfet  256  0.25  16  VDD   A3    GP    0.8
     MPC3_B  pfet  128  0.25  8   A3    VB2   VCASP 0.6
-    MP4_B   pfet  32   0.25  4   VDD   A4    GP    0.4
-    MPC4_B  pfet  32   0.25  4   A4    VCAS  VCASP 0.4
+    MP4_B   pfet  64   0.25  4   VDD   VCAS  GP    0.4
     DPR     pfet  32   0.25  4   VDD   VDD   VDD   0.4
 }
 # Resistors continue the lower row. Segments of one array sit side by side
@@ -83,23 +87,23 @@ set pfets {
 # name kind L segments  top bottom  top and bottom stub widths (um)
 set resistors {
     RS2    5p73 1.98  10   S2    VSS   1.2  2.0
-    RF2    5p73 5.88  1    D1    OUT   1.2  1.2
-    RF1    5p73 1.98  1    F1    IN    1.2  1.2
+    RF2A   5p73 3.75  1    D1    MF2   1.2  1.2
+    RF2B   5p73 3.75  2    MF2   OUT   1.2  1.2
+    RF1    5p73 1.6   1    F1    IN    1.2  1.2
     RB     5p73 9.42  1    IN    VB2   0.6  0.6
     RST    0p35 89.4  1    VDD   VCAS  0.3  0.6
 }
-# MIM arrays: name  W L nx ny  stacked  top (metal4) bottom (metal3)
+# Cf1: name  W L nx ny  top (metal4) bottom (metal3)
 set mims {
-    CF1  30 30 10 7   1  F1 S2
-    CS2  30 30 1  1   0  S2 VSS
+    CF1  30 30 14 10  F1 S2
 }
 
 # Tracks from the bottom of the channel, with their widths in um. VSSK is
 # the Kelvin return of M1, MB and MB2, joined to VSS at one point only.
 set track_order {
-    VSS 2.0  VSSK 2.0  S2 2.0  X1 1.2  XB 0.6  XB2 0.6  XN1 0.6  XN2 0.6
+    VSS 2.0  VSSK 2.0  S2 2.0  X1 1.2  XB 0.6  XB2 0.6  XN1 0.6  YV 0.6  MF2 1.2
     IN 1.0  F1 1.0  VB2 0.6  VBN 0.6  VCAS 0.6  D1 1.5  OUT 2.0
-    GP 0.6  VCASP 0.6  AP 0.6  A4 0.6  A3 0.8  A1 1.2  A2 1.5  VDD 2.0
+    GP 0.6  VCASP 0.6  AP 0.6  YP 0.6  A3 0.8  A1 1.2  A2 1.5  VDD 2.0
 }
 set ports {VDD VSS IN OUT VBN VCAS}
 
@@ -512,84 +516,54 @@ proc track_y {net} {
 # MIM capacitors
 # ============================================================================
 
-# Each site holds a cap_mim_m3_1 and, when stacked, a cap_mim_m3_2 over it,
-# in parallel: metal4 is the top plate of the first and the bottom plate of
-# the second, and the stacked unit sits 1.6 um left so its metal4 clears
-# the lower unit's metal4 tab on the right, which carries the metal3 plate.
-# One metal3 sheet under the array joins the metal3 plates; metal4 straps
-# join the metal4 plates up each column to a bar above the array, and metal5
-# straps join the top plates of the stacked units down to a bar below it,
-# where via3 and via4 bring them onto the metal3 sheet.
+# One unit is generated for each site of the array. One metal3 sheet under
+# the array joins the bottom plates, a 1 um row gap keeps the capm spacing,
+# and metal4 straps join the top plates up each column to a bar above the
+# array. Each unit carries its bottom plate up to a metal4 tab on its right
+# edge, clear of those straps.
 set unit [dict create]
-proc mim_unit {name kind W L} {
+proc mim_unit {name W L} {
     global unit
-    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $W
     dict set p l $L
-    set def [gen sky130 sky130_fd_pr__${kind} $name $p]
-    if {![dict exists $unit $kind,$W,$L]} {
-        set plate [expr {$kind eq "cap_mim_m3_1" ? "metal3" : "metal4"}]
-        set cut [expr {$kind eq "cap_mim_m3_1" ? "mimcapcontact" : "mimcap2contact"}]
-        set upper [expr {$kind eq "cap_mim_m3_1" ? "metal4" : "metal5"}]
-        set bottom [cell_rects $def $plate]
-        set cap [cell_rects $def $cut]
-        set cap_right [lmax [column $cap 2]]
-        set tab [lsearch -all -inline -regexp [lmap r [cell_rects $def $upper] {expr {[lindex $r 0] > $cap_right ? $r : ""}}] {.}]
-        dict set unit $kind,$W,$L [dict create \
+    set def [gen sky130 sky130_fd_pr__cap_mim_m3_1 $name $p]
+    if {![dict exists $unit $W,$L]} {
+        set bottom [cell_rects $def metal3]
+        set cap [cell_rects $def mimcapcontact]
+        dict set unit $W,$L [dict create \
             left [lmin [column $bottom 0]] right [lmax [column $bottom 2]] \
             bottom [lmin [column $bottom 1]] top [lmax [column $bottom 3]] \
-            cap_left [lmin [column $cap 0]] cap_right $cap_right \
-            cap_bottom [lmin [column $cap 1]] cap_top [lmax [column $cap 3]] \
-            tab_left [lmin [column $tab 0]] tab_right [lmax [column $tab 2]]]
+            cap_left [lmin [column $cap 0]] cap_right [lmax [column $cap 2]] \
+            cap_top [lmax [column $cap 3]]]
     }
-    return [dict get $unit $kind,$W,$L]
+    return [dict get $unit $W,$L]
 }
 
-# Array of nx by ny sites whose metal3 right edge is at x_right, with its
-# vertical centre (anchor mid) or its top edge (anchor top) at y_ref
-proc mim_array {name W L nx ny stacked x_right y_ref anchor} {
-    set first [mim_unit ${name}_0_0 cap_mim_m3_1 $W $L]
+# Array of nx by ny units whose metal3 right edge is at x_right and whose
+# vertical centre is at y_mid
+proc mim_array {name W L nx ny x_right y_mid} {
+    set first [mim_unit ${name}_0_0 $W $L]
     set pitch_x [expr {[dict get $first right] - [dict get $first left]}]
-    set height [expr {[dict get $first top] - [dict get $first bottom]}]
-    set shift 0
-    if {$stacked} {
-        set upper [mim_unit ${name}_0_0_s cap_mim_m3_2 $W $L]
-        set shift [expr {[dict get $upper right] - [dict get $first tab_left] + [U 0.3]}]
-        set pitch_x [expr {max($pitch_x, [dict get $first tab_right] + [U 0.3] + $shift - [dict get $upper left])}]
-        set height [expr {max($height, [dict get $upper top] - [dict get $upper bottom])}]
-    }
-    set pitch_y [expr {$height + [U 1.0]}]
+    set pitch_y [expr {[dict get $first top] - [dict get $first bottom] + [U 1.0]}]
     set x0 [expr {$x_right - [dict get $first right] - ($nx - 1) * $pitch_x}]
-    if {$anchor eq "mid"} {
-        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y / 2}]
-    } else {
-        set y0 [expr {$y_ref - ($ny - 1) * $pitch_y - $height / 2}]
-    }
+    set y0 [expr {$y_mid - ($ny - 1) * $pitch_y / 2}]
     set strap_half [expr {min([U 5.0], ([dict get $first cap_right] - [dict get $first cap_left]) / 3)}]
     set cap_mid [expr {([dict get $first cap_left] + [dict get $first cap_right]) / 2}]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
-            set cx [expr {$x0 + $i * $pitch_x}]
-            set cy [expr {$y0 + $j * $pitch_y}]
-            if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j} cap_mim_m3_1 $W $L }
-            place ${name}_${i}_${j} $cx $cy
-            if {$stacked} {
-                if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j}_s cap_mim_m3_2 $W $L }
-                place ${name}_${i}_${j}_s [expr {$cx - $shift}] $cy
-            }
+            if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j} $W $L }
+            place ${name}_${i}_${j} [expr {$x0 + $i * $pitch_x}] [expr {$y0 + $j * $pitch_y}]
         }
     }
     set x_last [expr {$x0 + ($nx - 1) * $pitch_x}]
     set y_last [expr {$y0 + ($ny - 1) * $pitch_y}]
     set left   [expr {$x0 + [dict get $first left]}]
     set right  [expr {$x_last + [dict get $first right]}]
-    set bottom [expr {$y0 - $height / 2}]
-    set top    [expr {$y_last + $height / 2}]
+    set bottom [expr {$y0 + [dict get $first bottom]}]
+    set top    [expr {$y_last + [dict get $first top]}]
+    rect metal3 $left $bottom $right $top
 
-    # metal3 sheet
-    rect metal3 $left [expr {$y0 + [dict get $first bottom]}] $right [expr {$y_last + [dict get $first top]}]
-
-    # metal4 plates up each column to the bar
     set bar_bottom [expr {$top + [U 1.0]}]
     set bar_top [expr {$bar_bottom + [U 3.0]}]
     for {set i 0} {$i < $nx} {incr i} {
@@ -597,54 +571,14 @@ proc mim_array {name W L nx ny stacked x_right y_ref anchor} {
         rect metal4 [expr {$cx - $strap_half}] [expr {$y0 + [dict get $first cap_top] - [U 0.5]}] [expr {$cx + $strap_half}] $bar_bottom
     }
     rect metal4 [expr {$x0 + [dict get $first cap_left]}] $bar_bottom [expr {$right + [U 5.0]}] $bar_top
-
-    # stacked top plates down each column to the metal5 bar, and onto metal3
-    if {$stacked} {
-        set low_top [expr {$bottom - [U 0.5]}]
-        set low_bottom [expr {$low_top - [U 2.0]}]
-        set mid5 [expr {([dict get $upper cap_left] + [dict get $upper cap_right]) / 2 - $shift}]
-        for {set i 0} {$i < $nx} {incr i} {
-            set cx [expr {$x0 + $i * $pitch_x + $mid5}]
-            rect metal5 [expr {$cx - $strap_half}] $low_bottom [expr {$cx + $strap_half}] [expr {$y_last + [dict get $upper cap_top] - [U 0.5]}]
-        }
-        rect metal5 $left $low_bottom $right $low_top
-        rect metal4 $left $low_bottom $right $low_top
-        rect metal3 $left $low_bottom $right [expr {$y0 + [dict get $first bottom]}]
-        rect via3 [expr {$left + [U 0.2]}] [expr {$low_bottom + [U 0.2]}] [expr {$right - [U 0.2]}] [expr {$low_top - [U 0.2]}]
-        rect via4 [expr {$left + [U 0.3]}] [expr {$low_bottom + [U 0.3]}] [expr {$right - [U 0.3]}] [expr {$low_top - [U 0.3]}]
-        set bottom $low_bottom
-    }
-    return [dict create left $left right $right bottom $bottom top $top \
-        bar_bottom $bar_bottom bar_top $bar_top cap_mid [expr {$x0 + $cap_mid}] strap_half $strap_half \
-        cap_top [expr {$y_last + [dict get $first cap_top]}] sites [expr {$nx * $ny}]]
+    return [dict create left $left right $right bottom $bottom top $top bar_top $bar_top]
 }
 
+# CF1 left of the rails, centred on the channel: the metal3 sheet runs
+# straight onto its track, the top plate comes down from the bar in metal4
 set tracks_left [expr {$rail_left - [U 2.0]}]
-foreach {name W L nx ny stacked top bottom} $mims { dict set mim $name [list $W $L $nx $ny $stacked $top $bottom] }
-
-# CS2, where there is one, below the channel, left of the rails
-set cf1_right [expr {$tracks_left - [U 6.0]}]
-if {[dict exists $mim CS2]} {
-    lassign [dict get $mim CS2] W L nx ny stacked top bottom
-    set cs2 [mim_array CS2 $W $L $nx $ny $stacked [expr {$tracks_left - [U 6.0]}] [expr {$channel_bottom - [U 8.0]}] top]
-    set cf1_right [expr {[dict get $cs2 left] - [U 8.0]}]
-
-    # top plate up in metal4, bottom plate up in metal3
-    lassign [track_y $top] t1 t2
-    set x_top [dict get $cs2 cap_mid]
-    set half [dict get $cs2 strap_half]
-    rect metal4 [expr {$x_top - $half}] [dict get $cs2 cap_top] [expr {$x_top + $half}] $t2
-    rect via3 [expr {$x_top - $half}] [expr {$t1 + [U 0.07]}] [expr {$x_top + $half}] [expr {$t2 - [U 0.07]}]
-    reach $top [expr {$x_top - $half}]
-    lassign [track_y $bottom] b1 b2
-    set x_bottom [expr {[dict get $cs2 left] + [U 2.0]}]
-    rect metal3 [expr {$x_bottom - [U 1.0]}] [dict get $cs2 top] [expr {$x_bottom + [U 1.0]}] $b2
-    reach $bottom [expr {$x_bottom - [U 1.0]}]
-}
-
-# CF1 centred on the channel: metal3 straight onto its track, metal4 from the bar
-lassign [dict get $mim CF1] W L nx ny stacked top bottom
-set cf1 [mim_array CF1 $W $L $nx $ny $stacked $cf1_right [expr {($channel_bottom + $channel_top) / 2}] mid]
+lassign [lrange $mims 1 end] W L nx ny top bottom
+set cf1 [mim_array CF1 $W $L $nx $ny [expr {$tracks_left - [U 6.0]}] [expr {($channel_bottom + $channel_top) / 2}]]
 reach $bottom [expr {[dict get $cf1 right] - [U 1.0]}]
 set x_top [expr {[dict get $cf1 right] + [U 4.0]}]
 lassign [track_y $top] t1 t2

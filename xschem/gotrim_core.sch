@@ -61,12 +61,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=140 model
 C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
 T {Cf1 255 pF in one layer, 62 Ohm at 10 MHz, metal3 bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -800 0 0 {name=Cplate m=1 value=1.79p footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -830 0 1 {name=l165 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1200 -770 0 1 {name=l166 sig_type=std_logic lab=VSS}
-T {plate estimate, leaves with the layout: 140 units, 14 x 10 at 31.9 x 31.4 um pitch,
-one metal3 sheet of 446 x 313 um = 139600 um2 x 12.37 aF/um2 = 1.73 pF,
-plus 1518 um of edge x 41 aF/um = 0.06 pF. It is all of Cs2, so Cs2 has no MIM of its own.} 1140 -875 0 0 0.2 0.2 {}
 T {Rs2 18 Ohm, ten 180-Ohm segments in parallel (m is ignored by this model)} 300 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -440 0 0 {name=RS2_0 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -470 0 1 {name=l35 sig_type=std_logic lab=S2}
@@ -240,22 +234,6 @@ C {lab_pin.sym} 1520 370 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l145 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1520 400 0 1 {name=l146 sig_type=std_logic lab=VDD}
 T {one unit for the VCAS stack, no cascode, which finds no headroom above VCAS at ff and 1.62 V} 1440 325 0 0 0.2 0.2 {}
-C {capa.sym} 1600 -800 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -830 0 1 {name=l151 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1600 -770 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1540 -860 0 0 0.2 0.2 {}
-C {capa.sym} 1750 -800 0 0 {name=Cw_out m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1750 -830 0 1 {name=l153 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1750 -770 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1690 -860 0 0 0.2 0.2 {}
-C {capa.sym} 1900 -800 0 0 {name=Cw_d1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1900 -830 0 1 {name=l155 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1900 -770 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1840 -860 0 0 0.2 0.2 {}
-C {capa.sym} 2050 -800 0 0 {name=Cw_s2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2050 -830 0 1 {name=l157 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2050 -770 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1990 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MDVCAS L=10 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l_MDVCAS_d sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 30 0 1 {name=l_MDVCAS_s sig_type=std_logic lab=VSS}
