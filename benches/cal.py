@@ -15,6 +15,12 @@ COSIM = ROOT / "build" / "cosim" / "gotrim_fsm_cosim.so"
 
 RAMP_S = 1e-6
 RELEASE_S = 2e-6
+
+# The bench clock runs until 3 us after reset release, past done (about
+# 1.1 us of search), and then stops, so the long settling of IN can take
+# large time steps: the extracted core has several hundred devices, and a
+# clock edge every 50 ns held a 70 us run to 2 ns steps for tens of minutes.
+CLOCK_STOP_S = RELEASE_S + 3e-6
 POWER_WINDOW_S = 0.5e-6
 
 # The stated coupling keeps S11 at 10 MHz under -8 dB at any phase of a core
@@ -42,7 +48,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iref    iref 0 dc 20u pwl(0 0 {ramp} 20u)
 
 * 10 MHz bench clock with 0.5 ns edges through 50 Ohm, reset release
-vclock clock 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+vclock clock 0 pwl({clock})
 rclock clock clk 50
 vreset reset_n 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
@@ -56,7 +62,7 @@ rload   p2 0 50
 
 .control
 set num_threads=1
-tran 1n {stop} 0 2n uic
+tran 1n {stop} 0 50n uic
 write {raw} v(in)
 meas tran done_v   find v(done_a) at={stop}
 meas tran done_at  when v(done_a)={half} rise=1
@@ -125,7 +131,7 @@ def measures(output, names):
 def power_up(folder, settings, coupling):
     vdd, stop = settings["vdd"], COUPLINGS[coupling]
     name = f"power_up_{coupling}"
-    text = TRANSIENT.format(coupling=coupling, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S,
+    text = TRANSIENT.format(coupling=coupling, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S, clock=clock(vdd),
                             release_end=RELEASE_S + 0.5e-9, stop=stop, power_from=stop - POWER_WINDOW_S,
                             raw=f"{name}.raw", logic=logic(folder, vdd), **settings)
     values = measures(ngspice(folder, name, text), ["done_v", "done_at", "power_a"] + [f"bit{n}" for n in range(5)])
@@ -145,6 +151,15 @@ def settling(run, in_op):
     """Time from done until IN stays within IN_TOLERANCE_V of its operating point."""
     plot = rawfile.read_plot(run["raw"], "tran")
     return twoport.settle_time(plot.scale.real, plot["v(in)"].real, in_op, IN_TOLERANCE_V, run["done_at"])
+
+
+def clock(vdd):
+    """PWL points of the 10 MHz clock, rising at 50 ns, stopping low at CLOCK_STOP_S."""
+    points, start = ["0 0"], 50e-9
+    while start < CLOCK_STOP_S:
+        points += [f"{start:.6g} 0", f"{start + 0.5e-9:.6g} {vdd}", f"{start + 50e-9:.6g} {vdd}", f"{start + 50.5e-9:.6g} 0"]
+        start += 100e-9
+    return " ".join(points)
 
 
 def logic(folder, vdd):

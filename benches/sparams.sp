@@ -10,7 +10,6 @@
 set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .endc
 .include include/search.ctl
-.include include/oppoint.ctl
 
 * calibrated code
 .control

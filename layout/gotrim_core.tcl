@@ -35,8 +35,8 @@ proc rect {layer x1 y1 x2 y2} {
 # capacitors decouple the bias nodes.
 # name kind W L nf  terminal-a terminal-b gate  stub width (um)
 set nfets {
-    MDVCAS nfet  200 10    4   VSS   VSS   VCAS  0.4
-    MDVBN  nfet  200 10    4   VSS   VSS   VBN   0.4
+    MDVCAS nfet  200 10    8   VSS   VSS   VCAS  0.4
+    MDVBN  nfet  200 10    8   VSS   VSS   VBN   0.4
     MVA    nfet  2   0.15  1   VSS   YV    VCAS  0.4
     MVB    nfet  8   0.15  2   YV    VCAS  VCAS  0.4
     MN2    nfet  8   0.15  2   VSS   VCASP VBN   0.4
@@ -56,31 +56,33 @@ set nfets {
 }
 # Upper row: the pfet sources and their master MPR in halves mirrored about
 # the row's centre, each beside its cascode, with dummies at the ends.
+# Fingers are at most 25 um wide, so every diffusion lies within the
+# latch-up rule's 15 um of its guard ring.
 set pfets {
-    MDGP    pfet  200  10    4   VDD   VDD   GP    0.4
-    MDVCASP pfet  200  10    4   VDD   VDD   VCASP 0.4
-    MPVA    pfet  14   0.25  4   VDD   YP    VCASP 0.4
-    MPVB    pfet  64   0.25  8   YP    VCASP VCASP 0.4
-    DPL     pfet  32   0.25  4   VDD   VDD   VDD   0.4
-    MP4_A   pfet  64   0.25  4   VDD   VCAS  GP    0.4
-    MPC3_A  pfet  128  0.25  8   A3    VB2   VCASP 0.6
-    MP3_A   pfet  256  0.25  16  VDD   A3    GP    0.8
-    MPC1_A  pfet  320  0.25  20  A1    D1    VCASP 1.0
-    MP1_A   pfet  640  0.25  40  VDD   A1    GP    1.2
-    MPC2_A  pfet  640  0.25  40  A2    OUT   VCASP 1.2
-    MP2_A   pfet  1280 0.25  80  VDD   A2    GP    1.5
-    MPCR_A  pfet  32   0.25  4   AP    GP    VCASP 0.4
-    MPR_A   pfet  64   0.25  4   VDD   AP    GP    0.4
-    MPR_B   pfet  64   0.25  4   VDD   AP    GP    0.4
-    MPCR_B  pfet  32   0.25  4   AP    GP    VCASP 0.4
-    MP2_B   pfet  1280 0.25  80  VDD   A2    GP    1.5
-    MPC2_B  pfet  640  0.25  40  A2    OUT   VCASP 1.2
-    MP1_B   pfet  640  0.25  40  VDD   A1    GP    1.2
-    MPC1_B  pfet  320  0.25  20  A1    D1    VCASP 1.0
-    MP3_B   pfet  256  0.25  16  VDD   A3    GP    0.8
-    MPC3_B  pfet  128  0.25  8   A3    VB2   VCASP 0.6
-    MP4_B   pfet  64   0.25  4   VDD   VCAS  GP    0.4
-    DPR     pfet  32   0.25  4   VDD   VDD   VDD   0.4
+    MDGP    pfet  200  10    8   VDD   VDD   GP    0.4
+    MDVCASP pfet  200  10    8   VDD   VDD   VCASP 0.4
+    MPVA    pfet  14   0.25  1   VDD   YP    VCASP 0.4
+    MPVB    pfet  64   0.25  3   YP    VCASP VCASP 0.4
+    DPL     pfet  32   0.25  2   VDD   VDD   VDD   0.4
+    MP4_A   pfet  64   0.25  3   VDD   VCAS  GP    0.4
+    MPC3_A  pfet  128  0.25  6   A3    VB2   VCASP 0.6
+    MP3_A   pfet  256  0.25  11  VDD   A3    GP    0.8
+    MPC1_A  pfet  320  0.25  14  A1    D1    VCASP 1.0
+    MP1_A   pfet  640  0.25  27  VDD   A1    GP    1.2
+    MPC2_A  pfet  640  0.25  27  A2    OUT   VCASP 1.2
+    MP2_A   pfet  1280 0.25  54  VDD   A2    GP    1.5
+    MPCR_A  pfet  32   0.25  2   AP    GP    VCASP 0.4
+    MPR_A   pfet  64   0.25  3   VDD   AP    GP    0.4
+    MPR_B   pfet  64   0.25  3   VDD   AP    GP    0.4
+    MPCR_B  pfet  32   0.25  2   AP    GP    VCASP 0.4
+    MP2_B   pfet  1280 0.25  54  VDD   A2    GP    1.5
+    MPC2_B  pfet  640  0.25  27  A2    OUT   VCASP 1.2
+    MP1_B   pfet  640  0.25  27  VDD   A1    GP    1.2
+    MPC1_B  pfet  320  0.25  14  A1    D1    VCASP 1.0
+    MP3_B   pfet  256  0.25  11  VDD   A3    GP    0.8
+    MPC3_B  pfet  128  0.25  6   A3    VB2   VCASP 0.6
+    MP4_B   pfet  64   0.25  3   VDD   VCAS  GP    0.4
+    DPR     pfet  32   0.25  2   VDD   VDD   VDD   0.4
 }
 # Resistors continue the lower row. Segments of one array sit side by side
 # in one guard ring and are parallel.
@@ -177,7 +179,7 @@ set device [dict create]
 proc generate_mos {name kind W L nf flip} {
     global device
     set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-    dict set p w [expr {double($W) / $nf}]
+    dict set p w [expr {round(100.0 * $W / $nf) / 100.0}]
     dict set p l $L
     dict set p nf $nf
     dict set p guard 1
@@ -352,7 +354,7 @@ proc wire_mos {name x y net_a net_b net_gate stub_width} {
     set index 0
     foreach strip $strips {
         set yv [expr {$index % 2 == 0 ? $ya : $yb}]
-        rect via1 [expr {$x + $strip - [U 0.13]}] [expr {$yv - $bus_h / 2}] [expr {$x + $strip + [U 0.13]}] [expr {$yv + $bus_h / 2}]
+        rect via1 [expr {$x + $strip - [U 0.13]}] [expr {$yv - $bus_h / 2 + [U 0.05]}] [expr {$x + $strip + [U 0.13]}] [expr {$yv + $bus_h / 2 - [U 0.05]}]
         incr index
     }
     if {$flip} {

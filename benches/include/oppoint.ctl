@@ -1,16 +1,15 @@
 * ----------------------------------------------------------------------------
 * oppoint.ctl  operating-point figures at the calibrated code
 * ----------------------------------------------------------------------------
-* Saturation margin is |Vds| - |Vdsat| of every DC-biased device. Each device
-* is echoed as "sat NAME MARGIN" and the least one is named at the end.
+* Saturation margin is |Vds| - |Vdsat| of every DC-biased device, echoed as
+* "sat NAME MARGIN". The core's devices are named by benches/oppoint.py from
+* their connections, since the extracted netlist numbers them afresh.
 * Switches are left out, because they pass their current at any Vds:
 *   xdac   XMI1P/N, XMI2P/N (bit inverters), XMGP/N, XMXP/N (cascode gate
 *          steering), XMX0..4 (dump of a bit that is off)
 *   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMTGN/P (VCAS pass gate),
 *          XMCOFF, XMNOFF, XMNOFC (pull-downs), XMCG (gate at VDD, passes
 *          I_A - I_B into R_sense)
-* MVA and MPVA in the core run in triode by design: their Vds sets the Vds
-* of the nfet and pfet sources in the VCAS and VCASP stacks.
 * A bit's XMS and XMC are counted only while the bit is on, since an off
 * unit's cascode is held off with its gate at VDD.
 
@@ -47,26 +46,14 @@ let drain_pair_spread_mv = 1000 * (v(xdut.xsensor.sa) - v(xdut.xsensor.sb))
 print drain_mid_offset_mv drain_pair_spread_mv
 
 * saturation of the sensor and of the DAC's divider branch
-let worst = 10
-set worst_name = none
 foreach dev xdut.xsensor.xmra xdut.xsensor.xmrca xdut.xsensor.xmrb xdut.xsensor.xmrcb xdut.xsensor.xmns xdut.xsensor.xmnsc xdut.xsensor.xmnr xdut.xsensor.xmnrc xdut.xsensor.xmnd xdut.xsensor.xmndc xdut.xsensor.xmnv
   let marg = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "sat $dev $&marg"
-  if marg < worst
-    let worst = marg
-    set worst_name = $dev
-  end
 end
 foreach dev xdut.xsensor.xmpa xdut.xsensor.xmpca xdut.xsensor.xmpb xdut.xsensor.xmpcb xdut.xsensor.xmps xdut.xsensor.xmpsc xdut.xsensor.xmpr xdut.xsensor.xmprc xdut.xsensor.xmpv xdut.xdac.xmsd xdut.xdac.xmcd
   let marg = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "sat $dev $&marg"
-  if marg < worst
-    let worst = marg
-    set worst_name = $dev
-  end
 end
-set sensor_margin = "$&worst"
-set sensor_worst = $worst_name
 alter ven dc = 0
 .endc
 
@@ -77,35 +64,16 @@ alter ven dc = 0
 .control
 op
 
-* mirror and drain headroom
-let id_m1 = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-let id_mb = @m.xdut.xcore.xmb.msky130_fd_pr__nfet_01v8[id]
-let id_i1 = abs(@m.xdut.xcore.xmpc1.msky130_fd_pr__pfet_01v8[id])
-let m1_mirror_ratio = id_m1 / (10 * id_mb)
-let rf2_current_pct = 100 * (id_i1 - id_m1) / id_m1
+* drain headroom
 let headroom_d1_v = $supply - v(xdut.xcore.d1)
 let headroom_out_v = $supply - v(out)
 let headroom_vb2_v = $supply - v(xdut.xcore.vb2)
-print m1_mirror_ratio rf2_current_pct headroom_d1_v headroom_out_v headroom_vb2_v
+print headroom_d1_v headroom_out_v headroom_vb2_v
 
-* saturation of the core and the DAC, then the least over both states
-let worst = $sensor_margin
-set worst_name = $sensor_worst
-foreach dev xdut.xcore.xm1 xdut.xcore.xmc1 xdut.xcore.xm2 xdut.xcore.xmb xdut.xcore.xmcb xdut.xcore.xmb2 xdut.xcore.xmcb2 xdut.xcore.xmn1 xdut.xcore.xmcn1 xdut.xcore.xmn2 xdut.xcore.xmvb
-  let marg = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "sat $dev $&marg"
-  if marg < worst
-    let worst = marg
-    set worst_name = $dev
-  end
-end
-foreach dev xdut.xcore.xmpvb xdut.xcore.xmpr xdut.xcore.xmpcr xdut.xcore.xmp1 xdut.xcore.xmpc1 xdut.xcore.xmp2 xdut.xcore.xmpc2 xdut.xcore.xmp3 xdut.xcore.xmpc3 xdut.xcore.xmp4 xdut.xdac.xmr1 xdut.xdac.xmr2 xdut.xdac.xmsf xdut.xdac.xmcf
+* saturation of the DAC
+foreach dev xdut.xdac.xmr1 xdut.xdac.xmr2 xdut.xdac.xmsf xdut.xdac.xmcf
   let marg = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "sat $dev $&marg"
-  if marg < worst
-    let worst = marg
-    set worst_name = $dev
-  end
 end
 foreach bit 0 1 2 3 4
   let level = v(d$bit)
@@ -113,26 +81,7 @@ foreach bit 0 1 2 3 4
     foreach dev xdut.xdac.xms$bit xdut.xdac.xmc$bit
       let marg = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
       echo "sat $dev $&marg"
-      if marg < worst
-        let worst = marg
-        set worst_name = $dev
-      end
     end
   end
 end
-let sat_margin_mv = 1000 * worst
-print sat_margin_mv
-echo "least saturation margin: $worst_name"
-
-* small-signal values for the hand solution
-let gm1_s = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gm2_s = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[gm]
-let gmb2_s = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[gmbs]
-let go2_s = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[gds]
-let rf1_ohm = @r.xdut.xcore.xrf1.x0.rbody[resistance] + @r.xdut.xcore.xrf1.x0.rhead[resistance]
-let rf2_unit_ohm = @r.xdut.xcore.xrf2a.x0.rbody[resistance] + @r.xdut.xcore.xrf2a.x0.rhead[resistance]
-let rf2_ohm = 1.5 * rf2_unit_ohm
-let rs2_ohm = (@r.xdut.xcore.xrs2_0.x0.rbody[resistance] + @r.xdut.xcore.xrs2_0.x0.rhead[resistance]) / 10
-let rbias_ohm = @r.xdut.xcore.xrb.x0.rbody[resistance] + @r.xdut.xcore.xrb.x0.rhead[resistance]
-print gm1_s gm2_s gmb2_s go2_s rf1_ohm rf2_ohm rs2_ohm rbias_ohm
 .endc

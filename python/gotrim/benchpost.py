@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import hand, rawfile, twoport
+from . import rawfile, twoport
 
 S21_WINDOW_DB = (11.0, 13.0)
 REFERENCE_HZ = 100e6
@@ -86,24 +86,8 @@ def sparams(folder, window=False, touchstone=None):
     attempt("delta_max", lambda: twoport.greatest(frequency, twoport.stability(s)[1], *STABILITY_BAND_HZ)[0])
     attempt("k_lf_min", lambda: twoport.least(frequency, twoport.stability(s)[0], frequency[0], STABILITY_BAND_HZ[1])[0])
     attempt("s21_uncal_db", lambda: s21_db(*sweep(folder, "mid")))
-    hand_values(folder)
     target = Path(touchstone) if touchstone else folder / "gotrim.s2p"
     twoport.write_touchstone(target, frequency, s)
-
-
-HAND_INPUTS = ("gm1_s", "gm2_s", "gmb2_s", "go2_s", "rf1_ohm", "rf2_ohm", "rs2_ohm", "rbias_ohm")
-
-
-def hand_values(folder):
-    """Equation and nodal values from the operating point that the deck printed."""
-    values = log_values(folder)
-    if missing := [name for name in HAND_INPUTS if name not in values]:
-        print(f"note: no hand values, the deck printed no {', '.join(missing)}")
-        return
-    found = hand.figures(values["gm1_s"], values["gm2_s"], values["rf1_ohm"], values["rf2_ohm"], values["rs2_ohm"],
-                         gmb2=values["gmb2_s"], go2=values["go2_s"], rbias=values["rbias_ohm"])
-    for name, value in found.items():
-        say(name, value)
 
 
 def step(folder):
