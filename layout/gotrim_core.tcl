@@ -67,7 +67,7 @@ set pfets {
     MP4_A   pfet  64   0.25  3   VDD   VCAS  GP    0.4
     MPC3_A  pfet  128  0.25  6   A3    VB2   VCASP 0.6
     MP3_A   pfet  256  0.25  11  VDD   A3    GP    0.8
-    MPC1_A  pfet  320  0.25  14  A1    D1    VCASP 1.0
+    MPC1_A  pfet  320  0.25  16  A1    D1    VCASP 1.0
     MP1_A   pfet  640  0.25  27  VDD   A1    GP    1.2
     MPC2_A  pfet  640  0.25  27  A2    OUT   VCASP 1.2
     MP2_A   pfet  1280 0.25  54  VDD   A2    GP    1.5
@@ -78,7 +78,7 @@ set pfets {
     MP2_B   pfet  1280 0.25  54  VDD   A2    GP    1.5
     MPC2_B  pfet  640  0.25  27  A2    OUT   VCASP 1.2
     MP1_B   pfet  640  0.25  27  VDD   A1    GP    1.2
-    MPC1_B  pfet  320  0.25  14  A1    D1    VCASP 1.0
+    MPC1_B  pfet  320  0.25  16  A1    D1    VCASP 1.0
     MP3_B   pfet  256  0.25  11  VDD   A3    GP    0.8
     MPC3_B  pfet  128  0.25  6   A3    VB2   VCASP 0.6
     MP4_B   pfet  64   0.25  3   VDD   VCAS  GP    0.4
@@ -354,7 +354,7 @@ proc wire_mos {name x y net_a net_b net_gate stub_width} {
     set index 0
     foreach strip $strips {
         set yv [expr {$index % 2 == 0 ? $ya : $yb}]
-        rect via1 [expr {$x + $strip - [U 0.13]}] [expr {$yv - $bus_h / 2 + [U 0.05]}] [expr {$x + $strip + [U 0.13]}] [expr {$yv + $bus_h / 2 - [U 0.05]}]
+        rect via1 [expr {$x + $strip - [U 0.13]}] [expr {$yv - $bus_h / 2}] [expr {$x + $strip + [U 0.13]}] [expr {$yv + $bus_h / 2}]
         incr index
     }
     if {$flip} {

@@ -34,6 +34,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Decoupling VB2 raised the noise figure.** A 17 pF MOS capacitor on VB2 took the noise figure at 500 MHz from 9.46 to 9.54 dB at tt, while those on VCAS, VBN, GP and VCASP had taken it from 9.99 to 9.46 dB. Fix: VB2 is left without one.
 
+**Calibrated S21 settled low once kickback was gone.** The comparator's kickback had pushed each search 1 to 2 codes up, and the trip had been set with it; with the preamplifier the search sits at the sensor's static trip and S21 settled at 11.5 to 12.0 dB. Fix: a sixth of a tap unit (six units in parallel) added to the TAP string raises the trip by 25/24 in the same resistor unit as the gate step, so it tracks over corners; S21 settles at 11.8 to 12.2 dB on the schematic.
+
 ## 2. DAC and sensor
 
 **Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
@@ -90,6 +92,10 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Bisection state lost between transients.** In the cmp bench, vectors made with let vanished after each tran, because every analysis opens a new plot, and the loop's bounds read as empty. Fix: the loop keeps its state in control variables (set) and reads them back with $.
 
+**Core devices not found in the extracted netlist.** The extracted core numbers its devices afresh and splits each one by finger, so the operating-point probes by schematic name (`@m.xdut.xcore.xm1...`) failed and voided every sparams run on it. Fix: the operating-point figures moved to a command bench, `oppoint`, which finds the core's devices by their connections in the netlist that signoff hands over and sums their fingers.
+
+**Power-up on the extracted core took tens of minutes.** With several hundred devices in the extracted core, the 70 µs power-up with the stated coupling held to 2 ns steps by a clock edge every 50 ns ran for more than 20 minutes. Fix: the bench clock stops 3 µs after reset release, well after done, and the step may grow to 50 ns; the run takes about 90 s at tt and settles on the same code.
+
 ## 5. Measurement code and tests
 
 **Ten mutations of the measurement code survived.** The tests checked K only for K > 1 and had no networks whose rows differ or whose worst match lies outside the band. Fix: hand-computed K and Δ in both port orders, an asymmetric network through the sparams post in both orders, the step and noise figure through their post scripts on simulated networks of known answer, the mc window's edges and the nodal solution against a controlled-source copy. All ten are caught now.
@@ -113,3 +119,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Via on a track's edge.** Vias drawn to a track's full height left the metal3 enclosure at zero where the track ended, and small landings broke the metal3 minimum area. Fix: vias are inset from the track's edges, tracks reach 0.1 µm past their last via, and landings are at least 0.5 µm square.
 
 **Long stubs under a tall resistor.** With rows centred, the 89 µm RST set the lower row's height and every nfet stub ran about 45 µm of metal2 to the channel, several ohms in M1's source and more than 20% of Rs2 in M2's. Fix: rows are aligned on their edges towards the channel, and the lower row's buses and stubs carry metal3 in parallel (metal4 too for S2).
+
+**Latch-up distance in the MOS capacitors.** Drawn with four fingers of 50 µm, the decoupling capacitors put diffusion more than 15 µm from their guard ring (LU.2, LU.3). Fix: fingers of at most 25 µm, which also bounds the pfet sources' fingers.
+
+**Via cuts at the end of a 22.86 µm finger.** MPC1's halves at 14 fingers of 22.86 µm left the strip's metal1 flush with the via1 region at one end (via.5a). Fix: 16 fingers of 20 µm.
