@@ -56,7 +56,7 @@ build/layout/gotrim_core.gds: layout/gotrim_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gotrim_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^layout: wrote' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "the layout script did not finish"; exit 1; }
-	@grep '^path' build/layout/magic.log
+	@grep -E '^(path|area)' build/layout/magic.log
 
 # Committed picture of the layout, made from the built GDS
 layout-png: build/layout/gotrim_core.gds

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * cmp.sp  comparator threshold, decision time and preamplifier headroom
 * ----------------------------------------------------------------------------
-* The inputs see the sensor's own source networks (R_sense's eight units in
+* The inputs see the sensor's own source networks (R_sense's two units in
 * parallel on SNS, the four-unit TAP string on TAP, 1 pF of MIM from each to
 * VDD). Ideal Thevenin sources behind the resistors hold both at VDD - 0.2 V,
 * the sensor's drop near its trip. The difference is applied on SNS alone,
@@ -33,14 +33,8 @@ xctap  tap   vdd  sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 vsnscm snscm  vdd    -0.2
 vhist  snsh   snscm  pulse(0.05 0 62n 1n 1n 1 2)
 vtrial snsth  snsh   0
-xrs0   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs1   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs2   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs3   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs4   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs5   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs6   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
-xrs7   sns    snsth  0 sky130_fd_pr__res_high_po_1p41 L=8.7
+xrs0   sns    snsth  0 sky130_fd_pr__res_high_po_5p73 L=3.75
+xrs1   sns    snsth  0 sky130_fd_pr__res_high_po_5p73 L=3.75
 xcsns  sns    vdd   sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * 10 MHz clock with 0.5 ns edges through 50 Ohm: history at 10 ns, trial at 110 ns

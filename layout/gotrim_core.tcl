@@ -719,6 +719,11 @@ foreach net $ports {
 }
 select top cell
 property FIXED_BBOX [box values]
+lassign [box values] x1 y1 x2 y2
+set area [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
+set cf1_area [expr {([dict get $cf1 right] - [dict get $cf1 left]) * ([dict get $cf1 bar_top] - [dict get $cf1 bottom]) / 40000.0}]
+puts [format "area: core %.0f x %.0f um, %.0f um2; Cf1 array %.0f um2, %.0f %% of it" \
+    [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $area $cf1_area [expr {100 * $cf1_area / $area}]]
 cd $out_dir
 save gotrim_core
 gds write gotrim_core.gds

@@ -48,55 +48,55 @@ C {lab_pin.sym} 860 370 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 340 0 0 {name=l37 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 860 340 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {cuts both replicas when idle} 900 280 0 0 0.2 0.2 {}
-T {replica pair, 4 units each} -80 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MRA L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica pair, 8 units each} -80 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MRA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l42 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 20 710 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 680 0 0 {name=l44 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 20 680 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {4 units of MB at its current density, area set by matching} 60 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MRCA L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units of MB at its current density, area set by matching} 60 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MRCA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 650 0 1 {name=l48 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 440 710 0 1 {name=l49 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 400 680 0 0 {name=l50 sig_type=std_logic lab=VCE}
 C {lab_pin.sym} 440 680 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {copies of MCB, hold Vds of M1} 480 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 680 0 0 {name=MRB L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 680 0 0 {name=MRB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 650 0 1 {name=l54 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 860 710 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 680 0 0 {name=l56 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 860 680 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {4 units of MB at its current density, area set by matching} 900 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 680 0 0 {name=MRCB L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units of MB at its current density, area set by matching} 900 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 680 0 0 {name=MRCB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 650 0 1 {name=l60 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1280 710 0 1 {name=l61 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1240 680 0 0 {name=l62 sig_type=std_logic lab=VCE}
 C {lab_pin.sym} 1280 680 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {copies of MCB, hold Vds of M1} 1320 620 0 0 0.2 0.2 {}
 T {current subtraction} -80 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l67 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l78 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {copy of I_B at the same Vsd} 900 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=384 nf=64 mult=1 ad=55.68 as=57.42 pd=402.6 ps=415.1 nrd=0.0007552 nrs=0.0007552 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 1020 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=128 nf=32 mult=1 ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 1 {name=l89 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
@@ -104,21 +104,13 @@ C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2100 1020 0 0 {name=RS0 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 990 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=MSA}
+C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 2080 1020 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {R_sense, four Rf2 units as two series pairs in parallel, 2/3 of Rf2 at every corner} 2140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 1360 0 0 {name=RS1 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1330 0 1 {name=l100 sig_type=std_logic lab=MSA}
-C {lab_pin.sym} 0 1390 0 1 {name=l101 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} -20 1360 0 0 {name=l102 sig_type=std_logic lab=VSS}
+T {R_sense, two Rf2 units in parallel, 1/3 of Rf2 at every corner} 2140 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 420 1360 0 0 {name=RS2 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1330 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1390 0 1 {name=l105 sig_type=std_logic lab=MSB}
+C {lab_pin.sym} 420 1390 0 1 {name=l105 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 400 1360 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 840 1360 0 0 {name=RS3 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 1330 0 1 {name=l108 sig_type=std_logic lab=MSB}
-C {lab_pin.sym} 840 1390 0 1 {name=l109 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 820 1360 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {comparator input filters} -80 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2040 0 0 {name=CSNS W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 2010 0 1 {name=l129 sig_type=std_logic lab=SNS}
@@ -234,7 +226,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RT0 L=9.65 model=res_high
 C {lab_pin.sym} 0 3710 0 1 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 3770 0 1 {name=l240 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} -20 3740 0 0 {name=l241 sig_type=std_logic lab=VSS}
-T {4 tap units and a sixth of one, so the trip sits at 25/24 of the old ratio, half an LSB above 12 dB} 40 3680 0 0 0.2 0.2 {}
+T {n = 4 tap units} 40 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3710 0 1 {name=l244 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} 420 3770 0 1 {name=l245 sig_type=std_logic lab=TT2}
@@ -245,7 +237,7 @@ C {lab_pin.sym} 840 3770 0 1 {name=l249 sig_type=std_logic lab=TT3}
 C {lab_pin.sym} 820 3740 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3740 0 0 {name=RT3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3710 0 1 {name=l252 sig_type=std_logic lab=TT3}
-C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1240 3740 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 3740 0 0 {name=MPS L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3770 0 1 {name=l256 sig_type=std_logic lab=TAPC}
@@ -277,28 +269,3 @@ C {ipin.sym} -600 160 0 0 {name=p4 lab=IDIV}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=EN}
 C {opin.sym} -600 240 0 0 {name=p6 lab=SNS}
 C {opin.sym} -600 280 0 0 {name=p7 lab=TAP}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 4100 0 0 {name=RT4_0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 4070 0 1 {name=l900 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 0 4130 0 1 {name=l901 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} -20 4100 0 0 {name=l902 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 4100 0 0 {name=RT4_1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 4070 0 1 {name=l903 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 420 4130 0 1 {name=l904 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 400 4100 0 0 {name=l905 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 840 4100 0 0 {name=RT4_2 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 840 4070 0 1 {name=l906 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 840 4130 0 1 {name=l907 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 820 4100 0 0 {name=l908 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1260 4100 0 0 {name=RT4_3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 4070 0 1 {name=l909 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 1260 4130 0 1 {name=l910 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1240 4100 0 0 {name=l911 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1680 4100 0 0 {name=RT4_4 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 4070 0 1 {name=l912 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 1680 4130 0 1 {name=l913 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 1660 4100 0 0 {name=l914 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2100 4100 0 0 {name=RT4_5 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 4070 0 1 {name=l915 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 2100 4130 0 1 {name=l916 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 2080 4100 0 0 {name=l917 sig_type=std_logic lab=VSS}
-T {six tap units in parallel} 40 4040 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ let step_v = v(xdut.xsensor.ga) - v(xdut.xsensor.gb)
 let replica_gm_error_pct = 100 * ((id_a - id_b) / step_v / ((gm_a + gm_b) / 2) - 1)
 
 * current delivered into R_sense against I_A - I_B
-let i_sense = abs(@r.xdut.xsensor.xrs1.x0.rbody[i]) + abs(@r.xdut.xsensor.xrs3.x0.rbody[i])
+let i_sense = abs(@r.xdut.xsensor.xrs0.x0.rbody[i]) + abs(@r.xdut.xsensor.xrs2.x0.rbody[i])
 let sense_current_error_pct = 100 * (i_sense / (id_a - id_b) - 1)
 print replica_gm_error_pct sense_current_error_pct
 
