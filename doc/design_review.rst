@@ -210,7 +210,7 @@ A finding whose covering bench is not yet built says so.
        mismatch at ff_low_vdd.
      - high
      - Bias cascodes of MB and MN1 at L 0.2 µm and pfet sources at half density; the
-       DAC is IB = Iu·(9 + code) with Iu about 11.8 µA at tt.
+       DAC is IB = Iu·(10 + code) with Iu about 11.8 µA at tt.
      - Rows ``mirror_ratio`` and ``code_range`` at five corners, ``mc_code_range``
        (30 samples at ff_low_vdd); ``make crossings`` (``doc/crossings.md``).
    * - DR-21

@@ -26,14 +26,14 @@ C {lab_pin.sym} 840 -30 0 1 {name=l14 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 840 30 0 1 {name=l15 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 820 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {IREF x RB adds to Vsd of the sources} 880 -60 0 0 0.2 0.2 {}
-T {fixed part, nine units} -80 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MSF L=0.25 W=5.1 nf=1 mult=9 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed part, ten units} -80 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MSF L=0.25 W=5.1 nf=1 mult=10 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l20 sig_type=std_logic lab=YF}
 C {lab_pin.sym} 20 310 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 340 0 0 {name=l22 sig_type=std_logic lab=VPG}
 C {lab_pin.sym} 20 340 0 1 {name=l23 sig_type=std_logic lab=VDD}
 T {unit 12 uA, span for the crossings and mismatch} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MCF L=0.15 W=5.1 nf=1 mult=9 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MCF L=0.15 W=5.1 nf=1 mult=10 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0.0569 nrs=0.0569 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 370 0 1 {name=l26 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 440 310 0 1 {name=l27 sig_type=std_logic lab=YF}
 C {lab_pin.sym} 400 340 0 0 {name=l28 sig_type=std_logic lab=IREF}
