@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings/gotrim_crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.md"
-BENCHES = ("sparams", "cmp")
+BENCHES = ("sparams", "oppoint", "cmp")
 
 # column, figure, format
 COLUMNS = [
@@ -22,8 +22,8 @@ COLUMNS = [
     ("s11_max_db", "sparams.s11_max_db", "{:.2f}"),
     ("s22_max_db", "sparams.s22_max_db", "{:.2f}"),
     ("k_min", "sparams.k_min", "{:.2f}"),
-    ("mirror_ratio", "sparams.m1_mirror_ratio", "{:.3f}"),
-    ("sat_margin_mv", "sparams.sat_margin_mv", "{:.0f}"),
+    ("mirror_ratio", "oppoint.m1_mirror_ratio", "{:.3f}"),
+    ("sat_margin_mv", "oppoint.sat_margin_mv", "{:.0f}"),
     ("offset_mv", "cmp.offset_mv", "{:.2f}"),
 ]
 
