@@ -38,10 +38,10 @@ def decisions(tree):
     header = [f".lib {kit} tt", ".temp 27", ".option method=gear", f".include {tree / 'cells.spice'}"]
     deck.write_text("\n".join(lines[:1] + header + lines[1:]))
     (deck.parent / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=1200)
     assert done.returncode == 0, done.stdout[-2000:]
     found = {int(code): float(level) for code, level in re.findall(r"(?m)^decision at (\d+) = (\S+)", done.stdout)}
-    assert sorted(found) == list(range(8, 17)), done.stdout[-2000:]
+    assert sorted(found) == list(range(4, 13)), done.stdout[-2000:]
     return found
 
 

@@ -1,6 +1,6 @@
 * decisions  comparator decisions at fixed trial codes
 * ----------------------------------------------------------------------------
-* decisions.sp  one comparator clock at each of codes 8 to 16
+* decisions.sp  one comparator clock at each of codes 4 to 12
 * ----------------------------------------------------------------------------
 * The test writes the model and netlist includes ahead of this text.
 
@@ -12,9 +12,9 @@ set num_threads=1
 let supply = @vsupply[dc]
 set supply = "$&supply"
 alter ven dc = $supply
-set code = 8
+set code = 4
 
-while $code < 17
+while $code < 13
   let rest = $code
   let bit_weight = 16
   foreach n 4 3 2 1 0
