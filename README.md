@@ -12,41 +12,45 @@ gotrim-wideband-gain is a 50 Ω matched wideband gain block for the receive chai
           | IB(code)      | IDIV                                          |
    +------v------------+  |   +------------------+    +-------------+     |
 IN-| gotrim_core       |  +-->| gotrim_sensor    |SNS | gotrim_cmp  | CMP | gotrim_fsm
-   | MB, MB2 -> M1     |      | replica pair of  |--->| StrongARM + |---->| (SystemVerilog,
-   | M1 -> M2, Rf2,    |-OUT  | M1 at VBN +-dV/2 |TAP | SR latch    |     |  SAR, 10 MHz)
-   | Rs2||Cs2, Rf1+Cf1 |      | R_sense, TAP     |--->|             |     |
+   | MB, MB2 -> M1     |      | replica pair of  |--->| preamp,     |---->| (SystemVerilog,
+   | M1 -> M2, Rf2,    |-OUT  | M1 at VBN +-dV/2 |TAP | StrongARM,  |     |  SAR, 10 MHz)
+   | Rs2, Cf1 plate    |      | R_sense, TAP     |--->| SR latch    |     |
    | pfet sources      |-VBN->|                  |    +------^------+     |
    +--------VCAS-------+----->+--------^---------+          CLK          |
                                        +------------ EN <-----------------+
 ```
 
+The core is drawn by one Magic script (`layout/gotrim_core.tcl`) with the kit's device generators and is simulated as its extracted netlist in every bench. The other cells are simulated from their schematics.
+
+![Layout of the core](doc/gotrim_core_layout.png)
+
 ## 1. Results
 
-The table below gives the figures of the calibrated block. Every figure comes from the schematic netlists (xschem, ngspice 45, no layout extracted yet), from one `signoff run signoff/gotrim.toml` of this tree (the run of 2026-12-24) at the corners tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, high resistance and capacitance) and ff (1.98 V, 85 °C, low resistance and capacitance). The specification's rows hold on the extracted core, which is not drawn yet, so none of these figures signs off a row.
+The table below gives the calibrated block's figures from one `signoff run signoff/gotrim.toml` of this tree, run by `.ci/run` on a clean clone. The core is its extracted layout (Magic, capacitance only) and the DAC, sensor and comparator are their schematics. Power is a row at tt only.
 
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Settled code (logic through d_cosim) | | 10 | 5 | 25 | cal |
-| Code of the search, same corner | | 11 | 5 | 25 | sparams |
-| S21 at 100 MHz at the settled code (dB) | 11 to 13 | 11.82 | 11.94 | 12.20 | cal |
-| S21 at 100 MHz at the search's code (dB) | 11 to 13 | 12.02 | 11.94 | 12.20 | sparams |
-| 3-dB bandwidth (GHz) | ≥ 1.0 | 1.98 | 1.72 | 2.30 | sparams |
-| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −10.4 | −8.7 | −13.0 | sparams |
-| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −13.2 | −10.8 | −17.4 | sparams |
-| Least Rollett K, 10 MHz to 10 GHz | > 1 | 2.16 | 2.17 | 2.13 | sparams |
-| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.32 | 0.34 | 0.29 | sparams |
-| Step overshoot (%) | ≤ 25 | 0.7 | 0.3 | 1.3 | step |
-| Bias error after a supply ramp (%) | ≤ 2 | 0.03 | 0.10 | 1.50 | startup |
-| Power, calibration done (mW) | ≤ 20 at tt | 15.3 | 10.5 | 28.5 | cal |
-| Noise figure at 500 MHz (dB), stretch | ≤ 5 | 9.9 | | | noise |
-| S21 at code 16, not calibrated (dB) | | 12.81 | 13.93 | 11.16 | sparams |
-| S21 drift after a 27 °C calibration (dB) | | 0 | 0.55 | −0.34 | drift |
+| Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
+|---|---|---|---|---|---|---|
+| Settled code, search and logic | | 8 | 3 | 19 | 20 | 6 |
+| S21 at 100 MHz (dB) | 11 to 13 | 12.13 | 11.76 | 12.37 | 12.23 | 11.96 |
+| 3-dB bandwidth (GHz) | ≥ 1.0 | 2.11 | 1.73 | 2.59 | 2.27 | 1.79 |
+| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −10.20 | −8.23 | −13.16 | −12.78 | −8.09 |
+| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −12.21 | −9.42 | −16.28 | −15.48 | −10.32 |
+| Least Rollett K, 10 MHz to 10 GHz | > 1 | 2.02 | 2.10 | 1.96 | 1.99 | 2.05 |
+| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.52 | 0.56 | 0.48 | 0.48 | 0.56 |
+| Step overshoot (%) | ≤ 25 | 0.22 | 0.13 | 0.13 | 0.00 | 0.04 |
+| Bias error after a supply ramp (%) | ≤ 2 | 0.06 | 0.10 | 0.02 | 0.04 | 0.08 |
+| Power, calibration done (mW) | ≤ 20 at tt | 15.3 | 9.5 | 27.8 | 22.4 | 16.1 |
+| IN within 1 mV after done, 6.8 nF coupling (µs) | | 36 | 41 | 31 | 31 | 41 |
+| S21 at code 16, not calibrated (dB) | | 13.48 | 14.42 | 12.01 | 11.76 | 13.89 |
+| S21 drift after a 27 °C calibration (dB) | | 0 | 0.42 | −0.30 | −0.29 | −0.41 |
 
-At ss, 1.62 V and −40 °C, 30 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.03 dB, sigma 0.27 dB, least 11.49 dB, greatest 12.77 dB, codes 1 to 10; bench `mc`, same run), against the 29 that the specification asks. The noise figure, a stretch row, is missed: 9.9 dB against 5 dB.
+The logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling, and S11 at 10 MHz through the stated 6.8 nF is −12.6 to −13.1 dB at the worst phase. At ss, 1.62 V and −40 °C, 29 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 11.72 dB, sigma 0.41 dB, least 10.84 dB), exactly the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 14 to 29.
 
-The project's configuration adds four rows of its own, met in the same run: the settled code with 1 nF and with 100 pF coupling lies within one LSB of the operating-point search's code (at most 1 LSB off, at tt), M1 carries 0.977 to 1.013 of ten times MB's current, the replica pair's mean drain lies −6.7 to 28.5 mV from MB's drain, and every reference, replica and cascode device keeps at least 39 mV of Vds over Vdsat (at ss).
+The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within 40 mV of MB's, and the comparator's threshold lies within 0.29 mV of zero after either decision (bound 0.65 mV), deciding in 2.6 ns or less.
 
-The model, the logic's Icarus bench and flow, and the core's layout are not built yet. `signoff/pending` lists every open item, and CI prints it.
+The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 941 × 317 µm (0.30 mm²), and the Cf1 array is 47% of it. Its layout script prints the estimated resistance of the source paths that capacitance-only extraction leaves out: mirror shifts of −0.26% and −0.21% and 0.95% of Rs2.
+
+The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once; S11 at ss, 1.62 V and 85 °C is −7.70 dB there, past the −8 dB limit. `signoff/pending` lists every open item, among them the two-pole model, the logic's own bench and flow, the datasheet, and the design budgets that are missed, and CI prints it.
 
 ## 2. Use
 
@@ -57,22 +61,24 @@ make cal            # power-up and calibration at the typical corner, then AC at
 make check          # builds, runs the tests and signs off, as CI does
 ```
 
-`make cal CORNER=ss VDD=1.62 TEMP=-40` runs the whole circuit from a 1 µs supply ramp, with the FSM cosimulated through d_cosim and Verilator and a 10 MHz bench clock. It prints the settled 5-bit code, then S21, S11, S22 and bandwidth at that code. Other targets:
+`make cal CORNER=ss VDD=1.62 TEMP=-40` runs the whole circuit from a 1 µs supply ramp, with the FSM cosimulated through d_cosim and Verilator and a 10 MHz bench clock, which stops 3 µs after reset release, once the search is done. It prints the settled 5-bit code, then S21, S11, S22 and bandwidth at that code. The pins are coupled through the stated application capacitance of 6.8 nF, which keeps S11 at 10 MHz below −8 dB at any phase of a core that meets its own −8.5 dB budget; IN then settles within 1 mV 36 µs after done at tt. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make sparams CORNER=ff` | search, then two-port S-parameters; writes `build/sparams/gotrim_ff.s2p` and prints least K and greatest abs(Δ) (`VIEW=extracted` is refused until the core is drawn) |
-| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield |
+| `make sparams CORNER=ff` | search, then two-port S-parameters; writes `build/sparams/gotrim_ff.s2p` and prints least K and greatest abs(Δ) |
+| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run) |
+| `make core CORNER=tt` | the drawn core alone, biased by a bench current searched for 12 dB |
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
-| `make netlists` | leaf netlists from the xschem schematics |
-| `make cosim` | the Verilator model of the FSM for d_cosim |
-| `make test` | the measurement code's tests |
+| `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and prints the estimated resistance of its source paths and its area |
+| `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
+| `make crossings` | sparams, oppoint and cmp once at seven crossings outside the locked corners; writes `doc/crossings.md` |
+| `make netlists`, `make cosim`, `make test` | leaf netlists from the schematics, the Verilator model of the FSM, the measurement code's tests |
 
-A corner other than tt, ss or ff, a supply outside 1.62 to 1.98 V and a temperature outside −40 to 85 °C are refused.
+Every bench takes `VIEW=extracted` (the default, the drawn core's extracted netlist) or `VIEW=schematic`. Corners are tt, ss, ff, ff_low_vdd and ff_high_rc. A supply outside 1.62 to 1.98 V and a temperature outside −40 to 85 °C are refused.
 
 ## 3. Tools
 
-The project needs ngspice 45, xschem, Verilator, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, scipy, scikit-rf and pytest (`.ci/run` installs the Python packages). The benches and `make check` run through `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, KLayout, Verilator, the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default) and Python 3 with numpy, scipy, scikit-rf and pytest, which `make venv` installs into `build/venv` because the distribution's Python refuses pip. The benches and `make check` run through `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## 4. Sources
 
@@ -80,9 +86,10 @@ The project needs ngspice 45, xschem, Verilator, the SKY130 PDK under `$PDK_ROOT
 |---|---|
 | `xschem/` | leaf schematics `gotrim_core`, `gotrim_dac`, `gotrim_sensor`, `gotrim_cmp`, with symbols; the netlists are made from these |
 | `spice/gotrim.spice` | hand-written top level |
+| `layout/` | `gotrim_core.tcl`, the Magic script that draws the core, and `plot_layout.py`, which pictures it |
 | `rtl/` | the calibration FSM, its cosimulation wrapper and build script |
-| `benches/` | ngspice benches and the `cal` command bench |
-| `python/gotrim/` | measurement code: raw files, S-parameters, stability, noise figure, hand values |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and of the bench methods |
-| `doc/` | design review and failure notes |
+| `benches/` | ngspice benches, the `cal` and `oppoint` command benches and the crossings configuration |
+| `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values |
+| `signoff/` | sign-off configurations of the block and of the drawn core, the locked limits and the pending list |
+| `tests/` | tests of the measurement code and of the bench methods, and the planted faults |
+| `doc/` | design review, failure notes, crossings and the layout picture |

@@ -96,6 +96,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Power-up on the extracted core took tens of minutes.** With several hundred devices in the extracted core, the 70 µs power-up with the stated coupling held to 2 ns steps by a clock edge every 50 ns ran for more than 20 minutes. Fix: the bench clock stops 3 µs after reset release, well after done, and the step may grow to 50 ns; the run takes about 90 s at tt and settles on the same code.
 
+**A search transient stalled at a crossing.** At tt, 1.8 V, 85 °C the operating point of one trial code needed true gmin stepping, and the next comparator clock then crawled in steps of a few picoseconds for more than 15 minutes. The locked corners have not shown it in three whole runs. Not fixed: the crossings script stops a run after 10 minutes and records it, and the case stands in the pending list.
+
 ## 5. Measurement code and tests
 
 **Ten mutations of the measurement code survived.** The tests checked K only for K > 1 and had no networks whose rows differ or whose worst match lies outside the band. Fix: hand-computed K and Δ in both port orders, an asymmetric network through the sparams post in both orders, the step and noise figure through their post scripts on simulated networks of known answer, the mc window's edges and the nodal solution against a controlled-source copy. All ten are caught now.
