@@ -18,7 +18,7 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim layout layout-png cal sparams mc sweep core crossings test check conditions
+.PHONY: all venv netlists cosim layout layout-png cal sparams mc mc300 sweep core crossings datasheet test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim layout
@@ -34,7 +34,7 @@ venv: $(VENV)/installed
 $(VENV)/installed:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check \
-	    "numpy>=1.26" "scipy>=1.11" "scikit-rf>=1.0" "pytest>=8"
+	    "numpy>=1.26" "scipy>=1.11" "scikit-rf>=1.0" "matplotlib>=3.7" "pytest>=8"
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -99,6 +99,15 @@ sweep: conditions netlists layout
 core: conditions venv netlists layout
 	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
 
+# 300 mismatch samples at ss on the schematic, outside CI; the datasheet reads
+# build/mc300
+mc300: venv netlists layout
+	signoff sim $(CONFIG) mc --corner ss --samples 300 --schematic --out build/mc300
+
+# From the last whole sign-off run of each configuration (make check)
+datasheet: venv
+	$(PYTHON) doc/datasheet.py
+
 # sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
 crossings: venv netlists layout
 	$(PYTHON) doc/crossings.py
@@ -110,13 +119,24 @@ crossings: venv netlists layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN means
-# that all that failed stands in signoff/pending.
-check: all test
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
-	  verdict=$$(tail -n 1 build/signoff_$$(basename $$config .toml).log); \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+# Every configuration, whole, with the tests beside them, since the runs
+# leave cores idle in their long benches. Only SIGNOFF PASS is signed off;
+# OPEN means that all that failed stands in signoff/pending.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all
+	@status=0; pids=""; \
+	$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	wait $$tests || status=1; \
+	echo "== make test"; cat build/test.log; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff_$$(basename $$config .toml).log; \
+	  echo; echo "== signoff run $$config"; cat $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status

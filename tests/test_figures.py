@@ -223,3 +223,32 @@ def test_unsettled_fails():
     value = 0.5 + 0.03 * np.exp(-time / 2e-6)
     with pytest.raises(twoport.MeasureError, match="still"):
         twoport.settle_time(time, value, 0.5, 1e-3, 1e-6)
+
+
+def test_nodal_rf2_returns_the_value_that_gave_the_gain():
+    values = dict(NODAL)
+    target = hand.nodal(**values, **NODAL_OPTIONS)["s21_nodal_db"]
+    rf2 = values.pop("rf2")
+    assert hand.rf2_for_gain(target, **values, **NODAL_OPTIONS) == pytest.approx(rf2, rel=1e-5)
+
+    # a higher target needs a larger Rf2
+    assert hand.rf2_for_gain(target + 1.0, **values, **NODAL_OPTIONS) > 1.05 * rf2
+
+
+def test_nodal_rf1_is_the_least_s11():
+    values = dict(NODAL)
+    values.pop("rf1")
+    best = hand.rf1_for_match(**values, **NODAL_OPTIONS)
+    s11 = lambda rf1: hand.nodal(rf1=rf1, **values, **NODAL_OPTIONS)["s11_nodal_db"]
+    assert s11(best) < s11(0.95 * best) and s11(best) < s11(1.05 * best)
+
+
+def test_nodal_values_out_of_range_fail():
+    values = dict(NODAL)
+    values.pop("rf2")
+    with pytest.raises(ValueError):
+        hand.rf2_for_gain(60.0, **values, **NODAL_OPTIONS)
+    values = dict(NODAL)
+    values.pop("rf1")
+    with pytest.raises(ValueError):
+        hand.rf1_for_match(**values, low=1000.0, high=2000.0, **NODAL_OPTIONS)

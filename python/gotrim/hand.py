@@ -5,6 +5,7 @@
 import argparse
 
 import numpy as np
+from scipy.optimize import brentq, minimize_scalar
 
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
@@ -85,6 +86,27 @@ def nodal(gm1, gm2, rf1, rf2, rs2, **options):
     return {"s21_nodal_db": float(level[1, 0]),
             "s11_nodal_db": float(level[0, 0]),
             "s22_nodal_db": float(level[1, 1])}
+
+
+def rf2_for_gain(target_db, gm1, gm2, rf1, rs2, low=20.0, high=5000.0, **options):
+    """Rf2 that gives target_db of nodal S21 with the other values held."""
+    def excess(rf2):
+        return nodal(gm1, gm2, rf1, rf2, rs2, **options)["s21_nodal_db"] - target_db
+
+    if excess(low) * excess(high) > 0:
+        raise ValueError(f"no Rf2 from {low:g} to {high:g} ohm gives {target_db:g} dB")
+    return float(brentq(excess, low, high, xtol=1e-6))
+
+
+def rf1_for_match(gm1, gm2, rf2, rs2, low=20.0, high=5000.0, **options):
+    """Rf1 that gives the least nodal S11 with the other values held."""
+    def s11(rf1):
+        return nodal(gm1, gm2, rf1, rf2, rs2, **options)["s11_nodal_db"]
+
+    found = minimize_scalar(s11, bounds=(low, high), method="bounded", options={"xatol": 1e-4})
+    if not found.success or min(found.x - low, high - found.x) < 1e-3 * low:
+        raise ValueError(f"no least S11 found for Rf1 from {low:g} to {high:g} ohm")
+    return float(found.x)
 
 
 def figures(gm1, gm2, rf1, rf2, rs2, **options):
