@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# test_fsm_bench.py  the logic bench fails on anything it cannot read
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "tests" / "cases" / "sensor_table.txt"
+FAULT = ROOT / "tests" / "faults" / "inverted_decision.patch"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+fsm = load("fsm")
+sweep_table = load("sweep_table")
+
+
+def need_icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+
+
+def copy_rtl(target):
+    rtl = target / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    return rtl
+
+
+def table_rows(path):
+    return [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+
+# ============================================================================
+# Sensor table
+# ============================================================================
+
+def test_committed_table_reads():
+    rows = fsm.read_table(TABLE)
+    assert len(rows) == fsm.CODES
+    assert all(len(row) == len(fsm.CORNERS) for row in rows)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(fsm.BenchError, match="missing"):
+        fsm.read_table(tmp_path / "sensor_table.txt")
+
+
+@pytest.mark.parametrize("garble", ["short", "field", "word", "order", "comment"])
+def test_garbled_table_fails(tmp_path, garble):
+    lines = TABLE.read_text().splitlines()
+    first = next(n for n, line in enumerate(lines) if not line.startswith("#"))
+    if garble == "short":
+        lines = lines[:-1]
+    elif garble == "field":
+        lines[first + 3] = " ".join(lines[first + 3].split()[:-1])
+    elif garble == "word":
+        lines[first + 3] = lines[first + 3].replace(lines[first + 3].split()[2], "nan?")
+    elif garble == "order":
+        lines[first + 3], lines[first + 4] = lines[first + 4], lines[first + 3]
+    elif garble == "comment":
+        lines.insert(first + 5, "# stray")
+    path = tmp_path / "sensor_table.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fsm.BenchError):
+        fsm.read_table(path)
+
+
+# ============================================================================
+# Summary lines
+# ============================================================================
+
+def test_summary_reads_counts():
+    text = "note: x\ngotrim_fsm_reset_tb: checks 74 failures 1 unknown_outputs 3\n"
+    assert fsm.summary(text, fsm.RESET) == {"checks": 74, "failures": 1, "unknown_outputs": 3}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "gotrim_fsm_tb: cases 165 checks 100\n",
+    "gotrim_fsm_tb: cases 165 checks 0 failures 0\n",
+    "gotrim_fsm_tb: cases 165 checks 9 failures 0\ngotrim_fsm_tb: cases 165 checks 9 failures 0\n",
+])
+def test_missing_or_odd_summary_fails(text):
+    with pytest.raises(fsm.BenchError):
+        fsm.summary(text, fsm.SEARCH)
+
+
+# ============================================================================
+# Whole bench
+# ============================================================================
+
+def test_clean_logic_passes(tmp_path):
+    need_icarus()
+    figures = fsm.run(tmp_path)
+    assert figures["failures"] == 0
+    assert figures["unknown_outputs"] == 0
+    assert figures["checks"] > 10000
+
+
+def test_compile_error_fails(tmp_path):
+    need_icarus()
+    rtl = copy_rtl(tmp_path)
+    source = rtl / "gotrim_fsm.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    with pytest.raises(fsm.BenchError, match="iverilog"):
+        fsm.run(tmp_path, rtl=rtl)
+
+
+def test_bench_without_summary_fails(tmp_path):
+    need_icarus()
+    rtl = copy_rtl(tmp_path)
+    bench = rtl / "gotrim_fsm_reset_tb.sv"
+    text = bench.read_text()
+    start = text.index('    $display("gotrim_fsm_reset_tb:')
+    end = text.index(";", text.index("unknown_outputs);", start)) + 1
+    bench.write_text(text[:start] + text[end:])
+    with pytest.raises(fsm.BenchError, match="summary"):
+        fsm.run(tmp_path, rtl=rtl)
+
+
+def test_planted_fault_is_caught(tmp_path):
+    need_icarus()
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    rtl = copy_rtl(tmp_path)
+    done = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = fsm.run(tmp_path, rtl=rtl)
+    assert figures["failures"] > 0
+
+
+def test_unknown_outputs_are_counted(tmp_path):
+    need_icarus()
+    rtl = copy_rtl(tmp_path)
+    source = rtl / "gotrim_fsm.sv"
+    source.write_text(source.read_text().replace("      done  <= 1'b0;\n    end else begin", "    end else begin"))
+    figures = fsm.run(tmp_path, rtl=rtl)
+    assert figures["unknown_outputs"] > 0
+
+
+def test_main_without_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert fsm.main() == 1
+    assert " = " not in capsys.readouterr().out
+
+
+# ============================================================================
+# Table from sweep runs
+# ============================================================================
+
+def sweep_log(codes):
+    return "".join(f"sweep code {code} s21_db 12 step_db 0.1 power_mw 15 sns_minus_tap_v {0.05 - code * 3e-3:.6g}\n"
+                   for code in codes)
+
+
+def test_sweep_table_round_trip(tmp_path):
+    for corner in sweep_table.CORNERS:
+        log = tmp_path / f"run_{corner}" / "spec" / "sweep" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("Note: header\n" + sweep_log(range(32)))
+    out = tmp_path / "sensor_table.txt"
+    assert sweep_table.main([str(tmp_path / "run"), "--view", "schematic", "--out", str(out)]) == 0
+    rows = fsm.read_table(out)
+    assert rows[0][0] == pytest.approx(50.0)
+    assert rows[31][4] == pytest.approx(50.0 - 93.0)
+    assert "Generated by benches/sweep_table.py" in out.read_text()
+
+
+def test_sweep_with_missing_codes_fails():
+    with pytest.raises(sweep_table.SweepError, match="17"):
+        sweep_table.sweep_drops(sweep_log(c for c in range(32) if c != 17), "tt")
+
+
+def test_sweep_missing_run_fails(tmp_path):
+    out = tmp_path / "sensor_table.txt"
+    assert sweep_table.main([str(tmp_path / "run"), "--view", "schematic", "--out", str(out)]) == 1
+    assert not out.exists()
