@@ -18,7 +18,7 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim layout layout-png cal sparams mc sweep core crossings test check conditions
+.PHONY: all venv netlists cosim layout layout-png cal sparams mc sweep core flow crossings test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim layout
@@ -98,6 +98,10 @@ sweep: conditions netlists layout
 # The core alone, biased by a bench current for 12 dB
 core: conditions venv netlists layout
 	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
+
+# The FSM through the stock ORFS flow on sky130hd, slow and fast corners
+flow: venv
+	signoff sim $(CONFIG) flow --corner tt
 
 # sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
 crossings: venv netlists layout
