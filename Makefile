@@ -18,7 +18,7 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim layout layout-png cal sparams mc mc300 sweep core crossings datasheet test check conditions
+.PHONY: all venv netlists cosim layout layout-png cal sparams mc mc300 sweep core fsm flow crossings datasheet test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim layout
@@ -107,6 +107,14 @@ mc300: venv netlists layout
 # From the last whole sign-off run of each configuration (make check)
 datasheet: venv
 	$(PYTHON) doc/datasheet.py
+
+# The FSM's Icarus testbench and reset test on the sensor table
+fsm: venv
+	signoff sim $(CONFIG) fsm --corner tt
+
+# The FSM through the stock ORFS flow on sky130hd, slow and fast corners
+flow: venv
+	signoff sim $(CONFIG) flow --corner tt
 
 # sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
 crossings: venv netlists layout
