@@ -17,6 +17,8 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
+export PDK_ROOT   ?= /opt/pdk
+export FLOW_HOME  ?= /opt/orfs/flow
 
 .PHONY: all venv netlists cosim layout layout-png cal sparams mc mc300 sweep core fsm flow crossings datasheet test check conditions
 .DELETE_ON_ERROR:
