@@ -18,10 +18,10 @@ PYTHON   := $(VENV)/bin/python
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all venv netlists cosim layout layout-png cal sparams mc sweep core crossings test check conditions
+.PHONY: all venv netlists cosim layout layout-png osdi cal sparams mc sweep core model stub-table crossings test check conditions
 .DELETE_ON_ERROR:
 
-all: venv netlists cosim layout
+all: venv netlists cosim layout osdi
 
 # ============================================================================
 # Build
@@ -62,6 +62,15 @@ build/layout/gotrim_core.gds: layout/gotrim_core.tcl
 layout-png: build/layout/gotrim_core.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/gotrim_core_layout.png
 
+# Two-pole model, loaded by the model bench with pre_osdi
+OSDI := build/model/gotrim.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/gotrim.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 $(COSIM): rtl/gotrim_fsm.sv rtl/gotrim_fsm_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh $(@D)
 
@@ -98,6 +107,20 @@ sweep: conditions netlists layout
 # The core alone, biased by a bench current for 12 dB
 core: conditions venv netlists layout
 	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
+
+# Model table of the extracted core at the corner, and the model's S21 error
+model: conditions venv netlists layout osdi
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/model/$(CORNER)
+	@echo "Table: build/model/$(CORNER)/spec/model/$(CORNER)/model_table.csv"
+
+# Sensor drop against code at the five corners, for the logic bench
+STUB_CORNERS := tt ss ff ff_low_vdd ff_high_rc
+
+stub-table: venv netlists layout osdi
+	@for corner in $(STUB_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m gotrim.stubtable --runs build/model --out tests/cases/sensor_table.txt
 
 # sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
 crossings: venv netlists layout

@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  two-pole model table and its S21 error
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from gotrim import benchpost, model, rawfile, twoport
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "gotrim.osdi"
+
+BITS = """\
+  let rest = $code
+  let bit_weight = 16
+  foreach n 4 3 2 1 0
+    let bit = floor(rest / bit_weight)
+    let level = bit * $supply
+    alter vb$n dc = $&level
+    let rest = rest - bit_weight * bit
+    let bit_weight = bit_weight / 2
+  end"""
+
+CIRCUIT = """\
+* model  DAC current and sensor drop at every code
+.include "{header}"
+.include "{netlist}"
+.param vdd={vdd}
+.include "{root}/benches/include/fixture.sp"
+
+.control
+let supply = @vsupply[dc]
+set supply = "$&supply"
+set code = 0
+while $code < 32
+{bits}
+
+  alter ven dc = $supply
+  op
+  let sns_minus_tap_v = v(xdut.sns) - v(xdut.tap)
+  echo "circuit $code sns_minus_tap_v $&sns_minus_tap_v"
+
+  alter ven dc = 0
+  op
+{bias}
+  echo "circuit $code ib_a $&ib_a"
+
+  let code = $code + 1
+  set code = "$&code"
+end
+.endc
+.end
+"""
+
+# The compliance diode keeps an ideal current source from driving VBN to
+# kilovolts in a failed gmin step, as in the core bench.
+CORE = """\
+* model  core alone at the DAC's current of every code
+.include "{header}"
+.include "{netlist}"
+.param vdd={vdd}
+
+xdut vdd 0 in out vbn vcas gotrim_core
+vsupply vdd 0 {vdd}
+ibias   0 vbn 100u
+dclamp  vbn vdd dcompliance
+.model dcompliance d(is=1e-12 n=2 rs=1k)
+
+.control
+set num_threads=1
+compose bias_values values {currents}
+set code = 0
+while $code < 32
+  let bias = bias_values[$code]
+  alter ibias dc = $&bias
+  op
+{probes}
+
+  let code = $code + 1
+  set code = "$&code"
+end
+.endc
+.end
+"""
+
+TRANSISTORS = """\
+* model  calibration search, then the transistors' S-parameters
+.include "{header}"
+.include "{netlist}"
+.param vdd={vdd}
+.include "{root}/benches/include/fixture.sp"
+
+.control
+set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
+.endc
+.include "{root}/benches/include/search.ctl"
+
+.control
+set fwd_file = transistors_fwd.raw
+set rev_file = transistors_rev.raw
+.endc
+.include "{root}/benches/include/twoport.ctl"
+.end
+"""
+
+MODEL = """\
+* model  two-pole model at code {code} through the 50-ohm ports
+.control
+pre_osdi {osdi}
+set num_threads=1
+.endc
+
+{card}
+namp in out 0 gotrim_row
+
+* 50-ohm ports behind the analyser's bias tees
+vport1 s1 0 dc 0 ac 0
+vport2 s2 0 dc 0 ac 0
+rport1 s1 p1 50
+rport2 s2 p2 50
+cblock1 p1 in 1u
+cblock2 p2 out 1u
+
+.control
+set fwd_file = model_fwd.raw
+set rev_file = model_rev.raw
+.endc
+.include "{root}/benches/include/twoport.ctl"
+.end
+"""
+
+
+def fail(text):
+    print(f"Error: {text}")
+    sys.exit(1)
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    started = time.monotonic()
+
+    # ngspice's notes go to stderr, which would split the echoed lines in one stream
+    with open(log, "w") as stream, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=errors)
+    output = log.read_text(errors="replace")
+    everything = output + notes.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", everything):
+        fail(f"ngspice run {name} failed; see {log} and {notes}")
+    print(f"{name}: {time.monotonic() - started:.0f} s")
+    return output
+
+
+# ============================================================================
+# Table
+# ============================================================================
+
+def bias_lines(parts):
+    members = parts["roles"]["mb"]
+    terms = " + ".join(f"abs({model.mos_probe('xdut.xcore', name, 'nfet', 'id')})" for name in members)
+    return f"  let ib_a = {terms}"
+
+
+def table(folder, settings, parts):
+    circuit = model.printed(ngspice(folder, "table_circuit", CIRCUIT.format(
+        bits=BITS, bias=bias_lines(parts), **settings)), "circuit")
+    if sorted(circuit) != list(model.CODES):
+        fail(f"the whole-circuit run printed codes {sorted(circuit)}, not 0 to 31")
+    currents = [circuit[code].get("ib_a") for code in model.CODES]
+    if any(current is None or not 1e-6 < current < 5e-3 for current in currents):
+        fail(f"the DAC currents {currents} are missing or out of range")
+
+    probes = "\n".join("  " + line for line in model.probe_lines(parts, "xdut"))
+    core = model.printed(ngspice(folder, "table_core", CORE.format(
+        currents=" ".join(f"{current:.6g}" for current in currents), probes=probes, **settings)), "core")
+    if sorted(core) != list(model.CODES):
+        fail(f"the core-alone run printed codes {sorted(core)}, not 0 to 31")
+    return [model.row(code, core[code], circuit[code], parts) for code in model.CODES]
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    try:
+        settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                    "vdd": float(os.environ["SIGNOFF_VDD"]), "root": ROOT}
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        temperature = os.environ["SIGNOFF_TEMP"]
+    except KeyError as missing:
+        fail(f"{missing} is not set; this bench runs under signoff")
+    if not OSDI.is_file():
+        fail(f"{OSDI} is missing: run make model")
+
+    try:
+        parts = model.core_parts(Path(settings["netlist"]).read_text(errors="replace"))
+        rows = table(folder, settings, parts)
+    except model.TableError as error:
+        fail(str(error))
+    model.write_table(folder / "model_table.csv", rows, [
+        "Two-pole model table of the extracted core, one row per code",
+        "written by benches/model.py (signoff sim signoff/gotrim.toml model)",
+        f"corner {corner}, vdd {settings['vdd']:g} V, temp {temperature} C",
+        "fp1_hz and fp2_hz: D1 and OUT, each loaded by Rf2 to ground and OUT by 50 Ohm",
+    ])
+
+    # transistors at the searched code
+    output = ngspice(folder, "transistors", TRANSISTORS.format(**settings))
+    search = re.search(r"(?m)^code = (\d+)\s*$", output)
+    if not search:
+        fail("the operating-point search printed no code")
+    code = int(search[1])
+
+    # model at the same code
+    card = model.model_card("gotrim_row", rows[code])
+    ngspice(folder, "model_ac", MODEL.format(code=code, card=card, osdi=OSDI, root=ROOT))
+
+    try:
+        frequency, transistors = benchpost.sweep(folder, "transistors")
+        model_frequency, modelled = benchpost.sweep(folder, "model")
+        if len(model_frequency) != len(frequency) or abs(model_frequency - frequency).max() > 1e-6 * frequency.max():
+            raise twoport.MeasureError("the model and the transistors were swept at different frequencies")
+        values = model.figures(frequency, transistors, modelled)
+    except (rawfile.RawFileError, twoport.MeasureError) as error:
+        fail(str(error))
+
+    row = rows[code]
+    print(f"row {code}: gm1 {1e3 * row['gm1_s']:.2f} mS, gm2 {1e3 * row['gm2_s']:.2f} mS, "
+          f"poles {row['fp1_hz'] / 1e9:.2f} and {row['fp2_hz'] / 1e9:.2f} GHz")
+    for name, value in {"code": code, **values}.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

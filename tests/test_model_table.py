@@ -1,0 +1,239 @@
+# ----------------------------------------------------------------------------
+# test_model_table.py  model table, its netlist roles and the stub table
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from gotrim import model, stubtable, twoport
+
+# A small core: M1 in two fingers, one of them reversed, and the rest once
+NETLIST = """\
+* test core
+.subckt gotrim_core VDD VSS IN OUT VBN VCAS
+X1 x1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X2 VSS IN x1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X3 d1 VCAS x1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X4 OUT d1 s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X5 a1 gp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X6 d1 vcasp a1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X7 a2 gp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X8 OUT vcasp a2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X9 xb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X10 xb2 vb2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X11 vb2 VCAS xb2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X12 a3 gp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X13 vb2 vcasp a3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25
+X14 f1 IN VSS sky130_fd_pr__res_high_po_5p73 l=1.6
+X15 d1 mf2 VSS sky130_fd_pr__res_high_po_5p73 l=3.75
+X16 mf2 OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.75
+X17 OUT mf2 VSS sky130_fd_pr__res_high_po_5p73 l=3.75
+X18 VSS s2 VSS sky130_fd_pr__res_high_po_5p73 l=1.98
+X19 IN vb2 VSS sky130_fd_pr__res_high_po_5p73 l=9.42
+X20 f1 s2 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+Cw0 IN VSS 30f
+Cw1 f1 s2 2p
+Cw2 mf2 VSS 10f
+Cw3 OUT d1 4e-15
+.ends gotrim_core
+"""
+
+
+@pytest.fixture
+def parts():
+    return model.core_parts(NETLIST)
+
+
+def test_roles_by_connection(parts):
+    assert sorted(parts["roles"]["m1"]) == ["x1", "x2"]
+    assert parts["roles"]["m2"] == ["x4"]
+    assert sorted(parts["units"]["rf2b"]) == ["x16", "x17"]
+    assert parts["plates"] == ["x20"]
+
+
+def test_wire_capacitance(parts):
+    # F1 to S2 joins Cf1, Rf2's middle is split, and D1 to OUT counts at both ends
+    assert parts["wire_cf1"] == pytest.approx(2e-12)
+    assert parts["wire_c"]["in"] == pytest.approx(30e-15)
+    assert parts["wire_c"]["d1"] == pytest.approx(9e-15)
+    assert parts["wire_c"]["out"] == pytest.approx(9e-15)
+    assert parts["wire_c"]["s2"] == 0
+
+
+def test_junction_follows_the_physical_terminal(parts):
+    lines = "\n".join(model.probe_lines(parts, "xdut"))
+    # X4's drain is OUT in the netlist, X11's drain is VB2
+    assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbd]" in lines
+    assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[css] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbs]" in lines
+    assert 'echo "core $code cdev_d1 $&cdev_d1"' in lines
+
+
+def test_missing_role_fails():
+    with pytest.raises(model.TableError, match="M2"):
+        model.core_parts(NETLIST.replace("X4 OUT d1 s2", "X4 OUT d1 s3"))
+
+
+def test_device_without_role_fails():
+    extra = NETLIST.replace(".ends", "X21 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends")
+    with pytest.raises(model.TableError, match="no role"):
+        model.core_parts(extra)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(model.TableError):
+        model.core_parts(NETLIST.replace("gotrim_core", "other_core"))
+
+
+# ============================================================================
+# Conductances and poles by hand
+# ============================================================================
+
+def test_cascode_by_hand():
+    # 1 mS under 10 mS and 1 mS: 1e-6 / 12e-3
+    assert model.cascode(1e-3, 10e-3, 0, 1e-3) == pytest.approx(83.33e-6, rel=1e-4)
+
+
+def test_cascode_diode_by_hand():
+    # ratio (10 + 1) / 1 = 11, so (1 mS + 11 x 10 mS) / 12 = 9.25 mS
+    assert model.cascode_diode(10e-3, 1e-3, 10e-3, 0, 1e-3) == pytest.approx(9.25e-3, rel=1e-9)
+
+
+def test_poles_by_hand():
+    # D1: (1 mS + 2.5 mS) / (2 pi 1 pF) = 557.0 MHz; OUT: (20 + 2.5) mS / (2 pi 2 pF) = 1.7905 GHz
+    first, second = model.open_loop_poles({"gd1_s": 1e-3, "rf2_ohm": 400.0, "cd1_f": 1e-12, "gout_s": 0.0, "cout_f": 2e-12})
+    assert first == pytest.approx(557.04e6, rel=1e-4)
+    assert second == pytest.approx(1.79049e9, rel=1e-4)
+
+
+# ============================================================================
+# Rows and the table file
+# ============================================================================
+
+def printed_core(parts):
+    core = {f"{role}_{p}": 1e-3 for role in model.ROLES for p in ("id", "gm", "gds", "gmbs")}
+    core.update({f"cdev_{node}": 100e-15 for node in model.NODES})
+    core.update({f"cpoly_{node}": 5e-15 for node in model.NODES})
+    core.update({"rf1_g": 1 / 160, "rf2a_g": 1 / 285, "rf2b_g": 1 / 142.5, "rs2_g": 1 / 18.5, "rb_g": 1 / 600,
+                 "cf1_mim": 250e-12, "m1_gm": 20e-3, "m2_gm": 43e-3})
+    core.update({"v_in": 0.87, "v_d1": 0.93, "v_out": 0.93, "v_s2": 0.08, "v_vb2": 0.87, "v_x1": 0.3,
+                 "v_a1": 1.56, "v_a2": 1.56, "v_a3": 1.56, "v_xb2": 0.3})
+    return core
+
+
+def test_row_by_hand(parts):
+    entry = model.row(8, printed_core(parts), {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+    assert entry["rf2_ohm"] == pytest.approx(427.5)
+    assert entry["cf1_f"] == pytest.approx(252e-12)
+    assert entry["cin_f"] == pytest.approx(135e-15)
+    assert entry["sns_minus_tap_mv"] == pytest.approx(0.4)
+    assert entry["ib_ua"] == pytest.approx(214.5)
+    assert entry["gm1_s"] == 20e-3
+
+
+def test_row_backwards_device_fails(parts):
+    core = printed_core(parts)
+    core["v_out"] = 0.05
+    with pytest.raises(model.TableError, match="M2"):
+        model.row(8, core, {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+
+
+def test_row_missing_value_fails(parts):
+    core = printed_core(parts)
+    del core["cdev_out"]
+    with pytest.raises(model.TableError, match="cdev_out"):
+        model.row(8, core, {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+
+
+def full_table(parts, drop=lambda code: 50 - 4 * code):
+    core = printed_core(parts)
+    return [model.row(code, core, {"ib_a": 1e-5 * (12 + code), "sns_minus_tap_v": 1e-3 * drop(code)}, parts)
+            for code in model.CODES]
+
+
+def test_table_round_trip(tmp_path, parts):
+    model.write_table(tmp_path / "t.csv", full_table(parts), ["made by a test"])
+    rows = model.read_table(tmp_path / "t.csv")
+    assert rows[31]["sns_minus_tap_mv"] == pytest.approx(-74)
+    assert rows[3]["ib_ua"] == pytest.approx(150)
+
+
+def test_table_missing_code_fails(tmp_path, parts):
+    model.write_table(tmp_path / "t.csv", full_table(parts)[:31], ["short"])
+    with pytest.raises(model.TableError, match="not 0 to 31"):
+        model.read_table(tmp_path / "t.csv")
+
+
+def test_table_garbled_fails(tmp_path, parts):
+    model.write_table(tmp_path / "t.csv", full_table(parts), ["garbled"])
+    text = (tmp_path / "t.csv").read_text().replace("\n5,", "\n5,x")
+    (tmp_path / "t.csv").write_text(text)
+    with pytest.raises(model.TableError):
+        model.read_table(tmp_path / "t.csv")
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(model.TableError, match="missing"):
+        model.read_table(tmp_path / "none.csv")
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def one_pole(frequency, gain, pole):
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = gain / (1 + 1j * frequency / pole)
+    return s
+
+
+def test_figures_by_hand():
+    frequency = np.logspace(5, 10, 401)
+    transistors = one_pole(frequency, 4.0, 2e9)
+    modelled = one_pole(frequency, 4.0 * 10 ** (0.3 / 20), 2.5e9)
+    found = model.figures(frequency, transistors, modelled)
+    assert found["s21_err_db"] == pytest.approx(0.3, abs=0.005)
+    assert found["bw_err_ghz"] == pytest.approx(0.5, abs=0.01)
+    assert found["s21_1ghz_err_db"] == pytest.approx(0.3 + 10 * math.log10(1.25 / (1 + 1 / 6.25)), abs=0.01)
+
+
+def test_figures_need_the_reference():
+    frequency = np.logspace(8.5, 10, 101)
+    with pytest.raises(twoport.MeasureError):
+        model.figures(frequency, one_pole(frequency, 4.0, 2e9), one_pole(frequency, 4.0, 2e9))
+
+
+# ============================================================================
+# Stub table
+# ============================================================================
+
+def runs_folder(tmp_path, parts, corners):
+    for offset, corner in enumerate(corners):
+        path = stubtable.table_path(tmp_path, corner)
+        path.parent.mkdir(parents=True)
+        model.write_table(path, full_table(parts, lambda code, offset=offset: 50 - 4 * code + offset), [corner])
+    return tmp_path
+
+
+def test_stub_table_format(tmp_path, parts):
+    runs = runs_folder(tmp_path / "runs", parts, stubtable.CORNERS)
+    target = tmp_path / "sensor_table.txt"
+    assert stubtable.main(["--runs", str(runs), "--out", str(target)]) == 0
+    lines = target.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    data = [line.split() for line in lines if not line.startswith("#")]
+    assert lines[:len(comments)] == comments and "make stub-table" in comments[0]
+    assert len(data) == 32 and all(len(words) == 6 for words in data)
+    assert data[2] == ["2", "42.000", "43.000", "44.000", "45.000", "46.000"]
+
+
+def test_stub_table_missing_corner_fails(tmp_path, parts):
+    runs = runs_folder(tmp_path / "runs", parts, stubtable.CORNERS[:4])
+    assert stubtable.main(["--runs", str(runs), "--out", str(tmp_path / "out.txt")]) == 1
+    assert not (tmp_path / "out.txt").exists()
+
+
+def test_wiring_across_a_cascode_is_left_out():
+    extra = NETLIST.replace(".ends", "Cw4 d1 a1 100f\nCw5 x1 d1 50f\nCw6 OUT a2 70f\n.ends")
+    assert model.core_parts(extra)["wire_c"] == model.core_parts(NETLIST)["wire_c"]
