@@ -206,10 +206,10 @@ def main():
     except model.TableError as error:
         fail(str(error))
     model.write_table(folder / "model_table.csv", rows, [
-        "Two-pole model table of the extracted core, one row per code",
-        "written by benches/model.py (signoff sim signoff/gotrim.toml model)",
-        f"corner {corner}, vdd {settings['vdd']:g} V, temp {temperature} C",
-        "fp1_hz and fp2_hz: D1 and OUT, each loaded by Rf2 to ground and OUT by 50 Ohm",
+        "Two-pole model table of the extracted core with one row per code",
+        "Written by benches/model.py under signoff sim signoff/gotrim.toml model",
+        f"Corner {corner} at {settings['vdd']:g} V and {temperature} C",
+        "fp1_hz and fp2_hz are the open-loop poles of D1 and OUT with Rf2 loading each node and 50 Ohm on OUT",
     ])
 
     # transistors at the searched code
