@@ -16,32 +16,32 @@ module gotrim_model(in, out, vss);
     // Row of the table
     // ========================================================================
 
-    // transconductors; share1 is the part of M1's current that its cascode
-    // passes to D1, which M1's own gds at L = 0.15 um takes a few percent from
-    parameter real gm1    = 20e-3 from (0:inf);
-    parameter real share1 = 1     from (0:1];
-    parameter real gm2  = 40e-3  from (0:inf);
-    parameter real gmb2 = 0      from [0:inf);
-    parameter real go2  = 0      from [0:inf);
+    // M1's cascode passes only share1 of M1's current to D1, because M1's
+    // own gds at L = 0.15 um takes several percent of it at X1.
+    parameter real gm1    = 20e-3   from (0:inf);
+    parameter real share1 = 1       from (0:1];
+    parameter real gm2    = 40e-3   from (0:inf);
+    parameter real gmb2   = 0       from [0:inf);
+    parameter real go2    = 0       from [0:inf);
 
     // open-loop nodes
-    parameter real gd1  = 0      from [0:inf);
-    parameter real cd1  = 0.3e-12 from [0:inf);
-    parameter real gout = 0      from [0:inf);
-    parameter real cout = 0.5e-12 from [0:inf);
+    parameter real gd1    = 0       from [0:inf);
+    parameter real cd1    = 0.3e-12 from [0:inf);
+    parameter real gout   = 0       from [0:inf);
+    parameter real cout   = 0.5e-12 from [0:inf);
 
     // feedback network
-    parameter real rf1  = 185    from (0:inf);
-    parameter real cf1  = 357e-12 from (0:inf);
-    parameter real rf2  = 406    from (0:inf);
-    parameter real rs2  = 18.5   from (0:inf);
-    parameter real cs2  = 1.8e-12 from [0:inf);
+    parameter real rf1    = 185     from (0:inf);
+    parameter real cf1    = 357e-12 from (0:inf);
+    parameter real rf2    = 406     from (0:inf);
+    parameter real rs2    = 18.5    from (0:inf);
+    parameter real cs2    = 1.8e-12 from [0:inf);
 
     // input shunt and M1's gate bias path
-    parameter real cin  = 0      from [0:inf);
-    parameter real rb   = 600    from (0:inf);
-    parameter real gvb2 = 10e-3  from (0:inf);
-    parameter real cvb2 = 0      from [0:inf);
+    parameter real cin    = 0       from [0:inf);
+    parameter real rb     = 600     from (0:inf);
+    parameter real gvb2   = 10e-3   from (0:inf);
+    parameter real cvb2   = 0       from [0:inf);
 
     analog begin
         // input

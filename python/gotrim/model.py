@@ -55,8 +55,8 @@ NODES = ("in", "d1", "out", "s2", "vb2")
 
 # A capacitor across a cascode returns its current through the cascode to
 # the node it left, so wiring from a cascode's drain to its own source is
-# left out. Taken to ground, D1's and OUT's cut the model's bandwidth by a
-# fifth at tt.
+# left out. Taken to ground, the pieces at D1 and OUT cut the model's
+# bandwidth at tt by about a quarter.
 BOOTSTRAPPED = [{ROLES[role][2], ROLES[role][3]} for role in ("mc1", "mpc1", "mpc2", "mcb2", "mpc3")]
 
 # Rf2's middle node is split evenly between D1 and OUT.
