@@ -343,8 +343,12 @@ def section_resistors(run):
 
 
 def section_model(run):
-    names = [("s21_err_db", "S21 error at 100 MHz (dB)", "≤ 0.5"), ("bw_err_pct", "Bandwidth error (%)", ""),
-             ("s21_1ghz_err_db", "S21 error at 1 GHz (dB)", ""), ("code", "Code compared", "")]
+    names = [("code", "Code compared", ""),
+             ("s21_db", "S21 at 100 MHz, transistors (dB)", ""), ("s21_model_db", "S21 at 100 MHz, model (dB)", ""),
+             ("s21_err_db", "S21 error at 100 MHz (dB)", "≤ 0.5"),
+             ("bw_ghz", "Bandwidth, transistors (GHz)", ""), ("bw_model_ghz", "Bandwidth, model (GHz)", ""),
+             ("bw_err_ghz", "Bandwidth error, model − transistors (GHz)", ""),
+             ("s21_1ghz_err_db", "S21 error at 1 GHz (dB)", "")]
     lines = [corner_line(label, [run.figure("model", name, c) for c in CORNERS], 0 if name == "code" else 2, limit)
              for name, label, limit in names]
     return ("The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a "
@@ -363,6 +367,7 @@ def section_logic(run):
         ["Routing violations", "0", number(flow.get("route_violations"), 0)],
         ["Worst setup slack, slow and fast corners (ns)", "≥ 0", number(flow.get("setup_slack_ns"), 2)],
         ["Worst hold slack, slow and fast corners (ns)", "≥ 0", number(flow.get("hold_slack_ns"), 3)],
+        ["Standard cells, taps and buffers included", "", number(flow.get("cell_count"), 0)],
         ["Standard-cell area (µm²)", "", number(flow.get("cell_area_um2"), 0)],
         ["Core area (µm²)", "", number(flow.get("core_area_um2"), 0)],
     ]
