@@ -36,17 +36,14 @@ CIRCUIT = """\
 .control
 let supply = @vsupply[dc]
 set supply = "$&supply"
+alter ven dc = $supply
 set code = 0
 while $code < 32
 {bits}
 
-  alter ven dc = $supply
   op
   let sns_minus_tap_v = v(xdut.sns) - v(xdut.tap)
   echo "circuit $code sns_minus_tap_v $&sns_minus_tap_v"
-
-  alter ven dc = 0
-  op
 {bias}
   echo "circuit $code ib_a $&ib_a"
 
@@ -161,15 +158,20 @@ def ngspice(folder, name, text):
 # Table
 # ============================================================================
 
-def bias_lines(parts):
-    members = parts["roles"]["mb"]
-    terms = " + ".join(f"abs({model.mos_probe('xdut.xcore', name, 'nfet', 'id')})" for name in members)
+# The DAC's output is the drain current of its fixed cascode and of the five
+# bit cascodes. It is read with the sensor on, in the same operating point as
+# SNS - TAP, because the cascodes hold it against VBN's small shift.
+DAC_OUTPUT = ["xmcf"] + [f"xmc{bit}" for bit in range(5)]
+
+
+def bias_lines():
+    terms = " + ".join(f"abs({model.mos_probe('xdut.xdac', name, 'pfet', 'id')})" for name in DAC_OUTPUT)
     return f"  let ib_a = {terms}"
 
 
 def table(folder, settings, parts):
     circuit = model.printed(ngspice(folder, "table_circuit", CIRCUIT.format(
-        bits=BITS, bias=bias_lines(parts), **settings)), "circuit")
+        bits=BITS, bias=bias_lines(), **settings)), "circuit")
     if sorted(circuit) != list(model.CODES):
         fail(f"the whole-circuit run printed codes {sorted(circuit)}, not 0 to 31")
     currents = [circuit[code].get("ib_a") for code in model.CODES]

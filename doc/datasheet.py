@@ -78,6 +78,13 @@ class Run:
             self._benches[name] = found
         return self._benches[name]
 
+    def core_view(self, bench="sparams", corner="tt"):
+        """The core's view in one bench run, from the netlist that signoff handed it."""
+        cells = self.folder / "spec" / bench / corner / "cells.spice"
+        if not cells.is_file():
+            raise DatasheetError(f"{cells} is missing")
+        return "extracted layout" if "gotrim_core, extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+
     def figure(self, bench, name, corner):
         return self.bench(bench).get(corner, {}).get(name)
 
@@ -351,17 +358,27 @@ def section_model(run):
              ("s21_1ghz_err_db", "S21 error at 1 GHz (dB)", "")]
     lines = [corner_line(label, [run.figure("model", name, c) for c in CORNERS], 0 if name == "code" else 2, limit)
              for name, label, limit in names]
+    errors = {c: run.figure("model", "bw_err_ghz", c) for c in CORNERS if run.figure("model", "bw_err_ghz", c) is not None}
+    note = ""
+    if errors:
+        worst = max(errors, key=lambda c: abs(errors[c]))
+        at_1ghz = [abs(v) for c in CORNERS if (v := run.figure("model", "s21_1ghz_err_db", c)) is not None]
+        note = (f"\n\nThe model's bandwidth differs from the transistors' by up to {number(errors[worst])} GHz "
+                f"(at {worst}), which no row judges. Its S21 at 1 GHz lies within "
+                f"{number(max(at_1ghz) if at_1ghz else None)} dB of the transistors' at every corner, so the error "
+                "grows above 1 GHz.")
     return ("The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a "
             "table that the model bench builds at each corner from the extracted core alone, biased with the "
             "DAC's current at every code. The table below compares the model with the extracted transistors at "
             "the code that the operating-point search settles on. Nothing in the table is fitted to the run that "
-            "it is compared with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
+            "it is compared with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines) + note)
 
 
 def section_logic(run):
     fsm = run.bench("fsm").get("tt", {})
     flow = run.bench("flow").get("tt", {})
     lines = [
+        ["Checks made by the logic testbench", "", number(fsm.get("checks"), 0)],
         ["Failed checks of the logic testbench", "0", number(fsm.get("failures"), 0)],
         ["Unknown outputs in the reset test", "0", number(fsm.get("unknown_outputs"), 0)],
         ["Routing violations", "0", number(flow.get("route_violations"), 0)],
@@ -399,8 +416,11 @@ def section_layout(core):
 
 def write(run, core, long_run, output, plots):
     corners = corners_of("signoff/gotrim.toml")
+    views = {run.core_view(bench, "tt") for bench in ("sparams", "cal", "model", "noise")}
+    if len(views) != 1:
+        raise DatasheetError(f"the benches of {run.folder} simulated the core in different views: {sorted(views)}")
     view = (f"`signoff run signoff/gotrim.toml` ({run.finished:%Y-%m-%d %H:%M} UTC, verdict {run.verdict}), with "
-            "the core as its extracted layout and the DAC, sensor and comparator as schematics")
+            f"the core as its {views.pop()} and the DAC, sensor and comparator as schematics")
     sparams_plot(run, plots / "datasheet_sparams.png")
     noise_plot(run, float(corners["tt"]["temp"]), plots / "datasheet_nf.png")
 

@@ -63,25 +63,30 @@ A finding whose covering bench is not yet built says so.
      - SAR steps cannot settle through the port coupling capacitors when M1's
        gate is on IN.
      - high
-     - The sensor reads VBN, which drives no resistor (see R3-1). The pins
-       accept up to 1 nF of coupling.
-     - ``cal`` runs with 1 nF and with 100 pF and prints both codes beside the
-       operating-point search's code.
+     - The sensor reads VBN, which drives no resistor (see R3-1). The
+       application couples the pins through 6.8 nF (DR-28).
+     - ``cal`` runs with 6.8 nF, 1 nF and 100 pF and prints the three codes
+       beside the operating-point search's code (row ``code_agreement``). The
+       datasheet's operating conditions give the coupling and IN's settling
+       after done at each corner.
    * - DR-6
      - The DAC LSB and span miss the budget and the crossings.
      - high
-     - IB = 10 µA·(12 + code), a span of 3.6 to 1, with the typical corner
-       near code 11.
-     - ``make sweep`` prints S21, its step and power at every code.
+     - IB = Iu·(10 + code) with Iu about 11.8 µA at tt, a span of 4 to 1,
+       with the typical corner at code 8.
+     - Row ``code_range`` (codes 2 to 29 at every corner) and
+       ``mc_code_range`` at ff_low_vdd. ``make sweep`` prints S21, its step
+       and power at every code. The step above ss's code is 0.34 dB, listed
+       in ``signoff/pending`` as ``lsb_ss``.
    * - DR-7
      - The gain-error shares do not give 29 of 30 samples.
      - medium
      - Systematic error at ss of at most 0.3 dB and a mismatch sigma of at
        most 0.25 dB.
-     - ``mc`` prints each sample's S21, whose mean and sigma ``signoff sim``
-       reports. The schematic run of 2026-12-24 at ss, 1.62 V, −40 °C gave
-       30 of 30 samples in the window, mean 12.03 dB and sigma 0.27 dB: the
-       yield is met, but sigma is 0.02 dB over its share.
+     - Row ``mc_yield`` (30 samples at ss, 1.62 V, −40 °C). The datasheet
+       gives the samples' mean and sigma from the last sign-off run and the
+       300-sample run (``make mc300``). Sigma is over its 0.25 dB share, listed
+       in ``signoff/pending`` as ``mc_sigma``.
    * - DR-8
      - The power budget names no code and does not add up.
      - medium
@@ -239,9 +244,11 @@ A finding whose covering bench is not yet built says so.
      - low
      - The nodal solve takes the simulated gm and go of M1 and M2.
      - ``oppoint`` prints the equation values, the nodal S21, S11 and S22 and the
-       values they use; the nodal S21 is about 1 dB above the simulated one,
-       because the solve leaves out the pfet sources' output conductance at
-       D1.
+       values they use; the nodal S21 is about 0.7 dB above the simulated one
+       at tt, because the solve leaves out the device capacitances. The
+       datasheet's feedback-resistor section (``make datasheet``) sets the
+       equation, nodal and drawn values of Rf1 and Rf2 side by side with the
+       reason they differ.
    * - DR-25
      - The replica pair's offset uses most of the mismatch budget.
      - medium
@@ -267,7 +274,8 @@ A finding whose covering bench is not yet built says so.
      - medium
      - The stated application coupling is 6.8 nF, and ``cal`` runs with it, with 1 nF
        and with 100 pF.
-     - Rows ``application_match`` and ``code_agreement`` from ``cal``.
+     - Rows ``application_match`` and ``code_agreement`` from ``cal``. The
+       datasheet's operating conditions state the coupling.
    * - DR-29
      - A fixed comparator bound is half an LSB at the top codes.
      - low

@@ -36,8 +36,11 @@ while $step < 6
   end
 
   * one decision
+  * The stop time lies off the 0.5 ns grid of the quiet steps that follow
+  * the clock edge. Ending on that grid, some draws hung in steps far below
+  * a picosecond at the last point.
   if $step < 5
-    tran 0.5n 45n 0 0.5n
+    tran 0.5n 44.8n 0 0.5n
     meas tran decision find v(cmp) at=40n
     let watched = $search_watch
     set watched = "$&watched"

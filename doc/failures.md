@@ -96,7 +96,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Power-up on the extracted core took tens of minutes.** With several hundred devices in the extracted core, the 70 µs power-up with the stated coupling held to 2 ns steps by a clock edge every 50 ns ran for more than 20 minutes. Fix: the bench clock stops 3 µs after reset release, well after done, and the step may grow to 50 ns; the run takes about 90 s at tt and settles on the same code.
 
-**A search transient stalled at a crossing.** At tt, 1.8 V, 85 °C the operating point of one trial code needed true gmin stepping, and the next comparator clock then crawled in steps of a few picoseconds for more than 15 minutes. The locked corners have not shown it in three whole runs. Not fixed: the crossings script stops a run after 10 minutes and records it, and the case stands in the pending list.
+**A search transient stalled at a crossing and in mismatch.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled in steps of a few picoseconds for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in the last nanoseconds. After the clock edge the quiet circuit steps at the 0.5 ns limit from a breakpoint on the same grid, so 45 ns was reached within rounding and the last step could not be taken. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, so it was dropped. Fix: the decision transient ends at 44.8 ns, off the grid. Samples 87, 102, 140, 146 and 127 then finish.
 
 ## 5. Measurement code and tests
 
@@ -125,3 +125,13 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Latch-up distance in the MOS capacitors.** Drawn with four fingers of 50 µm, the decoupling capacitors put diffusion more than 15 µm from their guard ring (LU.2, LU.3). Fix: fingers of at most 25 µm, which also bounds the pfet sources' fingers.
 
 **Via cuts at the end of a 22.86 µm finger.** MPC1's halves at 14 fingers of 22.86 µm left the strip's metal1 flush with the via1 region at one end (via.5a). Fix: 16 fingers of 20 µm.
+
+## 7. Model
+
+**The model read 0.6 dB high at tt.** The first model took all of M1's current into D1. M1's cascode passes only about 93% of it, because M1's output conductance at L = 0.15 µm is large next to MC1's transconductance, so part of M1's signal current stays in its own drain node. Fix: the table carries the cascode's current share, taken from the same operating point, and Gm1 is scaled by it.
+
+**Wiring capacitance across a cascode cut the model's bandwidth.** The extracted capacitors from D1 to A1 (120 fF) and from OUT to A2 (235 fF) lie across the pfet cascodes. Taken to ground at D1 and OUT, they cut the model's bandwidth at tt from 2.36 to 1.71 GHz, against 2.11 GHz on the transistors, because their current returns through the cascode to the same node. Fix: capacitors across a cascode are left out of the node capacitances.
+
+**Remaining low-frequency error.** The model reads 0.01 to 0.32 dB high at 100 MHz, most at ss. The likely cause is the kit's diffusion resistance of each finger (about 16 Ω), which ngspice's gm does not include and which no operating-point quantity gives. Not fixed: the row's limit is 0.5 dB.
+
+**Model bandwidth high at the hot corners.** The model's 3-dB bandwidth lies 0.08 to 0.68 GHz above the transistors', most at ff and ff_low_vdd, so it lacks damping that the transistors have. The cause was not found. The error is printed by the model bench and given in the datasheet; no row judges it.
