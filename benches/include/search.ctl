@@ -36,9 +36,9 @@ while $step < 6
   end
 
   * one decision
-  * The stop time lies off the 0.5 ns grid of the quiet steps that follow
-  * the clock edge. Ending on that grid, some draws hung in steps far below
-  * a picosecond at the last point.
+  * About one mismatch draw in a hundred hangs in this transient, and which
+  * one moves with the stop time, which sets the first step. 44.8 ns lets the
+  * draws finish that had hung at 45 ns.
   if $step < 5
     tran 0.5n 44.8n 0 0.5n
     meas tran decision find v(cmp) at=40n

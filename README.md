@@ -24,6 +24,8 @@ The core is drawn by one Magic script (`layout/gotrim_core.tcl`) with the kit's 
 
 ![Layout of the core](doc/gotrim_core_layout.png)
 
+The [datasheet](doc/datasheet.md) gives the block's pins, operating conditions, results at five corners, calibration, mismatch, curves, model and logic in full. It is generated from the last whole sign-off run.
+
 ## 1. Results
 
 The table below gives the calibrated block's figures from one `signoff run signoff/gotrim.toml` of this tree, run by `.ci/run` on a clean clone. The core is its extracted layout (Magic, capacitance only) and the DAC, sensor and comparator are their schematics. Power is a row at tt only.
@@ -57,7 +59,7 @@ The calibration FSM passes its self-checking Icarus testbench (34,460 checks ove
 
 Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), D1's track drawn ten times too wide, which LVS cannot see and which lowers the model table's D1 pole (row s11), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core).
 
-The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last whole sign-off run.
+The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
 
 ## 2. Use
 
@@ -79,13 +81,18 @@ make check          # builds, runs the tests and signs off, as CI does
 | `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and prints the estimated resistance of its source paths and its area |
 | `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
 | `make crossings` | sparams, oppoint and cmp once at seven crossings outside the locked corners; writes `doc/crossings.md` |
+| `make model CORNER=ss` | the model table of the extracted core at every code, the Verilog-A model compiled by OpenVAF, and its S21 error against the transistors |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last whole sign-off run (`make check`) and `make mc300` |
+| `make mc300` | 300 mismatch samples at ss on the schematic, outside CI, for the datasheet |
+| `make fsm`, `make flow` | the logic's Icarus testbench and reset test; the logic through the stock OpenROAD flow |
+| `make stub-table` | the model bench at the five corners, then `tests/cases/sensor_table.txt`, the sensor table that the logic testbench reads |
 | `make netlists`, `make cosim`, `make test` | leaf netlists from the schematics, the Verilator model of the FSM, the measurement code's tests |
 
 Every bench takes `VIEW=extracted` (the default, the drawn core's extracted netlist) or `VIEW=schematic`. Corners are tt, ss, ff, ff_low_vdd and ff_high_rc. A supply outside 1.62 to 1.98 V and a temperature outside −40 to 85 °C are refused.
 
 ## 3. Tools
 
-The project needs ngspice 45, xschem, Magic, KLayout, Verilator, the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default) and Python 3 with numpy, scipy, scikit-rf and pytest, which `make venv` installs into `build/venv` because the distribution's Python refuses pip. The benches and `make check` run through `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, KLayout, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default) and Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, which `make venv` installs into `build/venv` because the distribution's Python refuses pip. The benches and `make check` run through `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## 4. Sources
 
@@ -94,9 +101,11 @@ The project needs ngspice 45, xschem, Magic, KLayout, Verilator, the SKY130 PDK 
 | `xschem/` | leaf schematics `gotrim_core`, `gotrim_dac`, `gotrim_sensor`, `gotrim_cmp`, with symbols; the netlists are made from these |
 | `spice/gotrim.spice` | hand-written top level |
 | `layout/` | `gotrim_core.tcl`, the Magic script that draws the core, and `plot_layout.py`, which pictures it |
-| `rtl/` | the calibration FSM, its cosimulation wrapper and build script |
-| `benches/` | ngspice benches, the `cal` and `oppoint` command benches and the crossings configuration |
-| `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values |
+| `rtl/` | the calibration FSM, its cosimulation wrapper and build script, its self-checking testbench and reset test |
+| `model/` | `gotrim.va`, the two-pole Verilog-A model |
+| `flow/` | the OpenROAD flow script of the FSM, its settings and constraints |
+| `benches/` | ngspice benches, the `cal`, `oppoint`, `model`, `fsm` and `flow` command benches and the crossings configuration |
+| `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values, the model table and the flow's reports |
 | `signoff/` | sign-off configurations of the block and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the bench methods, and the planted faults |
-| `doc/` | design review, failure notes, crossings and the layout picture |
+| `doc/` | the datasheet and its generator, design review, failure notes, crossings and the layout picture |

@@ -96,7 +96,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Power-up on the extracted core took tens of minutes.** With several hundred devices in the extracted core, the 70 µs power-up with the stated coupling held to 2 ns steps by a clock edge every 50 ns ran for more than 20 minutes. Fix: the bench clock stops 3 µs after reset release, well after done, and the step may grow to 50 ns; the run takes about 90 s at tt and settles on the same code.
 
-**A search transient stalled at a crossing and in mismatch.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled in steps of a few picoseconds for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in the last nanoseconds. After the clock edge the quiet circuit steps at the 0.5 ns limit from a breakpoint on the same grid, so 45 ns was reached within rounding and the last step could not be taken. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, so it was dropped. Fix: the decision transient ends at 44.8 ns, off the grid. Samples 87, 102, 140, 146 and 127 then finish.
+**A search transient stalls in about one draw in a hundred.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output step or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in its last nanoseconds. The stop time sets ngspice's first step, so the whole step sequence changes with it. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, and was dropped. Ending the transient at 44.8 ns let 87, 102, 140 and 146 finish, and the 300-sample run then hung in samples 192 and 221 instead. Not fixed: the hang is numerical and moves with the step sequence, about one draw in a hundred at ss. The locked corners and their 30-sample runs have not shown it in any whole run so far, and a hung sample in `make mc300` runs into the bench's time-out and counts as failed.
 
 ## 5. Measurement code and tests
 
