@@ -253,8 +253,8 @@ def section_mismatch(run, long_run):
                       number(statistics.stdev(gains)), number(min(gains)), number(max(gains))])
     text = ("Mismatch is drawn with fixed seeds. Each sample finds its own code from the sensor's and the "
             "comparator's operating points and is then measured by AC at that code. The table below gives the "
-            "calibrated S21 of the sign-off run's samples at ss (the mismatch row, schematic transistors with "
-            "the extracted core).\n\n"
+            "calibrated S21 of the sign-off run's samples at ss (the mismatch row), with the core extracted and the "
+            "other cells as schematics.\n\n"
             + table(["Corner", "Samples drawn", "Samples measured", "S21 from 11 to 13 dB", "Mean (dB)",
                      "Sigma (dB)", "Least (dB)", "Greatest (dB)"], lines))
     if codes:
@@ -279,11 +279,15 @@ def long_run_text(folder):
     count, inside, gains = mismatch_summary(samples)
     if count < 2:
         return f"The 300-sample run in {folder} has fewer than two measured samples, so no figure of it is given."
-    return (f"A longer run at ss on the schematic (`{folder}`, outside CI) drew {len(samples)} samples, of which "
+    shown = Path(folder).resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    return (f"A longer run at ss with every cell as its schematic (`make mc300`, in `{shown}`, outside CI) drew "
+            f"{len(samples)} samples, of which "
             f"{count} finished and {inside} lie from 11 to 13 dB (mean {number(statistics.mean(gains))} dB, "
             f"sigma {number(statistics.stdev(gains))} dB, least {number(min(gains))} dB)."
             + ("" if count == len(samples) else
-               f" The other {len(samples) - count} did not finish and count as failed samples here."))
+               f" The other {len(samples) - count} did not finish within the bench's time-out and count as failed "
+               f"samples here, which leaves {inside} of {len(samples)} in the window."))
 
 
 def section_stability(run):

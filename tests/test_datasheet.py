@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py  the datasheet refuses a missing or partial run
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+def report(folder, **fields):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "not_run": [], **fields}))
+    return folder
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.Run(tmp_path / "none")
+
+
+def test_partial_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not a whole run"):
+        datasheet.Run(report(tmp_path / "run", not_run=["faults"]))
+
+
+def test_figures_read_from_logs(tmp_path):
+    run = report(tmp_path / "run")
+    log = run / "spec" / "cal" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("code = 8\npower_mw = 15.3\nnote: power_mw = 99\n")
+    figures = datasheet.Run(run)
+    assert figures.figure("cal", "code", "tt") == 8
+    assert figures.figure("cal", "power_mw", "tt") == pytest.approx(15.3)
+    assert figures.figure("cal", "power_mw", "ss") is None
+
+
+def test_main_without_run_fails(tmp_path):
+    assert datasheet.main(["--run", str(tmp_path / "none"), "--output", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_core_view_from_cells(tmp_path):
+    run = report(tmp_path / "run")
+    cells = run / "spec" / "sparams" / "tt" / "cells.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* gotrim_core, extracted by Magic\n")
+    assert datasheet.Run(run).core_view() == "extracted layout"
+    cells.write_text("* gotrim_core\n")
+    assert datasheet.Run(run).core_view() == "schematic"

@@ -47,7 +47,7 @@ The table below gives the calibrated block's figures from one `signoff run signo
 | S21 drift after a 27 °C calibration (dB) | | 0 | 0.42 | −0.30 | −0.29 | −0.41 |
 | Model S21 error at 100 MHz (dB) | ≤ 0.5 | 0.17 | 0.32 | 0.02 | 0.02 | 0.01 |
 
-The logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling, and S11 at 10 MHz through the stated 6.8 nF is −12.6 to −13.1 dB at the worst phase. At ss, 1.62 V and −40 °C, 29 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 11.72 dB, sigma 0.41 dB, least 10.84 dB), exactly the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 14 to 29. A longer run of 300 samples at ss on the schematic (`make mc SAMPLES=300 VIEW=schematic CORNER=ss`, outside CI) was stopped after 149 samples had finished, because several searches stalled: 144 of those 149 lie from 11 to 13 dB (mean 11.63 dB, sigma 0.33 dB).
+The logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling, and S11 at 10 MHz through the stated 6.8 nF is −12.6 to −13.1 dB at the worst phase. At ss, 1.62 V and −40 °C, 29 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 11.72 dB, sigma 0.41 dB, least 10.84 dB), exactly the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 14 to 29. A longer run of 300 samples at ss with every cell as its schematic (`make mc300`, outside CI) puts 286 in the window (mean 11.63 dB, sigma 0.32 dB). Four of its samples hung in a search transient and were stopped by the bench's time-out, and count as failed.
 
 The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within 40 mV of MB's, and the comparator's threshold lies within 0.29 mV of zero after either decision (bound 0.65 mV), deciding in 2.6 ns or less.
 
@@ -59,7 +59,7 @@ The calibration FSM passes its self-checking Icarus testbench (34,460 checks ove
 
 Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), D1's track drawn ten times too wide, which LVS cannot see and which lowers the model table's D1 pole (row s11), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core).
 
-The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
+The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once. Every crossing calibrates, and S11 at ss, 1.62 V and 85 °C is −7.70 dB there, past the −8 dB limit, which `signoff/pending` lists. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
 
 ## 2. Use
 
