@@ -433,6 +433,7 @@ def write(run, core, long_run, output, plots):
         corner = corners[name]
         passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner) or "typical"
         condition_lines.append([name, corner["process"], f"{corner['vdd']:.2f}", number(float(corner["temp"]), 0), passives,
+                                number(run.figure("cal", "s11_app_worst_10mhz_db", name), 1),
                                 number(run.figure("cal", "in_settle_us", name), 0)])
 
     parts = [
@@ -453,9 +454,11 @@ def write(run, core, long_run, output, plots):
         "The block is specified from 1.62 to 1.98 V and from −40 to 85 °C with a 20 µA reference current and a "
         "10 MHz calibration clock. IN and OUT are coupled through 6.8 nF in the application, which keeps S11 at "
         "10 MHz below −8 dB at any phase of the pin's own match. IN settles through its bias resistor after "
-        "done. The table below gives the five corners at which the block is signed off, with the time after "
-        "done in which IN settles within 1 mV through the 6.8 nF coupling.",
-        table(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Passives", "IN settled after done (µs)"],
+        "done. The table below gives the five corners at which the block is signed off, with S11 at 10 MHz "
+        "through the 6.8 nF coupling at the worst phase of the pin's own S11, and the time after "
+        "done in which IN settles within 1 mV through it.",
+        table(["Corner", "Process", "VDD (V)", "Temperature (°C)", "Passives",
+               "S11 at 10 MHz through 6.8 nF, worst phase (dB)", "IN settled after done (µs)"],
               condition_lines),
         "## 4. Results",
         section_results(run, view),

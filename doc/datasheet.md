@@ -40,15 +40,15 @@ The pins of the block are listed below.
 
 ## 3. Operating conditions
 
-The block is specified from 1.62 to 1.98 V and from −40 to 85 °C with a 20 µA reference current and a 10 MHz calibration clock. IN and OUT are coupled through 6.8 nF in the application, which keeps S11 at 10 MHz below −8 dB at any phase of the pin's own match. IN settles through its bias resistor after done. The table below gives the five corners at which the block is signed off, with the time after done in which IN settles within 1 mV through the 6.8 nF coupling.
+The block is specified from 1.62 to 1.98 V and from −40 to 85 °C with a 20 µA reference current and a 10 MHz calibration clock. IN and OUT are coupled through 6.8 nF in the application, which keeps S11 at 10 MHz below −8 dB at any phase of the pin's own match. IN settles through its bias resistor after done. The table below gives the five corners at which the block is signed off, with S11 at 10 MHz through the 6.8 nF coupling at the worst phase of the pin's own S11, and the time after done in which IN settles within 1 mV through it.
 
-| Corner | Process | VDD (V) | Temperature (°C) | Passives | IN settled after done (µs) |
-|---|---|---|---|---|---|
-| tt | tt | 1.80 | 27 | typical | 36 |
-| ss | ss | 1.62 | −40 | res high, cap high | 41 |
-| ff | ff | 1.98 | 85 | res low, cap low | 31 |
-| ff_low_vdd | ff | 1.62 | 85 | res low, cap low | 31 |
-| ff_high_rc | ff | 1.98 | 85 | res high, cap high | 41 |
+| Corner | Process | VDD (V) | Temperature (°C) | Passives | S11 at 10 MHz through 6.8 nF, worst phase (dB) | IN settled after done (µs) |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical | −13.1 | 36 |
+| ss | ss | 1.62 | −40 | res high, cap high | −12.7 | 41 |
+| ff | ff | 1.98 | 85 | res low, cap low | −12.7 | 31 |
+| ff_low_vdd | ff | 1.62 | 85 | res low, cap low | −12.6 | 31 |
+| ff_high_rc | ff | 1.98 | 85 | res high, cap high | −12.6 | 41 |
 
 ## 4. Results
 
