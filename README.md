@@ -75,7 +75,7 @@ make check          # builds, runs the tests and signs off, as CI does
 | Target | What it does |
 |---|---|
 | `make sparams CORNER=ff` | search, then two-port S-parameters; writes `build/sparams/gotrim_ff.s2p` and prints least K and greatest abs(Δ) |
-| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run) |
+| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run). The code-range row, which sign-off judges at ff_low_vdd, is printed at the chosen corner too; at ss 6 of 30 samples settle below code 2 (`dac_span_ss` in `signoff/pending`), so the command ends with a non-zero status there |
 | `make core CORNER=tt` | the drawn core alone, biased by a bench current searched for 12 dB |
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
 | `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and prints the estimated resistance of its source paths and its area |
