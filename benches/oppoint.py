@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gotrim import hand
+from gotrim import hand, model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,49 +58,12 @@ def fail(text):
     sys.exit(1)
 
 
-# ============================================================================
-# Netlist
-# ============================================================================
-
-def subcircuit(text, name):
-    """Instance lines of one subcircuit, continuation lines joined."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    body, inside = [], False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return body
-        elif inside and words[0][0] in "xX":
-            body.append(words)
-    fail(f"the netlist has no subcircuit {name}")
-
-
-def devices(body):
-    """MOS {instance: (kind, d, g, s)} and resistors {instance: (a, b)} of the core."""
-    mos, resistors = {}, {}
-    for words in body:
-        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            continue
-        nets = [word.lower() for word in words[1:words.index(model)]]
-        name = words[0].lower()
-        if model.startswith("sky130_fd_pr__nfet_01v8") or model.startswith("sky130_fd_pr__pfet_01v8"):
-            mos[name] = (model[14:18], nets[0], nets[1], nets[2])
-        elif model.startswith("sky130_fd_pr__res_high_po"):
-            resistors[name] = (nets[0], nets[1])
-    return mos, resistors
-
-
 def members(mos, kind, gate, channel):
     return [name for name, (k, d, g, s) in mos.items() if k == kind and g == gate and {d, s} == channel]
 
 
 def probe(name, kind, parameter):
-    return f"@m.xdut.xcore.{name}.msky130_fd_pr__{kind}_01v8[{parameter}]"
+    return model.mos_probe("xdut.xcore", name, kind, parameter)
 
 
 # ============================================================================
@@ -158,7 +121,10 @@ def main():
     except KeyError as missing:
         fail(f"{missing} is not set; this bench runs under signoff")
 
-    mos, resistors = devices(subcircuit(Path(settings["netlist"]).read_text(errors="replace"), "gotrim_core"))
+    try:
+        mos, resistors, _, _ = model.elements(model.subcircuit(Path(settings["netlist"]).read_text(errors="replace"), "gotrim_core"))
+    except model.TableError as error:
+        fail(str(error))
     deck = folder / "oppoint.sp"
     deck.write_text(DECK.format(probes=probes(mos, resistors), **settings))
     log = folder / "oppoint.log"
