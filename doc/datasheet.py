@@ -233,7 +233,7 @@ def section_calibration(run):
     return ("The calibration sets the bias code at power-up. The table below gives the code that the operating-point "
             "search and the logic find at each corner, S21 at mid-scale code 16 before calibration and at the "
             "settled code after it, and the drift of S21 when the block is calibrated at 27 °C and then run at "
-            "the corner's temperature.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
+            "the corner's temperature, from the same run on the extracted core.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
 
 
 def mismatch_summary(samples):
@@ -299,7 +299,7 @@ def section_stability(run):
     ]
     return ("The block is unconditionally stable over the whole band at every corner, its small-signal step "
             "settles without ringing, and its bias starts from a supply ramp to the operating point. The table "
-            "below gives these figures.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
+            "below gives these figures from the same run, on the extracted core.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
 
 
 def section_noise(run):
@@ -342,7 +342,8 @@ def section_resistors(run):
     return ("The design equations of the feedback pair give Rf2 = sqrt(2·Avsf·Rs·(RL‖Rcc)) with Rcc open and "
             "Rf1 ≈ (1 + Av·βv)·Rs. The table below sets them beside the nodal values, which solve the pair's "
             "low-frequency nodal equations with the simulated gm, gmb and gds of M1 and M2 and the bias "
-            "resistor at tt for 12 dB of S21 (Rf2) and for the least S11 (Rf1), and the drawn values at tt.\n\n"
+            "resistor at tt for 12 dB of S21 (Rf2) and for the least S11 (Rf1), and the drawn values at tt. The "
+            "device values come from the oppoint bench of the same run, on the extracted core.\n\n"
             + table(["Resistor", "Equation (Ω)", "Nodal (Ω)", "Drawn, simulated (Ω)"], lines)
             + "\n\nThe equations assume a resistive drain load on M1 and G'm2·RL ≫ 1. Here M1's drain load is a "
             "cascoded current source, so its voltage gain is set by Rf2 itself, and M2 with its source "
@@ -374,8 +375,8 @@ def section_model(run):
     return ("The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a "
             "table that the model bench builds at each corner from the extracted core alone, biased with the "
             "DAC's current at every code. The table below compares the model with the extracted transistors at "
-            "the code that the operating-point search settles on. Nothing in the table is fitted to the run that "
-            "it is compared with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines) + note)
+            "the code that the operating-point search settles on, in the model bench of the same run. Nothing in the "
+            "table is fitted to the run that it is compared with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines) + note)
 
 
 def section_logic(run):
@@ -395,7 +396,8 @@ def section_logic(run):
     return ("The calibration FSM is checked by a self-checking Icarus testbench on a real-number stub of the "
             "sensor, built from the model's table at the five corners, and by a reset test that fails on any "
             "unknown output. It is placed and routed by the stock OpenROAD flow on the sky130hd cells at 10 MHz, "
-            "timed at the slow and fast corners with a 5% derate. The table below gives the results.\n\n"
+            "timed at the slow and fast corners with a 5% derate. The table below gives the results of the fsm and flow "
+            "benches of the same run.\n\n"
             + table(["Figure", "Limit", "Value"], lines))
 
 

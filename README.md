@@ -53,13 +53,13 @@ The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten
 
 The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 941 × 317 µm (0.30 mm²), and the Cf1 array is 47% of it. Its layout script prints the estimated resistance of the source paths that capacitance-only extraction leaves out: mirror shifts of −0.26% and −0.21% and 0.95% of Rs2.
 
-The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. At the searched code its S21 at 100 MHz lies within 0.32 dB of the transistors' at every corner. Its bandwidth reads 0.08 to 0.68 GHz high, most at the hot fast corners, which no row judges.
+The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. In the same run, at the searched code, its S21 at 100 MHz lies within 0.32 dB of the extracted transistors' at every corner. Its bandwidth reads 0.08 to 0.68 GHz high, most at the hot fast corners, which no row judges.
 
-The calibration FSM passes its self-checking Icarus testbench (34,460 checks over the five corners' sensor tables, every target between two codes, done's cycle, en, the held code and a reset in mid-search) and a reset test with no unknown output. Through the stock OpenROAD flow on sky130hd at 10 MHz it routes with no violation in 103 cells (3,416 µm² of core), with 28.98 ns of setup slack and 0.198 ns of hold slack at the worse of the slow and fast corners, 5% derate included.
+In the same run the calibration FSM passes its self-checking Icarus testbench (34,460 checks over the five corners' sensor tables, every target between two codes, done's cycle, en, the held code and a reset in mid-search) and a reset test with no unknown output. Through the stock OpenROAD flow on sky130hd at 10 MHz it routes with no violation in 103 cells (3,416 µm² of core), with 28.98 ns of setup slack and 0.198 ns of hold slack at the worse of the slow and fast corners, 5% derate included.
 
 Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), D1's track drawn ten times too wide, which LVS cannot see and which lowers the model table's D1 pole (row s11), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core).
 
-The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners, which `make crossings` runs once. Every crossing calibrates, and S11 at ss, 1.62 V and 85 °C is −7.70 dB there, past the −8 dB limit, which `signoff/pending` lists. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
+The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners on the extracted core, from one `make crossings` run that it names. Every crossing calibrates, and S11 at ss, 1.62 V and 85 °C is −7.70 dB there, past the −8 dB limit, which `signoff/pending` lists. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
 
 ## 2. Use
 

@@ -68,7 +68,7 @@ The table below gives the calibrated block's figures at the five corners, from `
 
 ## 5. Calibration
 
-The calibration sets the bias code at power-up. The table below gives the code that the operating-point search and the logic find at each corner, S21 at mid-scale code 16 before calibration and at the settled code after it, and the drift of S21 when the block is calibrated at 27 °C and then run at the corner's temperature.
+The calibration sets the bias code at power-up. The table below gives the code that the operating-point search and the logic find at each corner, S21 at mid-scale code 16 before calibration and at the settled code after it, and the drift of S21 when the block is calibrated at 27 °C and then run at the corner's temperature, from the same run on the extracted core.
 
 | Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
 |---|---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The S-parameters at the five corners after calibration, from the same run's Touc
 
 ## 8. Stability
 
-The block is unconditionally stable over the whole band at every corner, its small-signal step settles without ringing, and its bias starts from a supply ramp to the operating point. The table below gives these figures.
+The block is unconditionally stable over the whole band at every corner, its small-signal step settles without ringing, and its bias starts from a supply ramp to the operating point. The table below gives these figures from the same run, on the extracted core.
 
 | Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
 |---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The largest single contributors to the output noise at 500 MHz are listed below.
 
 ## 10. Feedback resistors
 
-The design equations of the feedback pair give Rf2 = sqrt(2·Avsf·Rs·(RL‖Rcc)) with Rcc open and Rf1 ≈ (1 + Av·βv)·Rs. The table below sets them beside the nodal values, which solve the pair's low-frequency nodal equations with the simulated gm, gmb and gds of M1 and M2 and the bias resistor at tt for 12 dB of S21 (Rf2) and for the least S11 (Rf1), and the drawn values at tt.
+The design equations of the feedback pair give Rf2 = sqrt(2·Avsf·Rs·(RL‖Rcc)) with Rcc open and Rf1 ≈ (1 + Av·βv)·Rs. The table below sets them beside the nodal values, which solve the pair's low-frequency nodal equations with the simulated gm, gmb and gds of M1 and M2 and the bias resistor at tt for 12 dB of S21 (Rf2) and for the least S11 (Rf1), and the drawn values at tt. The device values come from the oppoint bench of the same run, on the extracted core.
 
 | Resistor | Equation (Ω) | Nodal (Ω) | Drawn, simulated (Ω) |
 |---|---|---|---|
@@ -145,7 +145,7 @@ The equations assume a resistive drain load on M1 and G'm2·RL ≫ 1. Here M1's 
 
 ## 11. Model
 
-The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a table that the model bench builds at each corner from the extracted core alone, biased with the DAC's current at every code. The table below compares the model with the extracted transistors at the code that the operating-point search settles on. Nothing in the table is fitted to the run that it is compared with.
+The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a table that the model bench builds at each corner from the extracted core alone, biased with the DAC's current at every code. The table below compares the model with the extracted transistors at the code that the operating-point search settles on, in the model bench of the same run. Nothing in the table is fitted to the run that it is compared with.
 
 | Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
 |---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ The model's bandwidth differs from the transistors' by up to 0.68 GHz (at ff_low
 
 ## 12. Logic
 
-The calibration FSM is checked by a self-checking Icarus testbench on a real-number stub of the sensor, built from the model's table at the five corners, and by a reset test that fails on any unknown output. It is placed and routed by the stock OpenROAD flow on the sky130hd cells at 10 MHz, timed at the slow and fast corners with a 5% derate. The table below gives the results.
+The calibration FSM is checked by a self-checking Icarus testbench on a real-number stub of the sensor, built from the model's table at the five corners, and by a reset test that fails on any unknown output. It is placed and routed by the stock OpenROAD flow on the sky130hd cells at 10 MHz, timed at the slow and fast corners with a 5% derate. The table below gives the results of the fsm and flow benches of the same run.
 
 | Figure | Limit | Value |
 |---|---|---|

@@ -60,6 +60,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV falls 6.7% (ss) to 15.0% (ff_low_vdd) short of the replicas' mean gm. The two replica cascodes carry currents about 2:1 apart, so SA sits 75 mV below SB, and the replicas' output conductance across that spread accounts for all but 1% (tt) to 4% (ff) of the error. The sensed current reaches R_sense within −4.2 to +4.0%, the rest of the spread being the pfet loads' copy at ff. Not fixed yet: the replica drains need to be held equal (a regulated or much wider cascode), with the mean drain still on MB's.
 
+**`make mc` at ss ended with a non-zero status.** The user command runs the mc bench at the chosen corner, and signoff then applies every row of that bench there, also the code-range row that sign-off judges at ff_low_vdd only. At ss 6 of 30 samples settle below code 2, so the command fails after printing the yield. Not fixed: it is the DAC span shortfall at ss (`dac_span_ss` in `signoff/pending`), and the README says so.
+
 ## 3. Comparator and logic
 
 **Comparator kickback read as a decision.** In the whole circuit every decision was 1. TAP hangs from a 10 kΩ string and SNS from 1.25 kΩ, so the StrongARM's kickback pulled TAP down by 180 mV during evaluation while SNS barely moved. Fix: 1 pF of cap_mim_m3_1 on each of SNS and TAP to VDD, so the kickback stays common mode.
