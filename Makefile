@@ -9,7 +9,7 @@ VIEW   ?= extracted
 SAMPLES ?=
 
 CELLS    := gotrim_core gotrim_dac gotrim_sensor gotrim_cmp
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(CELLS:%=build/netlists/schematic/%.spice)
 COSIM    := build/cosim/gotrim_fsm_cosim.so
 CONFIG   := signoff/gotrim.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -41,7 +41,14 @@ $(VENV)/installed:
 
 netlists: $(NETLISTS)
 
+# Estimated parasitics carry lvs_ignore: the netlists that LVS and the
+# extracted benches read leave them out, those of the schematic view keep them.
 build/netlists/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+build/netlists/schematic/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
@@ -88,7 +95,7 @@ conditions: venv
 	@case "$(VIEW)" in schematic|extracted) ;; *) echo "unknown view '$(VIEW)': use schematic or extracted"; exit 2;; esac
 	@[ -z "$(SAMPLES)" ] || case "$(SAMPLES)" in *[!0-9]*) echo "SAMPLES=$(SAMPLES) is not a whole number"; exit 2;; esac
 
-AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(filter schematic,$(VIEW)),--schematic)
+AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) $(if $(filter schematic,$(VIEW)),--schematic -D netlists=build/netlists/schematic)
 
 cal: conditions all
 	signoff sim $(CONFIG) cal --corner $(CORNER) $(AT)

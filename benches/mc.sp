@@ -9,7 +9,7 @@
 .include include/fixture.sp
 
 .control
-set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
+set search_watch = "@m.xdut.xsensor.xmpa.msky130_fd_pr__pfet_01v8[delvto]"
 .endc
 .include include/search.ctl
 
@@ -17,18 +17,6 @@ set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
 .control
 let preamp_offset_mv = 1000 * (@m.xdut.xcmp.xmaip.msky130_fd_pr__nfet_01v8[delvto] - @m.xdut.xcmp.xmain.msky130_fd_pr__nfet_01v8[delvto])
 print preamp_offset_mv
-.endc
-
-* replica pair's threshold offset against the gate step, signed to raise the sensed gm
-.control
-alter ven dc = $supply
-op
-let step_v = v(xdut.xsensor.ga) - v(xdut.xsensor.gb)
-let delvto_a = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]
-let delvto_b = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[delvto]
-let pair_error_pct = 100 * (delvto_b - delvto_a) / step_v
-print pair_error_pct
-alter ven dc = 0
 .endc
 
 .control

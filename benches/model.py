@@ -62,7 +62,7 @@ CORE = """\
 .include "{netlist}"
 .param vdd={vdd}
 
-xdut vdd 0 in out vbn vcas gotrim_core
+xdut vdd 0 in out vbn vcas 0 0 vdd vdd gotrim_core
 vsupply vdd 0 {vdd}
 ibias   0 vbn 100u
 dclamp  vbn vdd dcompliance
@@ -93,7 +93,7 @@ TRANSISTORS = """\
 .include "{root}/benches/include/fixture.sp"
 
 .control
-set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
+set search_watch = "@m.xdut.xsensor.xmpa.msky130_fd_pr__pfet_01v8[delvto]"
 .endc
 .include "{root}/benches/include/search.ctl"
 

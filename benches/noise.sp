@@ -7,7 +7,7 @@
 .include include/fixture.sp
 
 .control
-set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
+set search_watch = "@m.xdut.xsensor.xmpa.msky130_fd_pr__pfet_01v8[delvto]"
 .endc
 .include include/search.ctl
 

@@ -29,6 +29,17 @@ ROLES = {
 # and pfet sources in the VCAS and VCASP stacks.
 TRIODE = [("nfet", "vcas", {"yv", "vss"}), ("pfet", "vcasp", {"yp", "vdd"})]
 
+# the sensor's replica pair and cascodes, biased only while the sensor runs
+REPLICAS = {
+    "mra":  ("nfet", "rgp",  {"sa", "vss"}),
+    "mrca": ("nfet", "vcas", {"rdp", "sa"}),
+    "mrb":  ("nfet", "rgn",  {"sb", "vss"}),
+    "mrcb": ("nfet", "vcas", {"rdn", "sb"}),
+}
+
+# The start-up device is off once the bias stands, with VBN under VCAS.
+STARTUP = ("nfet", "vbn", {"vdd", "vcas"})
+
 # resistors by their two ends
 RESISTORS = {"rf1": {"f1", "in"}, "rf2_unit": {"d1", "mf2"}, "rs2": {"s2", "vss"}, "rbias": {"in", "vb2"}}
 
@@ -40,9 +51,16 @@ DECK = """\
 .include "{root}/benches/include/fixture.sp"
 
 .control
-set search_watch = "@m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[delvto]"
+set search_watch = "@m.xdut.xsensor.xmpa.msky130_fd_pr__pfet_01v8[delvto]"
 .endc
 .include "{root}/benches/include/search.ctl"
+
+.control
+alter ven dc = $supply
+op
+{replica_probes}
+alter ven dc = 0
+.endc
 .include "{root}/benches/include/oppoint.ctl"
 
 .control
@@ -70,12 +88,45 @@ def probe(name, kind, parameter):
 # Deck
 # ============================================================================
 
+def total(role, names, kind, parameter):
+    terms = " + ".join(f"abs({probe(name, kind, parameter)})" for name in names)
+    return f"let {role}_{parameter} = {terms}"
+
+
+def replica_probes(mos):
+    lines = []
+    for role, (kind, gate, channel) in REPLICAS.items():
+        names = members(mos, kind, gate, channel)
+        if not names:
+            fail(f"no device of the core has the connections of {role.upper()}")
+        for name in names:
+            lines.append(f"let marg = abs({probe(name, kind, 'vds')}) - abs({probe(name, kind, 'vdsat')})")
+            lines.append(f'echo "sat xdut.xcore.{name} $&marg"')
+        lines += [total(role, names, kind, "id"), total(role, names, kind, "gm")]
+
+    # secant gm of the pair against its own mean gm
+    lines.append("let step_v = v(xdut.rgp) - v(xdut.rgn)")
+    lines.append("let replica_gm_error_pct = 100 * ((mra_id - mrb_id) / step_v / ((mra_gm + mrb_gm) / 2) - 1)")
+
+    # current delivered into R_sense against I_A - I_B
+    lines.append("let i_sense = abs(@r.xdut.xsensor.xrs0.x0.rbody[i]) + abs(@r.xdut.xsensor.xrs2.x0.rbody[i])")
+    lines.append("let sense_current_error_pct = 100 * (i_sense / (mra_id - mrb_id) - 1)")
+
+    # the pair's mean drain against M1's drain, and its spread
+    lines.append("let drain_mid_offset_mv = 1000 * ((v(xdut.xcore.sa) + v(xdut.xcore.sb)) / 2 - v(xdut.xcore.x1))")
+    lines.append("let drain_pair_spread_mv = 1000 * (v(xdut.xcore.sa) - v(xdut.xcore.sb))")
+    lines.append("print replica_gm_error_pct sense_current_error_pct drain_mid_offset_mv drain_pair_spread_mv")
+    return "\n".join(lines)
+
+
 def probes(mos, resistors):
     lines = []
+    off = {name for kind, gate, channel in [*REPLICAS.values(), STARTUP] for name in members(mos, kind, gate, channel)}
 
-    # every biased core device but capacitors, shorted dummies and triode ones
+    # every biased core device but capacitors, shorted dummies, triode ones
+    # and those biased only during the search
     for name, (kind, d, g, s) in sorted(mos.items()):
-        if d == s or any(kind == k and g == gate and {d, s} == channel for k, gate, channel in TRIODE):
+        if d == s or name in off or any(kind == k and g == gate and {d, s} == channel for k, gate, channel in TRIODE):
             continue
         lines.append(f"let marg = abs({probe(name, kind, 'vds')}) - abs({probe(name, kind, 'vdsat')})")
         lines.append(f'echo "sat xdut.xcore.{name} $&marg"')
@@ -85,10 +136,16 @@ def probes(mos, resistors):
         names = members(mos, kind, gate, channel)
         if not names:
             fail(f"no device of the core has the connections of {role.upper()}")
-        for parameter in ("id", "gm", "gds", "gmbs"):
-            total = " + ".join(f"abs({probe(name, kind, parameter)})" for name in names)
-            lines.append(f"let {role}_{parameter} = {total}")
+        lines += [total(role, names, kind, parameter) for parameter in ("id", "gm", "gds", "gmbs")]
         lines.append(f"print {role}_id {role}_gm {role}_gds {role}_gmbs")
+
+    # current of the start-up device once the bias stands
+    names = members(mos, *STARTUP)
+    if not names:
+        fail("no device of the core has the connections of the start-up device MSU")
+    lines.append(total("msu", names, "nfet", "id"))
+    lines.append("let startup_leak_na = 1e9 * msu_id")
+    lines.append("print startup_leak_na")
 
     # conductance of each resistor role
     for role, ends in RESISTORS.items():
@@ -126,7 +183,7 @@ def main():
     except model.TableError as error:
         fail(str(error))
     deck = folder / "oppoint.sp"
-    deck.write_text(DECK.format(probes=probes(mos, resistors), **settings))
+    deck.write_text(DECK.format(probes=probes(mos, resistors), replica_probes=replica_probes(mos), **settings))
     log = folder / "oppoint.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -144,7 +201,7 @@ def main():
 
     needed = ["m1_id", "mb_id", "mpc1_id", "m1_gm", "m2_gm", "m2_gmbs", "m2_gds",
               "rf1_ohm", "rf2_unit_ohm", "rs2_ohm", "rbias_ohm", "drain_mid_offset_mv",
-              "replica_gm_error_pct", "sense_current_error_pct"]
+              "replica_gm_error_pct", "sense_current_error_pct", "startup_leak_na"]
     if missing := [name for name in needed if name not in found]:
         fail(f"the deck printed no {', '.join(missing)}")
 
@@ -157,6 +214,7 @@ def main():
         "drain_mid_offset_mv": found["drain_mid_offset_mv"],
         "replica_gm_error_pct": found["replica_gm_error_pct"],
         "sense_current_error_pct": found["sense_current_error_pct"],
+        "startup_leak_na": found["startup_leak_na"],
         "gm1_s": found["m1_gm"], "gm2_s": found["m2_gm"], "gmb2_s": found["m2_gmbs"], "go2_s": found["m2_gds"],
         "rf1_ohm": found["rf1_ohm"], "rf2_ohm": rf2, "rs2_ohm": found["rs2_ohm"], "rbias_ohm": found["rbias_ohm"],
     }

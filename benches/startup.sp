@@ -2,6 +2,10 @@
 * ----------------------------------------------------------------------------
 * startup.sp  bias after a 1 us supply ramp against a run without the ramp
 * ----------------------------------------------------------------------------
+* startup_us is the time from the supply reaching 1.62 V until VBN, VCAS and
+* the pfet sources' gate drive stay within 1% of their settled values. VB2
+* is left out: it then follows IN, which settles through the coupling
+* capacitor and not through the bias.
 * The code is mid-scale 16 and the sensor is off. The ports are coupled
 * through 1 nF, as in the application, because the analyser's 1 uF blocks
 * would take far longer to charge than the ramp bench runs.
@@ -32,6 +36,27 @@ alter @iref[pwl] = [ 0 0 1u 20u ]
 tran 1n 6u
 meas tran current_ramp avg i(vsupply) from=5.5u to=6u
 meas tran vbn_ramp avg v(xdut.vbn) from=5.5u to=6u
+
+* start-up time, from the ramp's own slope since a crossing at its end is
+* not found at 1.62 V
+let t_supply = 1e-6 * 1.62 / supply
+let t_settled = t_supply
+let gate_drive = v(vdd) - v(xdut.xcore.gp)
+let bias_vbn = v(xdut.vbn)
+let bias_vcas = v(xdut.vcas)
+let last_point = length(time) - 1
+foreach node bias_vbn bias_vcas gate_drive
+  let signal = $node
+  let final = signal[last_point]
+  let tolerance = 0.01 * abs(final)
+  let outside = (abs(signal - final) gt tolerance)
+  let last = vecmax(time * outside)
+  if last > t_settled
+    let t_settled = last
+  end
+end
+let startup_us = 1e6 * (t_settled - t_supply)
+print startup_us
 
 let current_error = abs(current_ramp - $current_ref) / abs($current_ref)
 let vbn_error = abs(vbn_ramp - $vbn_ref) / $vbn_ref

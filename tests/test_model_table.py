@@ -32,7 +32,8 @@ X16 mf2 OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.75
 X17 OUT mf2 VSS sky130_fd_pr__res_high_po_5p73 l=3.75
 X18 VSS s2 VSS sky130_fd_pr__res_high_po_5p73 l=1.98
 X19 IN vb2 VSS sky130_fd_pr__res_high_po_5p73 l=9.42
-X20 f1 s2 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X20 f1 s2 sky130_fd_pr__cap_mim_m3_2 l=30 w=30
+X21 s2 VSS sky130_fd_pr__cap_mim_m3_1 l=27 w=27
 Cw0 IN VSS 30f
 Cw1 f1 s2 2p
 Cw2 mf2 VSS 10f
@@ -51,6 +52,12 @@ def test_roles_by_connection(parts):
     assert parts["roles"]["m2"] == ["x4"]
     assert sorted(parts["units"]["rf2b"]) == ["x16", "x17"]
     assert parts["plates"] == ["x20"]
+    assert parts["peaking"] == ["x21"]
+
+
+def test_missing_cs2_fails():
+    with pytest.raises(model.TableError, match="Cs2"):
+        model.core_parts(NETLIST.replace("X21 s2 VSS", "X21 s2 s2"))
 
 
 def test_wire_capacitance(parts):
@@ -116,7 +123,7 @@ def printed_core(parts):
     core.update({f"cdev_{node}": 100e-15 for node in model.NODES})
     core.update({f"cpoly_{node}": 5e-15 for node in model.NODES})
     core.update({"rf1_g": 1 / 160, "rf2a_g": 1 / 285, "rf2b_g": 1 / 142.5, "rs2_g": 1 / 18.5, "rb_g": 1 / 600,
-                 "cf1_mim": 250e-12, "m1_gm": 20e-3, "m2_gm": 43e-3})
+                 "cf1_mim": 250e-12, "cs2_mim": 1.5e-12, "m1_gm": 20e-3, "m2_gm": 43e-3})
     core.update({"v_in": 0.87, "v_d1": 0.93, "v_out": 0.93, "v_s2": 0.08, "v_vb2": 0.87, "v_x1": 0.3,
                  "v_a1": 1.56, "v_a2": 1.56, "v_a3": 1.56, "v_xb2": 0.3})
     return core

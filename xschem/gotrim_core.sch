@@ -20,6 +20,14 @@ C {iopin.sym} -400 -740 0 0 {name=p9 lab=VBN}
 C {lab_pin.sym} -400 -740 0 1 {name=l10 sig_type=std_logic lab=VBN}
 C {opin.sym} -400 -700 0 0 {name=p11 lab=VCAS}
 C {lab_pin.sym} -400 -700 0 1 {name=l12 sig_type=std_logic lab=VCAS}
+C {ipin.sym} -400 -660 0 0 {name=p13 lab=RGP}
+C {lab_pin.sym} -400 -660 0 1 {name=l_p13 sig_type=std_logic lab=RGP}
+C {ipin.sym} -400 -620 0 0 {name=p14 lab=RGN}
+C {lab_pin.sym} -400 -620 0 1 {name=l_p14 sig_type=std_logic lab=RGN}
+C {opin.sym} -400 -580 0 0 {name=p15 lab=RDP}
+C {lab_pin.sym} -400 -580 0 1 {name=l_p15 sig_type=std_logic lab=RDP}
+C {opin.sym} -400 -540 0 0 {name=p16 lab=RDN}
+C {lab_pin.sym} -400 -540 0 1 {name=l_p16 sig_type=std_logic lab=RDN}
 T {amplifier pair} 0 -920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 L=0.15 W=80 nf=20 mult=1 ad=11.6 as=12.76 pd=85.8 ps=94.38 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 sig_type=std_logic lab=X1}
@@ -57,10 +65,10 @@ C {lab_pin.sym} 800 -830 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 800 -770 0 1 {name=l29 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 780 -800 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {165 Ohm, input match at the ff and high-resistance corner} 740 -875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=140 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=100 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
-T {Cf1 255 pF in one layer, 62 Ohm at 10 MHz, metal3 bottom plate on S2} 940 -875 0 0 0.2 0.2 {}
+T {Cf1 180 pF on the upper MIM for S11 at 10 MHz, its metal4 plate on S2 farther from the substrate} 940 -875 0 0 0.2 0.2 {}
 T {Rs2 18 Ohm, ten 180-Ohm segments in parallel (m is ignored by this model)} 300 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 300 -440 0 0 {name=RS2_0 L=1.98 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -470 0 1 {name=l35 sig_type=std_logic lab=S2}
@@ -162,11 +170,6 @@ C {lab_pin.sym} 1320 -170 0 1 {name=l_MVB_s sig_type=std_logic lab=YV}
 C {lab_pin.sym} 1280 -200 0 0 {name=l_MVB_g sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1320 -200 0 1 {name=l_MVB_b sig_type=std_logic lab=VSS}
 T {unit, same density and body bias as MC1} 1240 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 -100 0 0 {name=RST L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -130 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -70 0 1 {name=l105 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 1480 -100 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {100 kOhm start-up leak into VCAS} 1440 -175 0 0 0.2 0.2 {}
 T {pfet cascode sources, 128 um at L 0.25 a unit of IB (half density lifts GP for MCN1 at ss)} 0 240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPVA L=0.25 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l_MPVA_d sig_type=std_logic lab=YP}
@@ -258,3 +261,41 @@ C {lab_pin.sym} 2720 370 0 1 {name=l_MDVCASP_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 400 0 0 {name=l_MDVCASP_g sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 2720 400 0 1 {name=l_MDVCASP_b sig_type=std_logic lab=VDD}
 T {decoupling, about 17 pF of gate against bias-node noise} 2640 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MSU L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l_MSU_d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 30 0 1 {name=l_MSU_s sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 1480 0 0 0 {name=l_MSU_g sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1520 0 0 1 {name=l_MSU_b sig_type=std_logic lab=VSS}
+T {start-up: on while VBN floats high and VCAS is low, off by 0.3 V of Vgs once biased} 1440 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -800 0 0 {name=CS2 W=27.2 L=27.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1300 -830 0 1 {name=l_CS2_t sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1300 -770 0 1 {name=l_CS2_u sig_type=std_logic lab=VSS}
+T {Cs2 1.5 pF, above Cf1's plate; the two peak the pair} 1240 -875 0 0 0.2 0.2 {}
+C {capa.sym} 1500 -800 0 0 {name=CPLATE m=1 value=1.48p footprint=1206 device="plate estimate" lvs_ignore=open}
+C {lab_pin.sym} 1500 -830 0 1 {name=l_CPLATE_t sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1500 -770 0 1 {name=l_CPLATE_u sig_type=std_logic lab=VSS}
+T {estimate of Cf1's metal4 plate, left out for LVS} 1440 -875 0 0 0.2 0.2 {}
+T {replica pair of the sensor, in M1's row and star} 0 1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MRA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l_MRA_d sig_type=std_logic lab=SA}
+C {lab_pin.sym} 20 1330 0 1 {name=l_MRA_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1300 0 0 {name=l_MRA_g sig_type=std_logic lab=RGP}
+C {lab_pin.sym} 20 1300 0 1 {name=l_MRA_b sig_type=std_logic lab=VSS}
+T {eight units at M1's density, gate at VBN + dV/2} -60 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MRCA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l_MRCA_d sig_type=std_logic lab=RDP}
+C {lab_pin.sym} 320 1330 0 1 {name=l_MRCA_s sig_type=std_logic lab=SA}
+C {lab_pin.sym} 280 1300 0 0 {name=l_MRCA_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 320 1300 0 1 {name=l_MRCA_b sig_type=std_logic lab=VSS}
+T {same fingers as MC1} 240 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MRB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l_MRB_d sig_type=std_logic lab=SB}
+C {lab_pin.sym} 620 1330 0 1 {name=l_MRB_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 1300 0 0 {name=l_MRB_g sig_type=std_logic lab=RGN}
+C {lab_pin.sym} 620 1300 0 1 {name=l_MRB_b sig_type=std_logic lab=VSS}
+T {gate at VBN - dV/2} 540 1225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MRCB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l_MRCB_d sig_type=std_logic lab=RDN}
+C {lab_pin.sym} 920 1330 0 1 {name=l_MRCB_s sig_type=std_logic lab=SB}
+C {lab_pin.sym} 880 1300 0 0 {name=l_MRCB_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 920 1300 0 1 {name=l_MRCB_b sig_type=std_logic lab=VSS}

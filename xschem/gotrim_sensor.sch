@@ -30,75 +30,32 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l18 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1280 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 0 0 0 {name=l20 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1280 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {cascode gate gating} -80 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MTGN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l24 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 20 370 0 1 {name=l25 sig_type=std_logic lab=VCE}
-C {lab_pin.sym} -20 340 0 0 {name=l26 sig_type=std_logic lab=ENP}
-C {lab_pin.sym} 20 340 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {passes VCAS while searching} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MTGP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l30 sig_type=std_logic lab=VCE}
-C {lab_pin.sym} 440 310 0 1 {name=l31 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 400 340 0 0 {name=l32 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 440 340 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MCOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 310 0 1 {name=l35 sig_type=std_logic lab=VCE}
-C {lab_pin.sym} 860 370 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 340 0 0 {name=l37 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 860 340 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {cuts both replicas when idle} 900 280 0 0 0.2 0.2 {}
-T {replica pair, 8 units each} -80 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 680 0 0 {name=MRA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 650 0 1 {name=l42 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 20 710 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 680 0 0 {name=l44 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 20 680 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {8 units of MB at its current density, area set by matching} 60 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 680 0 0 {name=MRCA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 650 0 1 {name=l48 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 440 710 0 1 {name=l49 sig_type=std_logic lab=SA}
-C {lab_pin.sym} 400 680 0 0 {name=l50 sig_type=std_logic lab=VCE}
-C {lab_pin.sym} 440 680 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {copies of MCB, hold Vds of M1} 480 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 680 0 0 {name=MRB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 650 0 1 {name=l54 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 860 710 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 680 0 0 {name=l56 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 860 680 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {8 units of MB at its current density, area set by matching} 900 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 680 0 0 {name=MRCB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.00453 nrs=0.00453 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 650 0 1 {name=l60 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1280 710 0 1 {name=l61 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 1240 680 0 0 {name=l62 sig_type=std_logic lab=VCE}
-C {lab_pin.sym} 1280 680 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {copies of MCB, hold Vds of M1} 1320 620 0 0 0.2 0.2 {}
 T {current subtraction} -80 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l67 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=XB}
+C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l78 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {copy of I_B at the same Vsd} 900 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 1020 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 1 {name=l89 sig_type=std_logic lab=SNS}
-C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
@@ -149,7 +106,7 @@ C {lab_pin.sym} 1660 2380 0 0 {name=l161 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1700 2380 0 1 {name=l162 sig_type=std_logic lab=VSS}
 T {takes IDIV when idle} 1740 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2380 0 0 {name=MNSC L=0.5 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2350 0 1 {name=l165 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 2120 2350 0 1 {name=l165 sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 2120 2410 0 1 {name=l166 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 2080 2380 0 0 {name=l167 sig_type=std_logic lab=IDIV}
 C {lab_pin.sym} 2120 2380 0 1 {name=l168 sig_type=std_logic lab=VSS}
@@ -246,26 +203,41 @@ C {lab_pin.sym} 1660 3740 0 0 {name=l258 sig_type=std_logic lab=VPS}
 C {lab_pin.sym} 1700 3740 0 1 {name=l259 sig_type=std_logic lab=VDD}
 T {string source at the Vsd of MPR} 1740 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 3740 0 0 {name=MPSC L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 3770 0 1 {name=l262 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2120 3770 0 1 {name=l262 sig_type=std_logic lab=RGP}
 C {lab_pin.sym} 2120 3710 0 1 {name=l263 sig_type=std_logic lab=TAPC}
 C {lab_pin.sym} 2080 3740 0 0 {name=l264 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 2120 3740 0 1 {name=l265 sig_type=std_logic lab=VDD}
 T {takes up the swing of VBN} 2160 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 4080 0 0 {name=RGA L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 4050 0 1 {name=l268 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 0 4050 0 1 {name=l268 sig_type=std_logic lab=RGP}
 C {lab_pin.sym} 0 4110 0 1 {name=l269 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -20 4080 0 0 {name=l270 sig_type=std_logic lab=VSS}
 T {half of dV above VBN} 40 4020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 4080 0 0 {name=RGB L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 4050 0 1 {name=l273 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 4110 0 1 {name=l274 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 420 4110 0 1 {name=l274 sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 400 4080 0 0 {name=l275 sig_type=std_logic lab=VSS}
 T {half of dV below VBN} 460 4020 0 0 0.2 0.2 {}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=VBN}
-C {ipin.sym} -600 120 0 0 {name=p3 lab=VCAS}
 C {ipin.sym} -600 160 0 0 {name=p4 lab=IDIV}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=EN}
+C {ipin.sym} -600 220 0 0 {name=p8 lab=RDP}
+C {ipin.sym} -600 230 0 0 {name=p9 lab=RDN}
+C {opin.sym} -600 235 0 0 {name=p10 lab=RGP}
+C {opin.sym} -600 238 0 0 {name=p11 lab=RGN}
 C {opin.sym} -600 240 0 0 {name=p6 lab=SNS}
 C {opin.sym} -600 280 0 0 {name=p7 lab=TAP}
+T {replica drains, cut after the search} -80 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MOFFP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l_MOFFP_d sig_type=std_logic lab=RDP}
+C {lab_pin.sym} 20 370 0 1 {name=l_MOFFP_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 340 0 0 {name=l_MOFFP_g sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 340 0 1 {name=l_MOFFP_b sig_type=std_logic lab=VSS}
+T {pull the replica drains to VSS when idle, so the replicas draw nothing} -60 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MOFFN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 310 0 1 {name=l_MOFFN_d sig_type=std_logic lab=RDN}
+C {lab_pin.sym} 440 370 0 1 {name=l_MOFFN_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 340 0 0 {name=l_MOFFN_g sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 340 0 1 {name=l_MOFFN_b sig_type=std_logic lab=VSS}

@@ -7,9 +7,11 @@
 * Switches are left out, because they pass their current at any Vds:
 *   xdac   XMI1P/N, XMI2P/N (bit inverters), XMGP/N, XMXP/N (cascode gate
 *          steering), XMX0..4 (dump of a bit that is off)
-*   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMTGN/P (VCAS pass gate),
-*          XMCOFF, XMNOFF, XMNOFC (pull-downs), XMCG (gate at VDD, passes
+*   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMSW (string to VBN),
+*          XMOFFP/N, XMNOFF, XMNOFC (pull-downs), XMCG (gate at VDD, passes
 *          I_A - I_B into R_sense)
+* The replica pair and its cascodes sit in the core, so benches/oppoint.py
+* probes them by their connections while the sensor runs.
 * A bit's XMS and XMC are counted only while the bit is on, since an off
 * unit's cascode is held off with its gate at VDD.
 
@@ -24,29 +26,11 @@ op
 * divider and gate placement
 let into_vbn = @r.xdut.xsensor.xrgb.x0.rbody[i] - @r.xdut.xsensor.xrga.x0.rbody[i]
 let divider_into_vbn_ua = 1e6 * abs(into_vbn)
-let gate_mid_offset_mv = 1000 * ((v(xdut.xsensor.ga) + v(xdut.xsensor.gb)) / 2 - v(xdut.vbn))
+let gate_mid_offset_mv = 1000 * ((v(xdut.rgp) + v(xdut.rgn)) / 2 - v(xdut.vbn))
 print divider_into_vbn_ua gate_mid_offset_mv
 
-* replica pair: secant gm against the replicas' own mean gm
-let id_a = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[id]
-let id_b = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[id]
-let gm_a = @m.xdut.xsensor.xmra.msky130_fd_pr__nfet_01v8[gm]
-let gm_b = @m.xdut.xsensor.xmrb.msky130_fd_pr__nfet_01v8[gm]
-let step_v = v(xdut.xsensor.ga) - v(xdut.xsensor.gb)
-let replica_gm_error_pct = 100 * ((id_a - id_b) / step_v / ((gm_a + gm_b) / 2) - 1)
-
-* current delivered into R_sense against I_A - I_B
-let i_sense = abs(@r.xdut.xsensor.xrs0.x0.rbody[i]) + abs(@r.xdut.xsensor.xrs2.x0.rbody[i])
-let sense_current_error_pct = 100 * (i_sense / (id_a - id_b) - 1)
-print replica_gm_error_pct sense_current_error_pct
-
-* mean drain of the replica pair against MB's drain, and the pair's spread
-let drain_mid_offset_mv = 1000 * ((v(xdut.xsensor.sa) + v(xdut.xsensor.sb)) / 2 - v(xdut.xcore.xb))
-let drain_pair_spread_mv = 1000 * (v(xdut.xsensor.sa) - v(xdut.xsensor.sb))
-print drain_mid_offset_mv drain_pair_spread_mv
-
 * saturation of the sensor and of the DAC's divider branch
-foreach dev xdut.xsensor.xmra xdut.xsensor.xmrca xdut.xsensor.xmrb xdut.xsensor.xmrcb xdut.xsensor.xmns xdut.xsensor.xmnsc xdut.xsensor.xmnr xdut.xsensor.xmnrc xdut.xsensor.xmnd xdut.xsensor.xmndc xdut.xsensor.xmnv
+foreach dev xdut.xsensor.xmns xdut.xsensor.xmnsc xdut.xsensor.xmnr xdut.xsensor.xmnrc xdut.xsensor.xmnd xdut.xsensor.xmndc xdut.xsensor.xmnv
   let marg = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "sat $dev $&marg"
 end

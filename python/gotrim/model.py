@@ -141,6 +141,9 @@ def core_parts(text):
     plates = [name for name, nets in mims.items() if set(nets) == {"f1", "s2"}]
     if not plates:
         raise TableError("no MIM of the core joins F1 and S2")
+    peaking = [name for name, nets in mims.items() if set(nets) == {"s2", "vss"}]
+    if not peaking:
+        raise TableError("no MIM of the core joins S2 and VSS (Cs2)")
 
     # wiring: F1 to S2 adds to Cf1, every other capacitor is taken to ground at its model nodes
     wire_c = {node: 0.0 for node in NODES}
@@ -154,7 +157,7 @@ def core_parts(text):
         for net in (a, b):
             for node, share in shares(net):
                 wire_c[node] += share * value
-    return {"mos": mos, "roles": roles, "units": units, "plates": plates, "wire_c": wire_c, "wire_cf1": wire_cf1,
+    return {"mos": mos, "roles": roles, "units": units, "plates": plates, "peaking": peaking, "wire_c": wire_c, "wire_cf1": wire_cf1,
             "resistor_ends": {name: resistors[name] for names in units.values() for name in names}}
 
 
@@ -219,6 +222,7 @@ def probe_lines(parts, path, tag="core"):
     for node in NODES:
         total(f"cpoly_{node}", poly[node])
     total("cf1_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["plates"]])
+    total("cs2_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["peaking"]])
 
     # node voltages, to confirm each device's drain
     for node in ("in", "d1", "out", "s2", "vb2", "x1", "a1", "a2", "a3", "xb2"):
@@ -265,7 +269,7 @@ def row(code, core, circuit, parts):
     """One row of the table from the core-alone probes and the whole circuit's bias at that code."""
     needed = [f"{role}_{p}" for role in ROLES for p in ("id", "gm", "gds", "gmbs")]
     needed += [f"cdev_{node}" for node in NODES] + [f"cpoly_{node}" for node in NODES]
-    needed += [f"{role}_g" for role in RESISTORS] + ["cf1_mim"]
+    needed += [f"{role}_g" for role in RESISTORS] + ["cf1_mim", "cs2_mim"]
     if missing := [name for name in needed if name not in core]:
         raise TableError(f"code {code}: the core-alone run printed no {', '.join(missing[:4])}")
     for name in ("ib_a", "sns_minus_tap_v"):
@@ -304,7 +308,7 @@ def row(code, core, circuit, parts):
         "cf1_f": value("cf1_mim") + parts["wire_cf1"],
         "rf2_ohm": rf2,
         "rs2_ohm": 1 / value("rs2_g"),
-        "cs2_f": capacitance["s2"],
+        "cs2_f": value("cs2_mim") + capacitance["s2"],
         "cin_f": capacitance["in"],
         "rb_ohm": 1 / value("rb_g"),
         "gvb2_s": gvb2,
