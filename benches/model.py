@@ -237,6 +237,8 @@ def main():
     row = rows[code]
     print(f"row {code}: gm1 {1e3 * row['gm1_s']:.2f} mS, gm2 {1e3 * row['gm2_s']:.2f} mS, "
           f"poles {row['fp1_hz'] / 1e9:.2f} and {row['fp2_hz'] / 1e9:.2f} GHz")
+    # designed S2 capacitance: Cs2's MIM, the wiring on S2 (mostly Cf1's plate) and the whole node
+    values |= {"s2_cs2_pf": 1e12 * row["cs2_mim_f"], "s2_plate_pf": 1e12 * row["s2_wire_f"], "s2_total_pf": 1e12 * row["cs2_f"]}
     for name, value in {"code": code, **values}.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -145,7 +145,8 @@ def probes(mos, resistors):
         fail("no device of the core has the connections of the start-up device MSU")
     lines.append(total("msu", names, "nfet", "id"))
     lines.append("let startup_leak_na = 1e9 * msu_id")
-    lines.append("print startup_leak_na")
+    lines.append("let startup_off_mv = 1000 * (v(xdut.vcas) - v(xdut.vbn))")
+    lines.append("print startup_leak_na startup_off_mv")
 
     # conductance of each resistor role
     for role, ends in RESISTORS.items():
@@ -201,7 +202,7 @@ def main():
 
     needed = ["m1_id", "mb_id", "mpc1_id", "m1_gm", "m2_gm", "m2_gmbs", "m2_gds",
               "rf1_ohm", "rf2_unit_ohm", "rs2_ohm", "rbias_ohm", "drain_mid_offset_mv",
-              "replica_gm_error_pct", "sense_current_error_pct", "startup_leak_na"]
+              "replica_gm_error_pct", "sense_current_error_pct", "startup_leak_na", "startup_off_mv"]
     if missing := [name for name in needed if name not in found]:
         fail(f"the deck printed no {', '.join(missing)}")
 
@@ -215,6 +216,7 @@ def main():
         "replica_gm_error_pct": found["replica_gm_error_pct"],
         "sense_current_error_pct": found["sense_current_error_pct"],
         "startup_leak_na": found["startup_leak_na"],
+        "startup_off_mv": found["startup_off_mv"],
         "gm1_s": found["m1_gm"], "gm2_s": found["m2_gm"], "gmb2_s": found["m2_gmbs"], "go2_s": found["m2_gds"],
         "rf1_ohm": found["rf1_ohm"], "rf2_ohm": rf2, "rs2_ohm": found["rs2_ohm"], "rbias_ohm": found["rbias_ohm"],
     }

@@ -309,6 +309,8 @@ def row(code, core, circuit, parts):
         "rf2_ohm": rf2,
         "rs2_ohm": 1 / value("rs2_g"),
         "cs2_f": value("cs2_mim") + capacitance["s2"],
+        "cs2_mim_f": value("cs2_mim"),
+        "s2_wire_f": parts["wire_c"]["s2"],
         "cin_f": capacitance["in"],
         "rb_ohm": 1 / value("rb_g"),
         "gvb2_s": gvb2,
