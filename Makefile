@@ -20,7 +20,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 export FLOW_HOME  ?= /opt/orfs/flow
 
-.PHONY: all venv netlists cosim layout layout-png osdi cal sparams mc mc300 sweep core model stub-table fsm flow crossings datasheet test check conditions
+.PHONY: all venv netlists cosim layout layout-png osdi cal sparams mc mc300 sweep core wires model stub-table fsm flow crossings datasheet test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim layout osdi
@@ -66,6 +66,12 @@ build/layout/gotrim_core.gds: layout/gotrim_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gotrim_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q '^layout: wrote' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "the layout script did not finish"; exit 1; }
 	@grep -E '^(path|area)' build/layout/magic.log
+
+# The same script writes the estimated track resistance of the drawn core.
+WIRES_ESTIMATES := build/layout/gotrim_core_wires.spice
+
+$(WIRES_ESTIMATES): build/layout/gotrim_core.gds
+	@[ -f $@ ] || { echo "layout/gotrim_core.tcl wrote no $@"; exit 1; }
 
 # Committed picture of the layout, made from the built GDS
 layout-png: build/layout/gotrim_core.gds
@@ -116,6 +122,14 @@ sweep: conditions netlists layout
 # The core alone, biased by a bench current for 12 dB
 core: conditions venv netlists layout
 	signoff sim signoff/gotrim_core.toml core --corner $(CORNER) $(AT)
+
+# The core with its estimated track resistance against the core alone.
+# WIRES names another estimates file, such as
+# tests/cases/wires_schematic.spice with VIEW=schematic.
+WIRES ?= $(WIRES_ESTIMATES)
+
+wires: conditions venv netlists $(WIRES)
+	GOTRIM_WIRES=$(WIRES) signoff sim $(CONFIG) wires --corner $(CORNER) $(AT)
 
 # Model table of the extracted core at the corner, and the model's S21 error
 model: conditions venv netlists layout osdi

@@ -77,8 +77,9 @@ make check          # builds, runs the tests and signs off, as CI does
 | `make sparams CORNER=ff` | search, then two-port S-parameters; writes `build/sparams/gotrim_ff.s2p` and prints least K and greatest abs(Δ) |
 | `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run). The code-range row, which sign-off judges at ff_low_vdd, is printed at the chosen corner too; at ss 6 of 30 samples settle below code 2 (`dac_span_ss` in `signoff/pending`), so the command ends with a non-zero status there |
 | `make core CORNER=tt` | the drawn core alone, biased by a bench current searched for 12 dB |
+| `make wires CORNER=tt` | the extracted core with the layout script's estimated track resistance inserted, searched and swept beside the core alone; prints the shift of code, S21, bandwidth, S11 and S22, the largest path share and current density. `WIRES=tests/cases/wires_schematic.spice VIEW=schematic` runs it on hand-written estimates |
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
-| `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and prints the estimated resistance of its source paths and its area |
+| `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and its track estimates `build/layout/gotrim_core_wires.spice`, and prints the estimated resistance of its source paths and its area |
 | `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
 | `make crossings` | sparams, oppoint and cmp once at seven crossings outside the locked corners; writes `doc/crossings.md` |
 | `make model CORNER=ss` | the model table of the extracted core at every code, the Verilog-A model compiled by OpenVAF, and its S21 error against the transistors |
@@ -104,8 +105,8 @@ The project needs ngspice 45, xschem, Magic, KLayout, Verilator, Icarus Verilog,
 | `rtl/` | the calibration FSM, its cosimulation wrapper and build script, its self-checking testbench and reset test |
 | `model/` | `gotrim.va`, the two-pole Verilog-A model |
 | `flow/` | the OpenROAD flow script of the FSM, its settings and constraints |
-| `benches/` | ngspice benches, the `cal`, `oppoint`, `model`, `fsm` and `flow` command benches and the crossings configuration |
-| `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values, the model table and the flow's reports |
+| `benches/` | ngspice benches, the `cal`, `oppoint`, `wires`, `model`, `fsm` and `flow` command benches and the crossings configuration |
+| `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values, the model table, the track estimates and the flow's reports |
 | `signoff/` | sign-off configurations of the block and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the bench methods, and the planted faults |
 | `doc/` | the datasheet and its generator, design review, failure notes, crossings and the layout picture |
