@@ -31,34 +31,36 @@ C {lab_pin.sym} 1280 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 0 0 0 {name=l20 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1280 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {current subtraction} -80 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.3 W=1152 nf=192 mult=1 ad=167.04 as=168.78 pd=1207.68 ps=1220.26 nrd=0.000252 nrs=0.000252 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l67 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
+T {L 0.3 um for output resistance, since RDP and RDN differ} 60 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.3 W=1152 nf=192 mult=1 ad=167.04 as=168.78 pd=1207.68 ps=1220.26 nrd=0.000252 nrs=0.000252 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l78 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
-T {copy of I_B at the same Vsd} 900 960 0 0 0.2 0.2 {}
+T {copy of I_B at the same Vsd, sized as MPB} 900 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 1020 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 1 {name=l89 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
+T {Narrow, so its Vgs sets RDP near RDN at the trip. An offset between them moves the copy of I_B by about 0.7% per 100 mV at ff.} 1740 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2100 1020 0 0 {name=RS0 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 990 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=SNS}
