@@ -282,19 +282,20 @@ C {lab_pin.sym} 20 1330 0 1 {name=l_MRA_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 1300 0 0 {name=l_MRA_g sig_type=std_logic lab=RGP}
 C {lab_pin.sym} 20 1300 0 1 {name=l_MRA_b sig_type=std_logic lab=VSS}
 T {eight units at M1's density, gate at VBN + dV/2} -60 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MRCA L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MRCA L=0.2 W=124 nf=31 mult=1 ad=18.56 as=18.56 pd=137.28 ps=137.28 nrd=0.002339 nrs=0.002339 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l_MRCA_d sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 320 1330 0 1 {name=l_MRCA_s sig_type=std_logic lab=SA}
 C {lab_pin.sym} 280 1300 0 0 {name=l_MRCA_g sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 320 1300 0 1 {name=l_MRCA_b sig_type=std_logic lab=VSS}
-T {same fingers as MC1} 240 1225 0 0 0.2 0.2 {}
+T {I_A is about twice I_B at the trip, so MRCA is about twice as wide and SA sits near SB} 240 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MRB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 1 {name=l_MRB_d sig_type=std_logic lab=SB}
 C {lab_pin.sym} 620 1330 0 1 {name=l_MRB_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1300 0 0 {name=l_MRB_g sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 620 1300 0 1 {name=l_MRB_b sig_type=std_logic lab=VSS}
 T {gate at VBN - dV/2} 540 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MRCB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L 0.2 um passes less of RDN - RDP to the replica drains; the widths hold SA and SB near X1} 840 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MRCB L=0.2 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l_MRCB_d sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 920 1330 0 1 {name=l_MRCB_s sig_type=std_logic lab=SB}
 C {lab_pin.sym} 880 1300 0 0 {name=l_MRCB_g sig_type=std_logic lab=VCAS}
