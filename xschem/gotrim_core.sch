@@ -294,7 +294,7 @@ C {lab_pin.sym} 620 1330 0 1 {name=l_MRB_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1300 0 0 {name=l_MRB_g sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 620 1300 0 1 {name=l_MRB_b sig_type=std_logic lab=VSS}
 T {gate at VBN - dV/2} 540 1225 0 0 0.2 0.2 {}
-T {L 0.2 um passes less of RDN - RDP to the replica drains; the widths hold SA and SB near X1} 840 1200 0 0 0.2 0.2 {}
+T {L 0.2 um passes less of RDN - RDP to the replica drains, and the widths hold SA and SB near X1} 840 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MRCB L=0.2 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l_MRCB_d sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 920 1330 0 1 {name=l_MRCB_s sig_type=std_logic lab=SB}

@@ -141,7 +141,7 @@ C {lab_pin.sym} 440 3090 0 1 {name=l194 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
-T {MPB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
+T {MPCB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
