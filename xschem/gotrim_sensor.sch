@@ -31,34 +31,36 @@ C {lab_pin.sym} 1280 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 0 0 0 {name=l20 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1280 0 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {current subtraction} -80 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MPB L=0.3 W=1152 nf=192 mult=1 ad=167.04 as=168.78 pd=1207.68 ps=1220.26 nrd=0.000252 nrs=0.000252 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l67 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
+T {L 0.3 um for output resistance, since RDP and RDN differ} 60 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 440 1020 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MPA L=0.3 W=1152 nf=192 mult=1 ad=167.04 as=168.78 pd=1207.68 ps=1220.26 nrd=0.000252 nrs=0.000252 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1050 0 1 {name=l78 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
-T {copy of I_B at the same Vsd} 900 960 0 0 0.2 0.2 {}
+T {copy of I_B at the same Vsd, sized as MPB} 900 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1280 1020 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=256 nf=64 mult=1 ad=37.12 as=38.28 pd=274.56 ps=283.14 nrd=0.00113 nrs=0.00113 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1020 0 0 {name=MCG L=0.15 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 990 0 1 {name=l89 sig_type=std_logic lab=SNS}
 C {lab_pin.sym} 1700 1050 0 1 {name=l90 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1660 1020 0 0 {name=l91 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 1700 1020 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {common gate, passes I_A - I_B to R_sense} 1740 960 0 0 0.2 0.2 {}
+T {Narrow, so its Vgs sets RDP near RDN at the trip. An offset between them moves the copy of I_B by about 0.7% per 100 mV at ff.} 1740 935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2100 1020 0 0 {name=RS0 L=3.75 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 990 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 1050 0 1 {name=l96 sig_type=std_logic lab=SNS}
@@ -139,7 +141,7 @@ C {lab_pin.sym} 440 3090 0 1 {name=l194 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
-T {MPB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
+T {MPCB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
@@ -183,7 +185,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RT0 L=9.65 model=res_high
 C {lab_pin.sym} 0 3710 0 1 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 3770 0 1 {name=l240 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} -20 3740 0 0 {name=l241 sig_type=std_logic lab=VSS}
-T {n = 4 tap units} 40 3680 0 0 0.2 0.2 {}
+T {4 tap units and half of one, which centres the calibrated S21 over the corners} 40 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3710 0 1 {name=l244 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} 420 3770 0 1 {name=l245 sig_type=std_logic lab=TT2}
@@ -194,7 +196,7 @@ C {lab_pin.sym} 840 3770 0 1 {name=l249 sig_type=std_logic lab=TT3}
 C {lab_pin.sym} 820 3740 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1260 3740 0 0 {name=RT3 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3710 0 1 {name=l252 sig_type=std_logic lab=TT3}
-C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 1260 3770 0 1 {name=l253 sig_type=std_logic lab=TT4}
 C {lab_pin.sym} 1240 3740 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 3740 0 0 {name=MPS L=0.15 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 3770 0 1 {name=l256 sig_type=std_logic lab=TAPC}
@@ -218,6 +220,15 @@ C {lab_pin.sym} 420 4050 0 1 {name=l273 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 4110 0 1 {name=l274 sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 400 4080 0 0 {name=l275 sig_type=std_logic lab=VSS}
 T {half of dV below VBN} 460 4020 0 0 0.2 0.2 {}
+T {half a tap unit, two units in parallel} 40 4360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 4420 0 0 {name=RT4_0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4390 0 1 {name=l920 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 0 4450 0 1 {name=l921 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} -20 4420 0 0 {name=l922 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 420 4420 0 0 {name=RT4_1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 4390 0 1 {name=l924 sig_type=std_logic lab=TT4}
+C {lab_pin.sym} 420 4450 0 1 {name=l925 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 400 4420 0 0 {name=l926 sig_type=std_logic lab=VSS}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=VBN}
