@@ -2,12 +2,6 @@
 # gotrim_core.tcl  Magic layout of the amplifier core
 # ----------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gotrim_core.tcl
-#
-# Devices come from the kit's generators. Every terminal leaves its device
-# on a vertical stub into one horizontal channel of metal3 tracks, one net a
-# track, between the nfet and resistor row below (metal2 stubs) and the pfet
-# row above (metal4 stubs), so stubs of the two rows never meet. The MIM
-# array sits left of the rows. Coordinates are Magic's internal 5 nm units.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/cells
@@ -17,8 +11,9 @@ units internal
 snap internal
 drc off
 
+# Coordinates are Magic's internal 5 nm units; tables are in um
 proc U {um} { return [expr {int(round($um * 200.0))}] }
-proc um {units} { return [format %.3f [expr {$units / 200.0}]] }
+proc um {units} { return [expr {$units / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -26,94 +21,126 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # ============================================================================
+# Kit figures
+# ============================================================================
+
+# Typical sheet (ohm/sq) and cut (ohm) resistance from sky130_fd_sc_hd__nom.tlef
+set sheet   {m1 0.125 m2 0.125 m3 0.047 m4 0.047 m5 0.0285}
+set cut_ohm {via1 4.5 via2 3.41 via3 3.41 via4 0.38}
+
+# Average current limits at Tj = 90 C from sky130_fd_sc_hd__max.tlef, in
+# mA/um of width and mA a cut; the budget is half of each
+set track_limit {m1 2.8 m2 2.8 m3 6.8 m4 6.8 m5 10.17}
+set cut_limit   {via1 0.29 via2 0.48 via3 0.48 via4 2.49}
+
+# Cut border, size and space in the GDS (cifoutput of sky130A.tech), and the
+# inset that keeps each metal's enclosure of a cut region
+set cut_grid  {via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2} via4 {0.19 0.8 0.8}}
+set cut_inset {via1 0.07 via2 0.07 via3 0.07 via4 0.32}
+set cut_least {via1 0.32 via2 0.32 via3 0.32 via4 1.2}
+
+# Feedback elements as drawn (schematic notes), in ohm
+set elements {rf1 165 rf2 430 rs2 18}
+
+# ============================================================================
+# Currents
+# ============================================================================
+
+# Operating point of the schematic view at ff, 1.98 V, 85 C, code 31, with
+# the sensor running (the highest currents that a track sees), in mA
+set amps {
+    MB   0.507  MN1  0.53   MN2  0.53   MVB  0.53   MP4  0.53
+    M1   5.13   MC1  5.13   M2   10.12  MB2  2.04   MCB2 2.04  MP3 2.04
+    MRA  4.99   MRCA 4.99   MRB  3.25   MRCB 3.25   MCB  0.507 MCN1 0.53
+    MP1  5.09   MPC1 5.09   MP2  10.17  MPC2 10.17  MPR  0.51  MPCR 0.51
+    MPVA 0.52   MPVB 0.52   VDD  18.9   VSS  27.6
+}
+proc mA {name} { global amps; return [dict get $amps $name] }
+
+# ============================================================================
 # Device table
 # ============================================================================
 
-# Lower row, left to right. M1 is split in two halves about MB, with MB2's
-# halves outside them, so all three share one centroid; dummies close the
-# group. M2 has its source (terminal b) on the right, next to Rs2. The MOS
-# capacitors decouple the bias nodes.
-# name kind W L nf  terminal-a terminal-b gate  stub width (um)
-set nfets {
-    MDVCAS nfet  200 10    8   VSS   VSS   VCAS  0.4
-    MDVBN  nfet  200 10    8   VSS   VSS   VBN   0.4
-    MVA    nfet  2   0.15  1   VSS   YV    VCAS  0.4
-    MVB    nfet  8   0.15  2   YV    VCAS  VCAS  0.4
-    MN2    nfet  8   0.15  2   VSS   VCASP VBN   0.4
-    MCN1   nfet  12  0.2   2   XN1   GP    VCAS  0.4
-    MN1    nfet  8   0.15  2   VSS   XN1   VBN   0.4
-    MCB2   nfet  32  0.15  8   XB2   VB2   VCAS  0.4
-    MCB    nfet  12  0.2   2   XB    VBN   VCAS  0.4
-    DNL    nfet  8   0.15  2   VSS   VSS   VSS   0.4
-    MB2_A  nfet  16  0.15  4   VSSK  XB2   VB2   1.2
-    M1_A   nfet  40  0.15  10  VSSK  X1    IN    1.5
-    MB     nfet  8   0.15  2   VSSK  XB    VBN   0.3
-    M1_B   nfet  40  0.15  10  VSSK  X1    IN    1.5
-    MB2_B  nfet  16  0.15  4   VSSK  XB2   VB2   1.2
-    DNR    nfet  8   0.15  2   VSS   VSS   VSS   0.4
-    MC1    nfet  80  0.15  20  X1    D1    VCAS  1.2
-    M2     nfet  160 0.15  40  OUT   S2    D1    2.0
+# Interdigitated row: units of two 4 um fingers at L 0.15, sources shared,
+# mirrored about MB so that M1, MB2 and the replica pair share one centroid.
+# Each unit's gate is reached under the row, its drain above it.
+#   name  W    gate  drain
+set unit_width 8
+set row_devices {
+    M1    80   IN    X1
+    MB    8    VBN   XB
+    MB2   32   VB2   XB2
+    MRA   64   RGP   SA
+    MRB   64   RGN   SB
 }
-# Upper row: the pfet sources and their master MPR in halves mirrored about
-# the row's centre, each beside its cascode, with dummies at the ends.
-# Fingers are at most 25 um wide, so every diffusion lies within the
-# latch-up rule's 15 um of its guard ring.
-set pfets {
-    MDGP    pfet  200  10    8   VDD   VDD   GP    0.4
-    MDVCASP pfet  200  10    8   VDD   VDD   VCASP 0.4
-    MPVA    pfet  14   0.25  1   VDD   YP    VCASP 0.4
-    MPVB    pfet  64   0.25  3   YP    VCASP VCASP 0.4
-    DPL     pfet  32   0.25  2   VDD   VDD   VDD   0.4
-    MP4_A   pfet  64   0.25  3   VDD   VCAS  GP    0.4
-    MPC3_A  pfet  128  0.25  6   A3    VB2   VCASP 0.6
-    MP3_A   pfet  256  0.25  11  VDD   A3    GP    0.8
-    MPC1_A  pfet  320  0.25  16  A1    D1    VCASP 1.0
-    MP1_A   pfet  640  0.25  27  VDD   A1    GP    1.2
-    MPC2_A  pfet  640  0.25  27  A2    OUT   VCASP 1.2
-    MP2_A   pfet  1280 0.25  54  VDD   A2    GP    1.5
-    MPCR_A  pfet  32   0.25  2   AP    GP    VCASP 0.4
-    MPR_A   pfet  64   0.25  3   VDD   AP    GP    0.4
-    MPR_B   pfet  64   0.25  3   VDD   AP    GP    0.4
-    MPCR_B  pfet  32   0.25  2   AP    GP    VCASP 0.4
-    MP2_B   pfet  1280 0.25  54  VDD   A2    GP    1.5
-    MPC2_B  pfet  640  0.25  27  A2    OUT   VCASP 1.2
-    MP1_B   pfet  640  0.25  27  VDD   A1    GP    1.2
-    MPC1_B  pfet  320  0.25  16  A1    D1    VCASP 1.0
-    MP3_B   pfet  256  0.25  11  VDD   A3    GP    0.8
-    MPC3_B  pfet  128  0.25  6   A3    VB2   VCASP 0.6
-    MP4_B   pfet  64   0.25  3   VDD   VCAS  GP    0.4
-    DPR     pfet  32   0.25  2   VDD   VDD   VDD   0.4
-}
-# Resistors continue the lower row. Segments of one array sit side by side
-# in one guard ring and are parallel.
-# name kind L segments  top bottom  top and bottom stub widths (um)
-set resistors {
-    RS2    5p73 1.98  10   S2    VSS   1.2  2.0
-    RF2A   5p73 3.75  1    D1    MF2   1.2  1.2
-    RF2B   5p73 3.75  2    MF2   OUT   1.2  1.2
-    RF1    5p73 1.6   1    F1    IN    1.2  1.2
-    RB     5p73 9.42  1    IN    VB2   0.6  0.6
-    RST    0p35 89.4  1    VDD   VCAS  0.3  0.6
-}
-# Cf1: name  W L nx ny  top (metal4) bottom (metal3)
-set mims {
-    CF1  30 30 14 10  F1 S2
+set row_units {
+    DUM M1 MRB MRA MB2 M1 MRB MRA M1 MRB MRA MB2 M1 MRB MRA M1
+    MB
+    M1 MRA MRB M1 MB2 MRA MRB M1 MRA MRB M1 MB2 MRA MRB M1 DUM
 }
 
-# Tracks from the bottom of the channel, with their widths in um. VSSK is
-# the Kelvin return of M1, MB and MB2, joined to VSS at one point only.
-set track_order {
-    VSS 2.0  VSSK 2.0  S2 2.0  X1 1.2  XB 0.6  XB2 0.6  XN1 0.6  YV 0.6  MF2 1.2
-    IN 1.0  F1 1.0  VB2 0.6  VBN 0.6  VCAS 0.6  D1 1.5  OUT 2.0
-    GP 0.6  VCASP 0.6  AP 0.6  YP 0.6  A3 0.8  A1 1.2  A2 1.5  VDD 2.0
+# Separate devices, each in its own guard ring. Terminal a is the source
+# side, b the drain side; a pfet (flip 1) has a towards VDD above it.
+#   name     kind  W     L     nf  flip  a     b      gate
+set mos_devices {
+    MC1      nfet  80    0.15  20  0     X1    D1     VCAS
+    MCB2     nfet  32    0.15  8   0     XB2   VB2    VCAS
+    MCB      nfet  12    0.2   2   0     XB    VBN    VCAS
+    MRCA     nfet  64    0.15  16  0     SA    RDP    VCAS
+    MRCB     nfet  64    0.15  16  0     SB    RDN    VCAS
+    M2       nfet  160   0.15  40  0     S2    OUT    D1
+    MN1      nfet  8     0.15  2   0     VSS   XN1    VBN
+    MN2      nfet  8     0.15  2   0     VSS   VCASP  VBN
+    MVA      nfet  2     0.15  1   0     VSS   YV     VCAS
+    MCN1     nfet  12    0.2   2   0     XN1   GP     VCAS
+    MVB      nfet  8     0.15  2   0     YV    VCAS   VCAS
+    MSU      nfet  4     0.15  1   0     VCAS  VDD    VBN
+    MDVCAS   nfet  200   10    8   0     VSS   VSS    VCAS
+    MDVBN    nfet  200   10    8   0     VSS   VSS    VBN
+    DPL      pfet  32    0.25  2   1     VDD   VDD    VDD
+    MP4_A    pfet  64    0.25  3   1     VDD   VCAS   GP
+    MP3_A    pfet  256   0.25  11  1     VDD   A3     GP
+    MP1_A    pfet  640   0.25  27  1     VDD   A1     GP
+    MP2_A    pfet  1280  0.25  54  1     VDD   A2     GP
+    MPR_A    pfet  64    0.25  3   1     VDD   AP     GP
+    MPR_B    pfet  64    0.25  3   1     VDD   AP     GP
+    MP2_B    pfet  1280  0.25  54  1     VDD   A2     GP
+    MP1_B    pfet  640   0.25  27  1     VDD   A1     GP
+    MP3_B    pfet  256   0.25  11  1     VDD   A3     GP
+    MP4_B    pfet  64    0.25  3   1     VDD   VCAS   GP
+    DPR      pfet  32    0.25  2   1     VDD   VDD    VDD
+    MPVA     pfet  14    0.25  1   1     VDD   YP     VCASP
+    MPC3_A   pfet  128   0.25  11  1     A3    VB2    VCASP
+    MPC1_A   pfet  320   0.25  27  1     A1    D1     VCASP
+    MPC2_A   pfet  640   0.25  54  1     A2    OUT    VCASP
+    MPCR_A   pfet  32    0.25  3   1     AP    GP     VCASP
+    MPCR_B   pfet  32    0.25  3   1     AP    GP     VCASP
+    MPC2_B   pfet  640   0.25  54  1     A2    OUT    VCASP
+    MPC1_B   pfet  320   0.25  27  1     A1    D1     VCASP
+    MPC3_B   pfet  128   0.25  11  1     A3    VB2    VCASP
+    MPVB     pfet  64    0.25  6   1     YP    VCASP  VCASP
+    MDGP     pfet  200   10    8   1     VDD   VDD    GP
+    MDVCASP  pfet  200   10    8   1     VDD   VDD    VCASP
 }
-set ports {VDD VSS IN OUT VBN VCAS}
 
-# Lower-row nets whose buses and stubs also carry metal4, below the channel
-set heavy {S2}
+# res_high_po_5p73 segments side by side in one ring, each with its own ends
+#   name  L     ends of each segment (top bottom)
+set res_devices {
+    RS2   1.98  {S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS}
+    RF2   3.75  {OUT MF2 OUT MF2 D1 MF2}
+    RF1   1.6   {F1 IN}
+    RB    9.42  {VB2 IN}
+}
+
+# Cf1 on the upper MIM (metal5 over metal4), Cs2 on the lower (metal4 over
+# metal3): name  kind  W  L  columns  rows  top  bottom
+set mim_devices {
+    CF1  m3_2  30    30    20  5  F1  S2
+    CS2  m3_1  27.2  27.2  1   1  S2  VSS
+}
 
 # ============================================================================
-# Geometry of a generated cell
+# Generated cells
 # ============================================================================
 
 # Rectangles of one layer of a generated cell, read back from its .mag file
@@ -143,15 +170,15 @@ proc lmin {values} { return [tcl::mathfunc::min {*}$values] }
 proc lmax {values} { return [tcl::mathfunc::max {*}$values] }
 proc column {rects index} { return [lmap r $rects {lindex $r $index}] }
 
-# Generate a device and put its cell origin on (0, 0). The generator places
-# the corner of FIXED_BBOX on the box, so the origin sits at minus that corner.
-# The generator names a cell by a hash of its parameters and cannot place a
-# second instance of one it has made, so every device gets a tag of its own.
-proc gen {library cell name parameters} {
+# Generate a device with its cell origin on (0, 0). The generator puts the
+# corner of FIXED_BBOX on the box, so the origin sits at minus that corner.
+# It names a cell by a hash of its parameters and cannot place a second
+# instance of one it has made, so every device gets a tag of its own.
+proc gen {cell name parameters} {
     global cell_text
     box values 0 0 0 0
     dict set parameters tag $name
-    magic::gencell ${library}::${cell} $name {*}$parameters
+    magic::gencell sky130::$cell $name {*}$parameters
     set def [instance list celldef $name]
     cell_rects $def metal1
     regexp {string FIXED_BBOX (-?\d+) (-?\d+)} $cell_text($def) -> llx lly
@@ -164,566 +191,837 @@ proc gen {library cell name parameters} {
 
 # Move an instance from the origin so its cell origin lands on (x, y)
 proc place {name x y} {
+    global device
     select cell $name
     move e $x
     move n $y
     select clear
+    dict set device $name x $x
+    dict set device $name y $y
 }
-
-# ============================================================================
-# Generation
-# ============================================================================
 
 set device [dict create]
 
-proc generate_mos {name kind W L nf flip} {
+# The ring carries metal1 on the side away from the gate join and the
+# risers: at the top of a pfet and at the bottom of an nfet.
+proc generate_mos {name kind W L nf flip {ring_metal {}}} {
     global device
     set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
     dict set p w [expr {round(100.0 * $W / $nf) / 100.0}]
     dict set p l $L
     dict set p nf $nf
     dict set p guard 1
-    if {$flip} { dict set p viagt 100 } else { dict set p viagb 100 }
-    set def [gen sky130 sky130_fd_pr__${kind}_01v8 $name $p]
+    if {$ring_metal eq {}} { set ring_metal [expr {$flip ? "viagt" : "viagb"}] }
+    foreach side $ring_metal { if {$side ne "-"} { dict set p $side 100 } }
+    set def [gen sky130_fd_pr__${kind}_01v8 $name $p]
     set tap [expr {$kind eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]
-    set diffc [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]
     set ring [cell_rects $def $tap]
-    set strips [cell_rects $def $diffc]
+    set strips [cell_rects $def [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]]
     dict set device $name [dict create kind $kind flip $flip \
         ring_half [lmax [column $ring 2]] ring_far [lmax [column $ring 3]] \
         strips [lsort -integer [lmap r $strips {expr {([lindex $r 0] + [lindex $r 2]) / 2}}]] \
         half [lmax [column $strips 3]] pads [cell_rects $def polycont]]
 }
 
-proc generate_res {name kind L segments} {
+proc generate_res {name L segments} {
     global device
-    set p [sky130::sky130_fd_pr__res_high_po_${kind}_defaults]
+    set p [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
     dict set p l $L
     dict set p nx $segments
     dict set p viagb 100
-    set def [gen sky130 sky130_fd_pr__res_high_po_${kind} $name $p]
+    set def [gen sky130_fd_pr__res_high_po_5p73 $name $p]
     set ring [cell_rects $def psubdiffcont]
+    set pads [lsort -integer -index 0 [cell_rects $def xpolycontact]]
     dict set device $name [dict create kind res \
         ring_half [lmax [column $ring 2]] ring_far [lmax [column $ring 3]] \
-        contacts [cell_rects $def xpolycontact]]
+        tops [lsearch -all -inline -index 1 -regexp $pads {^[0-9]}] \
+        bottoms [lsearch -all -inline -index 1 -regexp $pads {^-}]]
 }
 
-foreach {name kind W L nf a b g sw} $nfets {
-    generate_mos $name $kind $W $L $nf 0
-    dict set device $name stub $sw
-}
-foreach {name kind W L nf a b g sw} $pfets {
-    generate_mos $name $kind $W $L $nf 1
-    dict set device $name stub $sw
-}
-foreach {name kind L segments top bottom tw bw} $resistors {
-    generate_res $name $kind $L $segments
-    dict set device $name stub $bw
-}
-
-# ============================================================================
-# Floorplan
-# ============================================================================
-
-# Each device takes its ring, the gate join, the gate stub and terminal
-# a's stub on the left, and terminal b's stub on the right.
-proc row_x {names start} {
+proc generate_mim {name kind W L columns rows} {
     global device
-    set cursor $start
-    set found {}
-    foreach name $names {
-        set half [dict get $device $name ring_half]
-        set sw [expr {[dict exists $device $name stub] ? [U [dict get $device $name stub]] : [U 0.6]}]
-        set x [expr {$cursor + [U 2.2] + $sw + $half}]
-        dict set found $name $x
-        set cursor [expr {$x + $half + [U 1.3] + $sw}]
-    }
-    return [list $found $cursor]
+    set p [sky130::sky130_fd_pr__cap_mim_${kind}_defaults]
+    dict set p w $W
+    dict set p l $L
+    dict set p nx $columns
+    dict set p ny $rows
+    set def [gen sky130_fd_pr__cap_mim_$kind $name $p]
+    set plate [expr {$kind eq "m3_2" ? "metal4" : "metal3"}]
+    set contact [expr {$kind eq "m3_2" ? "mimcap2contact" : "mimcapcontact"}]
+    set bottoms [cell_rects $def $plate]
+    dict set device $name [dict create kind mim \
+        left [lmin [column $bottoms 0]] right [lmax [column $bottoms 2]] \
+        bottom [lmin [column $bottoms 1]] top [lmax [column $bottoms 3]] \
+        contacts [cell_rects $def $contact]]
 }
 
-set lower_names {}
-foreach {name kind W L nf a b g sw} $nfets { lappend lower_names $name }
-foreach {name kind L segments top bottom tw bw} $resistors { lappend lower_names $name }
-set upper_names {}
-foreach {name kind W L nf a b g sw} $pfets { lappend upper_names $name }
+foreach {name W gate drain} $row_devices {
+    set count [llength [lsearch -all $row_units $name]]
+    if {$count * $unit_width != $W} { error "row units give $name [expr {$count * $unit_width}] um, the table $W um" }
+}
+generate_mos ROW nfet [expr {$unit_width * [llength $row_units]}] 0.15 [expr {2 * [llength $row_units]}] 0 {viagl viagr}
+# M2's ring, between Rs2 and the S2 strap, reaches VSS through the
+# substrate; the decoupling pfets face the VDD strap with their rings'
+# bottoms
+set ring_metal {M2 - MDGP viagb MDVCASP viagb}
+foreach {name kind W L nf flip a b g} $mos_devices {
+    generate_mos $name $kind $W $L $nf $flip [expr {[dict exists $ring_metal $name] ? [dict get $ring_metal $name] : ""}]
+}
+foreach {name L ends} $res_devices { generate_res $name $L [expr {[llength $ends] / 2}] }
+foreach {name kind W L columns rows top bottom} $mim_devices { generate_mim $name $kind $W $L $columns $rows }
 
-set row_start [U 0]
-lassign [row_x $lower_names $row_start] lower_x lower_end
-lassign [row_x $upper_names $row_start] upper_x upper_end
-set row_end [expr {max($lower_end, $upper_end)}]
+proc dev {name key} { global device; return [dict get $device $name $key] }
+proc ends_of {name} { global res_devices; return [lindex $res_devices [expr {[lsearch $res_devices $name] + 2}]] }
 
-set lower_far [lmax [lmap name $lower_names {dict get $device $name ring_far}]]
-set upper_far [lmax [lmap name $upper_names {dict get $device $name ring_far}]]
+# outline of a placed device's ring: x1 y1 x2 y2
+proc outline {name} {
+    set x [dev $name x]
+    set y [dev $name y]
+    return [list [expr {$x - [dev $name ring_half]}] [expr {$y - [dev $name ring_far]}] \
+                 [expr {$x + [dev $name ring_half]}] [expr {$y + [dev $name ring_far]}]]
+}
+proc width_of {name} { return [expr {2 * [dev $name ring_half]}] }
+proc height_of {name} { return [expr {2 * [dev $name ring_far]}] }
 
-# channel height from the track widths and 0.6 um spaces
-set channel_height 0
-foreach {net width} $track_order { incr channel_height [expr {[U $width] + [U 0.6]}] }
+# ============================================================================
+# Wiring primitives
+# ============================================================================
 
-# Rows are aligned on their edges towards the channel, so that every stub
-# is short, and tall resistors reach away from it.
-set lower_top 0
-set channel_bottom [expr {$lower_top + [U 8.0]}]
-set channel_top    [expr {$channel_bottom + $channel_height}]
-set upper_bottom   [expr {$channel_top + [U 3.0]}]
-set rails [dict create vss [expr {$lower_top - 2 * $lower_far - [U 1.5]}] vdd [expr {$upper_bottom + 2 * $upper_far + [U 1.5]}]]
-proc lower_y {name} { global device lower_top; return [expr {$lower_top - [dict get $device $name ring_far]}] }
-proc upper_y {name} { global device upper_bottom; return [expr {$upper_bottom + [dict get $device $name ring_far]}] }
+# Every strap is kept by name for the estimates: net, metal range, rectangle
+set straps [dict create]
 
-set track [dict create]
-set y $channel_bottom
-foreach {net width} $track_order {
-    dict set track $net [list [expr {$y + [U 0.3]}] [expr {$y + [U 0.3] + [U $width]}]]
-    puts "track $net [um [expr {$y + [U 0.3]}]] [um [expr {$y + [U 0.3] + [U $width]}]]"
-    incr y [expr {[U $width] + [U 0.6]}]
+# Cut region of one via inside a rectangle, when a cut fits
+proc cut {via x1 y1 x2 y2} {
+    global cut_inset cut_least
+    set inset [U [dict get $cut_inset $via]]
+    set a [expr {min($x1, $x2) + $inset}]
+    set b [expr {min($y1, $y2) + $inset}]
+    set c [expr {max($x1, $x2) - $inset}]
+    set d [expr {max($y1, $y2) - $inset}]
+    set least [U [dict get $cut_least $via]]
+    if {$c - $a < $least || $d - $b < $least} { return }
+    rect $via $a $b $c $d
+}
+
+# Metal m$low to m$high over a rectangle, cut between each pair
+proc stack {low high x1 y1 x2 y2 {cuts 1}} {
+    for {set k $low} {$k <= $high} {incr k} { rect metal$k $x1 $y1 $x2 $y2 }
+    if {!$cuts} { return }
+    for {set k $low} {$k < $high} {incr k} { cut via$k $x1 $y1 $x2 $y2 }
+}
+
+proc strap {name net low high x1 y1 x2 y2 {cuts 1}} {
+    global straps
+    stack $low $high $x1 $y1 $x2 $y2 $cuts
+    dict set straps $name [list $net $low $high [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+proc strap_get {name} { global straps; return [dict get $straps $name] }
+proc box_of {name} { return [lrange [strap_get $name] 3 6] }
+proc mid_y {name} { lassign [box_of $name] x1 y1 x2 y2; return [expr {($y1 + $y2) / 2}] }
+proc mid_x {name} { lassign [box_of $name] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2}] }
+
+# Vertical riser of one metal between two straps at x, with a cut onto
+# each strap whose metals it does not share. A riser in metal2 runs up from
+# a device below; one in metal4 runs down from a device above.
+proc riser {name layer x width from to} {
+    global straps
+    set width [expr {max($width, [U 0.5])}]
+    lassign [strap_get $from] net
+    lassign [box_of $from] - f1 - f2
+    lassign [box_of $to] - t1 - t2
+    set y1 [expr {$t1 > $f1 ? $f1 : $f2}]
+    set y2 [expr {$t1 > $f1 ? $t2 : $t1}]
+    set x1 [expr {$x - $width / 2}]
+    set x2 [expr {$x + $width / 2}]
+    rect metal$layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+    foreach end [list $from $to] {
+        lassign [strap_get $end] - low high ex1 ey1 ex2 ey2
+        set a [expr {max($x1, $ex1)}]
+        set c [expr {min($x2, $ex2)}]
+        if {$layer == $high + 1} { cut via$high $a $ey1 $c $ey2 }
+        if {$layer == $low - 1} { cut via$layer $a $ey1 $c $ey2 }
+    }
+    dict set straps $name [list $net $layer $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]]
 }
 
 # ============================================================================
-# Stubs
+# Device wiring
 # ============================================================================
 
-# Every stub is {net x y width layer}: it runs from (x, y) to its net's track
-set stubs {}
-proc stub {net x y width layer} {
-    global stubs
-    lappend stubs [list $net $x $y [U $width] $layer]
+# via1 on a source or drain strip, whose metal1 is narrower than the cut
+# region: the strip is widened so that metal1 encloses the region across
+proc strip_via {x y1 y2} {
+    rect metal1 [expr {$x - [U 0.16]}] [expr {min($y1, $y2) - [U 0.03]}] [expr {$x + [U 0.16]}] [expr {max($y1, $y2) + [U 0.03]}]
+    rect via1 [expr {$x - [U 0.13]}] [expr {min($y1, $y2)}] [expr {$x + [U 0.13]}] [expr {max($y1, $y2)}]
 }
 
-# Landing of a metal4 stub on a metal2 or metal1 shape
-proc stack {x y half from} {
-    set half [expr {max($half, [U 0.25])}]
-    if {$from eq "metal1"} { rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Metal2 and metal3 in parallel over one rectangle, with via2 between
-# Cut regions of one cell must not partly overlap, or Magic fills each tile
-# with its own grid of cuts, so a strap takes its via region explicitly
-# (default: the strap inset by 0.1 um; {} for none).
-proc strap {x1 y1 x2 y2 {top metal3} {cuts default}} {
-    rect metal2 $x1 $y1 $x2 $y2
-    rect metal3 $x1 $y1 $x2 $y2
-    if {$top eq "metal4"} { rect metal4 $x1 $y1 $x2 $y2 }
-    if {$cuts eq "default"} {
-        set inset [U 0.1]
-        set cuts [list [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]]
+# Buses over the two halves of the fingers in metal2 and metal3, with via1
+# on every strip of the terminal: a over the half towards the source side
+# (below an nfet, above a pfet), b over the other.
+proc mos_buses {name net_a net_b} {
+    set x [dev $name x]
+    set y [dev $name y]
+    set s [expr {[dev $name flip] ? 1 : -1}]
+    set near [U 0.25]
+    set far [expr {[dev $name half] - [U 0.05]}]
+    set strips [lmap v [dev $name strips] {expr {$x + $v}}]
+    set x1 [expr {[lindex $strips 0] - [U 0.2]}]
+    set x2 [expr {[lindex $strips end] + [U 0.2]}]
+    foreach terminal {a b} net [list $net_a $net_b] side [list $s [expr {-$s}]] {
+        strap $name.$terminal $net 2 3 $x1 [expr {$y + $side * $near}] $x2 [expr {$y + $side * $far}]
     }
-    if {$cuts eq {}} { return }
-    lassign $cuts c1 c2 c3 c4
-    if {$c3 - $c1 < [U 0.4] || $c4 - $c2 < [U 0.4]} { return }
-    rect via2 $c1 $c2 $c3 $c4
-    if {$top eq "metal4"} { rect via3 $c1 $c2 $c3 $c4 }
-}
-
-# Cut region of a vertical strap that starts on a bus: it begins clear of
-# the bus, between from and to
-proc rising {x half from to} {
-    return [list [expr {$x - $half + [U 0.1]}] [expr {min($from, $to)}] [expr {$x + $half - [U 0.1]}] [expr {max($from, $to)}]]
-}
-
-# Terminal buses fill the two halves of the fingers, a away from the channel
-# and b towards it, each metal2 and metal3 in parallel. In the lower row the
-# metal3 also runs up each stub to the channel's edge, to keep the source
-# paths short of resistance.
-proc wire_mos {name x y net_a net_b net_gate stub_width} {
-    global device rails channel_bottom lower_top
-    set d [dict get $device $name]
-    set flip [dict get $d flip]
-    set s [expr {$flip ? -1 : 1}]
-    set layer [expr {$flip ? "metal4" : "metal2"}]
-    set sw [U $stub_width]
-    set ring_left  [expr {$x - [dict get $d ring_half]}]
-    set ring_right [expr {$x + [dict get $d ring_half]}]
-    set half [dict get $d half]
-    set strips [dict get $d strips]
-
-    set bus_h [expr {$half - [U 0.2]}]
-    set ya [expr {$y - $s * ($half + [U 0.2]) / 2}]
-    set yb [expr {$y + $s * ($half + [U 0.2]) / 2}]
-    set left  [expr {$x + [lindex $strips 0] - [U 0.2]}]
-    set right [expr {$x + [lindex $strips end] + [U 0.2]}]
-    set x_gate [expr {$ring_left - [U 0.6]}]
-    set x_join [expr {$ring_left - [U 1.3]}]
-    set x_a    [expr {$ring_left - [U 1.7] - $sw / 2}]
-    set x_b    [expr {$ring_right + [U 0.8] + $sw / 2}]
-    global heavy
-    set top_a [expr {!$flip && $net_a in $heavy ? "metal4" : "metal3"}]
-    set top_b [expr {!$flip && $net_b in $heavy ? "metal4" : "metal3"}]
-    strap [expr {$x_a - $sw / 2 - [U 0.3]}] [expr {$ya - $bus_h / 2}] $right [expr {$ya + $bus_h / 2}] $top_a
-    strap $left [expr {$yb - $bus_h / 2}] [expr {$x_b + $sw / 2 + [U 0.3]}] [expr {$yb + $bus_h / 2}] $top_b
+    if {$net_a eq $net_b} { stack 2 3 $x1 [expr {$y - $near}] $x2 [expr {$y + $near}] 0 }
     set index 0
     foreach strip $strips {
-        set yv [expr {$index % 2 == 0 ? $ya : $yb}]
-        rect via1 [expr {$x + $strip - [U 0.13]}] [expr {$yv - $bus_h / 2}] [expr {$x + $strip + [U 0.13]}] [expr {$yv + $bus_h / 2}]
+        set side [expr {$index % 2 ? -$s : $s}]
+        strip_via $strip [expr {$y + $side * $near}] [expr {$y + $side * $far}]
         incr index
     }
-    if {$flip} {
-        foreach xv [list $x_a $x_b] yv [list $ya $yb] {
-            set hx [expr {max($sw / 2, [U 0.2])}]
-            set hy [expr {min($bus_h / 2 - [U 0.1], [U 0.5])}]
-            rect via3 [expr {$xv - $hx}] [expr {$yv - $hy}] [expr {$xv + $hx}] [expr {$yv + $hy}]
-            rect metal4 [expr {$xv - $hx}] [expr {$yv - $hy}] [expr {$xv + $hx}] [expr {$yv + $hy}]
-        }
-    } else {
-        set edge [expr {$channel_bottom - [U 0.6]}]
-        set start [expr {$bus_h / 2 + [U 0.3]}]
-        strap [expr {$x_a - $sw / 2}] $ya [expr {$x_a + $sw / 2}] $edge $top_a [rising $x_a [expr {$sw / 2}] [expr {$ya + $start}] [expr {$edge - [U 0.1]}]]
-        set stop_b [expr {$top_b eq "metal4" ? $lower_top : $edge}]
-        strap [expr {$x_b - $sw / 2}] $yb [expr {$x_b + $sw / 2}] $edge $top_b [rising $x_b [expr {$sw / 2}] [expr {$yb + $start}] [expr {$stop_b - [U 0.1]}]]
-    }
-    stub $net_a $x_a $ya $stub_width $layer
-    stub $net_b $x_b $yb $stub_width $layer
-    dict set device $name x_a $x_a
-    dict set device $name x_b $x_b
-    dict set device $name y_a $ya
-    dict set device $name y_b $yb
-    dict set device $name bus_h $bus_h
+}
 
-    # gate bars over each row of poly contacts, joined outside the ring
-    set bars [dict create]
-    foreach r [dict get $d pads] {
-        dict lappend bars [expr {[lindex $r 1] > 0 ? 1 : -1}] $r
-    }
+# Gate bars over both rows of poly pads, joined by a metal1 column outside
+# the ring, with a landing up to metal m$high at one end of the column
+proc mos_gate {name net side end high} {
+    set x [dev $name x]
+    set y [dev $name y]
+    set rows [dict create]
+    foreach r [dev $name pads] { dict lappend rows [expr {[lindex $r 1] > 0 ? 1 : -1}] $r }
+    set xj [expr {$side eq "left" ? $x - [dev $name ring_half] - [U 0.5] : $x + [dev $name ring_half] + [U 0.5]}]
     set ends {}
-    dict for {side rows} $bars {
-        set inner [expr {$side > 0 ? [lmin [column $rows 1]] - [U 0.045] : [lmax [column $rows 3]] + [U 0.045]}]
-        set outer [expr {$inner + $side * [U 0.33]}]
-        rect metal1 $x_join [expr {$y + $inner}] [expr {$x + [lmax [column $rows 2]] + [U 0.045]}] [expr {$y + $outer}]
-        dict set ends $side [list [expr {$y + $inner}] [expr {$y + $outer}]]
+    dict for {row pads} $rows {
+        set y1 [expr {$y + [lmin [column $pads 1]] - [U 0.03]}]
+        set y2 [expr {$y + [lmax [column $pads 3]] + [U 0.03]}]
+        set reach [expr {$side eq "left" ? $x + [lmax [column $pads 2]] + [U 0.06] : $x + [lmin [column $pads 0]] - [U 0.06]}]
+        rect metal1 $xj $y1 $reach $y2
+        lappend ends $y1 $y2
     }
-    set all [concat {*}[dict values $ends]]
-    rect metal1 $x_join [lmin $all] [expr {$x_join + [U 0.3]}] [lmax $all]
-    set side [expr {[dict exists $ends $s] ? $s : -$s}]
-    lassign [dict get $ends $side] g1 g2
-    set gy [expr {($g1 + $g2) / 2}]
-    rect via1 [expr {$x_gate - [U 0.15]}] [expr {min($g1, $g2)}] [expr {$x_gate + [U 0.15]}] [expr {max($g1, $g2)}]
-    if {$flip} {
-        rect metal2 [expr {$x_gate - [U 0.25]}] [expr {min($g1, $g2)}] [expr {$x_gate + [U 0.25]}] [expr {max($g1, $g2)}]
-        stack $x_gate $gy [U 0.25] metal2
-    }
-    stub $net_gate $x_gate $gy 0.3 $layer
-
-    # guard ring to its rail, away from the channel
-    set rail [dict get $rails [expr {$flip ? "vdd" : "vss"}]]
-    rect metal1 [expr {$x - [U 0.4]}] [expr {$y - $s * [dict get $d ring_far]}] [expr {$x + [U 0.4]}] $rail
+    set y1 [lmin $ends]
+    set y2 [lmax $ends]
+    set yc [expr {$end eq "top" ? $y2 + [U 0.45] : $y1 - [U 0.45]}]
+    rect metal1 [expr {$xj - [U 0.15]}] [expr {min($y1, $yc)}] [expr {$xj + [U 0.15]}] [expr {max($y2, $yc)}]
+    strap $name.g $net 1 $high [expr {$xj - [U 0.3]}] [expr {$yc - [U 0.3]}] [expr {$xj + [U 0.3]}] [expr {$yc + [U 0.3]}]
 }
 
-# res_high_po segments side by side in one guard ring. The top contacts join
-# in a bar with a stub each; the bottom contacts join in a bar that runs out
-# right of the ring to one stub.
-proc wire_res {name x y net_top net_bottom top_width bottom_width} {
-    global device rails channel_bottom heavy lower_top
-    set top [expr {$net_top in $heavy ? "metal4" : "metal3"}]
-    # a heavy net's strap under the channel takes the cuts above the row
-    set stop [expr {$net_top in $heavy ? $lower_top : $channel_bottom}]
-    set d [dict get $device $name]
-    set ring_right [expr {$x + [dict get $d ring_half]}]
-    set tops {}
-    set bottoms {}
-    foreach r [dict get $d contacts] {
-        lassign $r x1 y1 x2 y2
-        set xc [expr {$x + ($x1 + $x2) / 2}]
-        set yc [expr {$y + ($y1 + $y2) / 2}]
-        set half_w [expr {max([U 0.17], min(($x2 - $x1) / 2 - [U 0.1], [U 0.6]))}]
-        set half_h [expr {max([U 0.17], ($y2 - $y1) / 2 - [U 0.1])}]
-        rect via1 [expr {$xc - $half_w}] [expr {$yc - $half_h}] [expr {$xc + $half_w}] [expr {$yc + $half_h}]
-        if {$y1 > 0} { lappend tops [list $xc $yc $half_w $half_h] } else { lappend bottoms [list $xc $yc $half_w $half_h] }
-    }
-    set tw [U $top_width]
-    foreach contact $tops {
-        lassign $contact xc yc half_w half_h
-        set w [expr {min($tw, 2 * $half_w)}]
-        set edge [expr {$channel_bottom - [U 0.6]}]
-        strap [expr {$xc - $w / 2}] [expr {$yc - $half_h}] [expr {$xc + $w / 2}] $edge $top \
-            [rising $xc [expr {$w / 2}] [expr {$yc + $half_h + [U 0.3]}] [expr {min($edge, $stop) - [U 0.1]}]]
-        stub $net_top $xc $yc [expr {$w / 200.0}] metal2
-    }
-    lassign [lindex $tops 0] xc yc half_w half_h
-    if {[llength $tops] > 1} {
-        strap [expr {[lmin [column $tops 0]] - $half_w}] [expr {$yc - $half_h}] [expr {[lmax [column $tops 0]] + $half_w}] [expr {$yc + $half_h}] $top
-    }
-    set bw [U $bottom_width]
-    set x_side [expr {$ring_right + [U 0.8] + $bw / 2}]
-    lassign [lindex $bottoms 0] xc yc half_w half_h
-    strap [expr {[lmin [column $bottoms 0]] - $half_w}] [expr {$yc - $half_h}] [expr {$x_side + $bw / 2}] [expr {$yc + $half_h}]
-    set edge [expr {$channel_bottom - [U 0.6]}]
-    strap [expr {$x_side - $bw / 2}] $yc [expr {$x_side + $bw / 2}] $edge metal3 \
-        [rising $x_side [expr {$bw / 2}] [expr {$yc + $half_h + [U 0.3]}] [expr {$edge - [U 0.1]}]]
-    stub $net_bottom $x_side $yc $bottom_width metal2
-    dict set device $name tops $tops
-    dict set device $name x_side $x_side
-    rect metal1 [expr {$x - [U 0.4]}] [expr {$y - [dict get $d ring_far]}] [expr {$x + [U 0.4]}] [dict get $rails vss]
-}
-
-foreach {name kind W L nf a b g sw} $nfets {
-    set x [dict get $lower_x $name]
-    set y [lower_y $name]
-    place $name $x $y
-    wire_mos $name $x $y $a $b $g $sw
-}
-foreach {name kind L segments top bottom tw bw} $resistors {
-    set x [dict get $lower_x $name]
-    set y [lower_y $name]
-    place $name $x $y
-    wire_res $name $x $y $top $bottom $tw $bw
-}
-foreach {name kind W L nf a b g sw} $pfets {
-    set x [dict get $upper_x $name]
-    set y [upper_y $name]
-    place $name $x $y
-    wire_mos $name $x $y $a $b $g $sw
-}
-
-# M2's source straight into Rs2, under the channel
-set s2_bottom [expr {$lower_top + [U 0.5]}]
-set s2_top    [expr {$channel_bottom - [U 0.6]}]
-set rs2_tops  [column [dict get $device RS2 tops] 0]
-set s2_left  [expr {[dict get $device M2 x_b] - [U 1.0]}]
-set s2_right [expr {[lmax $rs2_tops] + [U 0.6]}]
-strap $s2_left $s2_bottom $s2_right $s2_top metal4 {}
-set gaps [lsort -integer -index 0 [concat [list [list [expr {[dict get $device M2 x_b] - [U 1.0]}] [expr {[dict get $device M2 x_b] + [U 1.0]}]]] \
-    [lmap xc $rs2_tops {list [expr {$xc - [U 0.6]}] [expr {$xc + [U 0.6]}]}]]]
-for {set i 0} {$i < [llength $gaps] - 1} {incr i} {
-    set from [expr {[lindex $gaps $i 1] + [U 0.3]}]
-    set to   [expr {[lindex $gaps [expr {$i + 1}] 0] - [U 0.3]}]
-    if {$to - $from > [U 0.5]} {
-        rect via2 $from [expr {$s2_bottom + [U 0.1]}] $to [expr {$s2_top - [U 0.1]}]
-        rect via3 $from [expr {$s2_bottom + [U 0.1]}] $to [expr {$s2_top - [U 0.1]}]
+# Contact pads of each resistor segment, metal1 and metal2 with via1:
+# NAME.tK at the top of segment K, NAME.bK at its bottom
+proc res_pads {name ends} {
+    set x [dev $name x]
+    set y [dev $name y]
+    set k 0
+    foreach top [lsort -integer -index 0 [dev $name tops]] bottom [lsort -integer -index 0 [dev $name bottoms]] {
+        foreach r [list $top $bottom] end {t b} net [lrange $ends [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            lassign $r x1 y1 x2 y2
+            strap $name.$end$k $net 1 2 [expr {$x + $x1 + [U 0.04]}] [expr {$y + $y1 + [U 0.04]}] [expr {$x + $x2 - [U 0.04]}] [expr {$y + $y2 - [U 0.04]}]
+        }
+        incr k
     }
 }
 
-# rails, each joined to its track at the left end
-set rail_left [expr {$row_start - [U 4.0]}]
-foreach {rail net layer} {vss VSS metal2 vdd VDD metal4} {
-    set ry [dict get $rails $rail]
-    rect metal1 $rail_left [expr {$ry - [U 0.5]}] $row_end [expr {$ry + [U 0.5]}]
-    set xs [expr {$rail_left + [U 1.0]}]
-    rect via1 [expr {$xs - [U 0.5]}] [expr {$ry - [U 0.4]}] [expr {$xs + [U 0.5]}] [expr {$ry + [U 0.4]}]
-    if {$layer eq "metal4"} { stack $xs $ry [U 0.4] metal2 }
-    stub $net $xs $ry 1.0 $layer
+# Ring metal of a placed device carried to a supply strap edge at y_to
+proc ring_tie {name side y_to} {
+    lassign [outline $name] x1 y1 x2 y2
+    set y [expr {$side eq "bottom" ? $y1 : $y2}]
+    rect metal1 [expr {$x1 + [U 0.6]}] [expr {min($y, $y_to)}] [expr {$x2 - [U 0.6]}] [expr {max($y, $y_to) + ($side eq "bottom" ? [U 0.17] : 0)}]
 }
 
-# Extra reach of the tracks, for plates and the mesh
-set reach [dict create]
-proc reach {net x} {
-    global reach
-    dict lappend reach $net $x
+# ============================================================================
+# Floor plan
+# ============================================================================
+
+# y = 0 is the top edge of the VSS strap and x = 0 the right edge of Cf1's
+# bottom plate. Along the bottom, left to right: Cs2, room for a switched
+# leg of Rs2, Rs2 under M2 and Rf2 (with room for a second Rf2 to its
+# left), Rf1, RB, the shared nfet row under its cascodes, and the bias
+# nfets. The pfet sources sit above a channel of straps, their cascodes
+# under them, and the VDD strap on top.
+set vss_height [U 10.0]
+set base [U 0.5]
+set gap [U 1.0]
+
+# Cf1, its plates joined in a metal5 bar under the array
+set bar_bottom [U 1.7]
+set bar_top [U 13.0]
+set array_bottom [expr {$bar_top + [U 2.4]}]
+place CF1 [expr {-[dev CF1 right]}] [expr {$array_bottom - [dev CF1 bottom]}]
+
+# Cs2 turned clockwise so that its bottom plate's metal4 tab lies on the
+# VSS strap, with the metal3 plate reaching into the strap
+proc turned {r} { lassign $r x1 y1 x2 y2; return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
+select cell CS2
+clockwise 90
+select cell CS2
+lassign [box values] bx1 by1
+move e [expr {$gap - $bx1}]
+move n [expr {[U -0.2] - $by1}]
+select clear
+set shift_x [expr {$gap - [dev CS2 bottom]}]
+set shift_y [expr {[U -0.2] + [dev CS2 right]}]
+lassign [turned [lindex [dev CS2 contacts] 0]] a b c d
+set cs2_top [list [expr {$a + $shift_x - [U 0.005]}] [expr {$b + $shift_y - [U 0.005]}] [expr {$c + $shift_x + [U 0.005]}] [expr {$d + $shift_y + [U 0.005]}]]
+set cs2_right [expr {$gap + [dev CS2 top] - [dev CS2 bottom]}]
+
+set leg_rs2 [list [expr {$cs2_right + $gap}] [expr {$cs2_right + $gap + [U 30.0]}]]
+
+set x [expr {[lindex $leg_rs2 1] + $gap + [dev RS2 ring_half]}]
+place RS2 $x [expr {$base + [dev RS2 ring_far]}]
+lassign [outline RS2] rs2_x1 - rs2_x2 rs2_y2
+place M2 [expr {$rs2_x2 - $gap - [dev M2 ring_half]}] [expr {$rs2_y2 + [U 0.3] + [dev M2 ring_far]}]
+set s2_top [expr {[dev M2 y] - [U 0.15]}]
+place RF2 [expr {[lindex [outline M2] 0] - [U 2.5] - [dev RF2 ring_half]}] [expr {$s2_top + [U 0.3] + [dev RF2 ring_far]}]
+set leg_rf2 [list [lindex $leg_rs2 0] [expr {[lindex [outline RF2] 0] - $gap}]]
+place RF1 [expr {$rs2_x2 + [U 2.0] + [dev RF1 ring_half]}] [expr {$base + [dev RF1 ring_far]}]
+place RB [expr {[lindex [outline RF1] 2] + $gap + [dev RB ring_half]}] [expr {$base + [dev RB ring_far]}]
+
+# Gate straps under the shared row, one a net, from the bottom up
+set gate_nets {IN VB2 VBN RGP RGN}
+set y [U 1.0]
+foreach net $gate_nets {
+    set gate_y($net) [list $y [expr {$y + [U 0.5]}]]
+    incr y [U 0.9]
 }
-proc track_y {net} {
-    global track
-    return [dict get $track $net]
+set row_x1 [expr {[lindex [outline RB] 2] + [U 3.0]}]
+place ROW [expr {$row_x1 + [dev ROW ring_half]}] [expr {$y + [U 0.3] + [dev ROW ring_far]}]
+lassign [outline ROW] row_x1 row_y1 row_x2 row_y2
+
+# Drain straps over the row, widths in um
+set drain_straps {X1 1.5 SA 1.5 SB 1.2 XB2 1.0 XB 0.6}
+set y [expr {$row_y2 + [U 0.6]}]
+foreach {net width} $drain_straps {
+    set drain_y($net) [list $y [expr {$y + [U $width]}]]
+    set y [expr {$y + [U $width] + [U 0.4]}]
 }
+
+# Cascodes in a row over the drain straps, bottoms of their rings aligned
+set cascodes {MC1 MCB2 MCB MRCA MRCB}
+set cascode_bottom [expr {$y + [U 0.4]}]
+set span [U -2.5]
+foreach name $cascodes { incr span [expr {[width_of $name] + [U 2.5]}] }
+set x [expr {$row_x1 + [U 1.5]}]
+foreach name $cascodes {
+    place $name [expr {$x + [dev $name ring_half]}] [expr {$cascode_bottom + [dev $name ring_far]}]
+    set x [expr {$x + [width_of $name] + [U 2.5]}]
+}
+set cascode_right [expr {$x - [U 2.5]}]
+
+# Bias nfets right of the row, sources on the lower row and cascodes
+# above; an upper device stands 1 um in from the lower one's left edge so
+# that their gate columns do not meet
+set x [expr {max($row_x2, $cascode_right) + [U 3.0]}]
+foreach {lower upper} {MN1 MCN1 MVA MVB MN2 -} {
+    place $lower [expr {$x + [dev $lower ring_half]}] [expr {$row_y1 + [dev $lower ring_far]}]
+    set wide [width_of $lower]
+    if {$upper ne "-"} {
+        place $upper [expr {$x + $gap + [dev $upper ring_half]}] [expr {$cascode_bottom + [dev $upper ring_far]}]
+        set wide [expr {max($wide, $gap + [width_of $upper])}]
+    }
+    set x [expr {$x + $wide + [U 3.0]}]
+}
+set bias_right [expr {$x - [U 3.0]}]
+
+# Channel straps between the nfets and the pfet cascodes, from the bottom
+set channel_bottom [U 1.2]
+foreach name [concat $cascodes {MCN1 MVB RB RF2}] {
+    set channel_bottom [expr {max($channel_bottom, [lindex [outline $name] 3] + [U 1.5])}]
+}
+set channel_straps {PINS 0.8 VCAS 0.8 VBN 0.8 VB2 0.8 D1 1.6 OUT 3.2 GP 0.8 VCASP 0.8}
+set y $channel_bottom
+foreach {net width} $channel_straps {
+    set channel_y($net) [list $y [expr {$y + [U $width]}]]
+    set y [expr {$y + [U $width] + [U 0.5]}]
+}
+set channel_top $y
+
+# pfet sources (upper row) over their cascodes (lower row), in columns
+# mirrored about the master MPR, dummies at the ends, between the
+# decoupling pfets on the left and the decoupling nfets on the right
+set columns {
+    DPL    -
+    MP4_A  -
+    MP3_A  MPC3_A
+    MP1_A  MPC1_A
+    MP2_A  MPC2_A
+    MPR_A  MPCR_A
+    MPR_B  MPCR_B
+    MP2_B  MPC2_B
+    MP1_B  MPC1_B
+    MP3_B  MPC3_B
+    MP4_B  -
+    DPR    -
+    MPVA   MPVB
+    MSU    -
+}
+set lower_bottom [expr {$channel_top + [U 0.5]}]
+set lower_height 0
+foreach {upper lower} $columns { if {$lower ne "-"} { set lower_height [expr {max($lower_height, [height_of $lower])}] } }
+set upper_bottom [expr {$lower_bottom + $lower_height}]
+set x [expr {[lindex [outline RF2] 0] - [U 1.0]}]
+foreach {upper lower} $columns {
+    # a cascode as wide as its source shares the upper side of its ring
+    set half [dev $upper ring_half]
+    if {$lower ne "-"} { set half [expr {max($half, [dev $lower ring_half])}] }
+    place $upper [expr {$x + $half}] [expr {$upper_bottom + [dev $upper ring_far]}]
+    if {$lower ne "-"} {
+        place $lower [expr {$x + $half}] [expr {$upper_bottom + [U 0.17] - [dev $lower ring_far]}]
+    }
+    set x [expr {$x + 2 * $half + [U 3.0]}]
+}
+set pfet_left [lindex [outline DPL] 0]
+set pfet_right [expr {$x - [U 3.0]}]
+set vdd_bottom $upper_bottom
+foreach {upper lower} $columns { set vdd_bottom [expr {max($vdd_bottom, [lindex [outline $upper] 3] + [U 1.2])}] }
+set vdd_top [expr {$vdd_bottom + [U 10.0]}]
+
+# Decoupling MOS over the VDD strap, the pfets next to it, with a small
+# channel of their gate nets between; the gate nets rise to it left of the
+# pfet rows
+set feeders {VCAS VBN GP VCASP}
+set y [expr {$vdd_top + [U 0.5]}]
+foreach net $feeders {
+    set feed_y($net) [list $y [expr {$y + [U 0.5]}]]
+    set y [expr {$y + [U 0.9]}]
+}
+set x [expr {$pfet_left - [U 3.0]}]
+foreach {lower upper} {MDGP MDVCAS MDVCASP MDVBN} {
+    place $lower [expr {$x + [dev $lower ring_half]}] [expr {$y + [U 0.5] + [dev $lower ring_far]}]
+    place $upper [expr {$x + [dev $lower ring_half]}] [expr {[lindex [outline $lower] 3] + [U 2.0] + [dev $upper ring_far]}]
+    set x [expr {$x + [width_of $lower] + [U 3.0]}]
+}
+set decap_right [expr {$x - [U 3.0]}]
+
+set core_left [expr {[dev CF1 x] + [dev CF1 left] - [U 3.0]}]
+set core_right [expr {max($bias_right, $pfet_right, $decap_right) + [U 3.0]}]
+
+# ============================================================================
+# Supply straps
+# ============================================================================
+
+# Every metal from metal1 to metal5, cut throughout; the VSS pin lies at the
+# foot of the star link, the VDD pin over the master MPR
+strap vss VSS 1 5 $core_left [expr {-$vss_height}] $core_right 0
+set vdd_left [expr {$pfet_left - [U 3.0]}]
+strap vdd VDD 1 5 $vdd_left $vdd_bottom $core_right $vdd_top
 
 # ============================================================================
 # MIM capacitors
 # ============================================================================
 
-# One unit is generated for each site of the array. One metal3 sheet under
-# the array joins the bottom plates, a 1 um row gap keeps the capm spacing,
-# and metal4 straps join the top plates up each column to a bar above the
-# array. Each unit carries its bottom plate up to a metal4 tab on its right
-# edge, clear of those straps.
-set unit [dict create]
-proc mim_unit {name W L} {
-    global unit
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $W
-    dict set p l $L
-    set def [gen sky130 sky130_fd_pr__cap_mim_m3_1 $name $p]
-    if {![dict exists $unit $W,$L]} {
-        set bottom [cell_rects $def metal3]
-        set cap [cell_rects $def mimcapcontact]
-        dict set unit $W,$L [dict create \
-            left [lmin [column $bottom 0]] right [lmax [column $bottom 2]] \
-            bottom [lmin [column $bottom 1]] top [lmax [column $bottom 3]] \
-            cap_left [lmin [column $cap 0]] cap_right [lmax [column $cap 2]] \
-            cap_top [lmax [column $cap 3]]]
+# Cf1's bottom plates are one metal4 sheet reaching down under the bar; each
+# column of top plates is one metal5 strap down to the bar. The bar runs on
+# to the right as the F1 strap over S2.
+set cf1_left [expr {[dev CF1 x] + [dev CF1 left]}]
+set cf1_top [expr {[dev CF1 y] + [dev CF1 top]}]
+strap cf1_plate S2 4 4 $cf1_left $bar_bottom 0 $cf1_top
+strap f1_bar F1 5 5 $cf1_left $bar_bottom [U 2.0] $bar_top
+set columns_x [lsort -unique -integer [column [dev CF1 contacts] 0]]
+set contact_w [expr {[lindex [dev CF1 contacts] 0 2] - [lindex [dev CF1 contacts] 0 0]}]
+foreach cx $columns_x {
+    set x1 [expr {[dev CF1 x] + $cx - [U 0.12]}]
+    rect metal5 $x1 [expr {$bar_top - [U 0.1]}] [expr {$x1 + $contact_w + [U 0.24]}] [expr {[dev CF1 y] + [lmax [column [dev CF1 contacts] 3]] + [U 0.12]}]
+}
+dict set straps f1_columns [list F1 5 5 $cf1_left $bar_top 0 $cf1_top]
+
+# p-tap ring around the array, tied to the VSS strap
+set ring_box [list [expr {$cf1_left - [U 2.0]}] [U 0.4] [U 0.8] [expr {$cf1_top + [U 2.0]}]]
+lassign $ring_box rx1 ry1 rx2 ry2
+foreach side [list \
+        [list $rx1 $ry1 $rx2 [expr {$ry1 + [U 0.5]}]] \
+        [list $rx1 [expr {$ry2 - [U 0.5]}] $rx2 $ry2] \
+        [list $rx1 $ry1 [expr {$rx1 + [U 0.5]}] $ry2] \
+        [list [expr {$rx2 - [U 0.5]}] $ry1 $rx2 $ry2]] {
+    lassign $side x1 y1 x2 y2
+    rect psubdiffcont $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + [U 0.1]}] [expr {$y1 + [U 0.1]}] [expr {$x2 - [U 0.1]}] [expr {$y2 - [U 0.1]}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+rect metal1 $rx1 0 $rx2 [expr {$ry1 + [U 0.5]}]
+
+# S2: Cs2's top plate and the leg's room in metal4, then metal2 to metal4
+# from Rs2's top contacts up to M2's source bus
+lassign $cs2_top c1 c2 c3 c4
+strap s2_cs2 S2 4 4 0 $bar_bottom [lindex $leg_rs2 1] $c4
+res_pads RS2 [ends_of RS2]
+lassign [box_of RS2.t0] x1 y1
+lassign [box_of RS2.t[expr {[llength [dev RS2 tops]] - 1}]] - - x2
+mos_buses M2 S2 OUT
+strap s2_rs2 S2 2 4 [expr {min($x1, [lindex [box_of M2.a] 0])}] $y1 [expr {max($x2, [lindex [box_of M2.a] 2])}] $s2_top
+strap s2_join S2 4 4 [lindex $leg_rs2 1] $y1 $x1 $s2_top
+
+# Rs2's bottom contacts straight down into the VSS strap
+lassign [box_of RS2.b0] x1 - - y2
+lassign [box_of RS2.b[expr {[llength [dev RS2 bottoms]] - 1}]] - - x2
+strap rs2_vss VSS 2 3 $x1 0 $x2 $y2
+ring_tie RS2 bottom 0
+
+# F1 over S2 from the bar to Rf1's top contact: tall over Cs2 and the leg's
+# room (clear of the last column's bottom-plate tabs), lower over Rs2 where
+# M2's drain begins, clear of Rf1's IN contact
+res_pads RF1 [ends_of RF1]
+lassign [box_of RF1.t0] - f1_y1 f1_x2 f1_y2
+strap f1_cs2 F1 5 5 [U 2.0] $bar_bottom [lindex $leg_rs2 1] [expr {$c4 - [U 0.5]}]
+strap f1_rs2 F1 5 5 [lindex $leg_rs2 1] $bar_bottom $rs2_x2 [expr {$s2_top - [U 0.3]}]
+strap f1_rf1 F1 5 5 $rs2_x2 $f1_y1 $f1_x2 [expr {$s2_top - [U 0.3]}]
+strap f1_drop F1 2 5 [lindex [box_of RF1.t0] 0] $f1_y1 $f1_x2 $f1_y2
+ring_tie RF1 bottom 0
+
+# ============================================================================
+# M2, Rf2 and RB
+# ============================================================================
+
+# OUT strap over M2 and Rf2's two OUT segments, clear of Rf2's D1 segment;
+# D1 from M2's gate column to Rf2's D1 contact under it
+res_pads RF2 [ends_of RF2]
+mos_gate M2 D1 left top 2
+lassign [outline M2] m2_x1 m2_y1 m2_x2 m2_y2
+strap out_m2 OUT 2 3 [lindex [box_of M2.b] 0] [lindex [box_of M2.b] 1] [lindex [box_of M2.b] 2] [expr {$m2_y2 + [U 1.0]}] 0
+strap out OUT 3 3 [lindex [box_of RF2.t0] 0] [expr {$m2_y2 + [U 0.4]}] $m2_x2 [lindex [box_of RF2.t0] 3]
+foreach k {0 1} {
+    lassign [box_of RF2.t$k] x1 y1 x2 y2
+    cut via2 $x1 $y1 $x2 $y2
+}
+lassign [box_of RF2.t2] x1 y1 x2 y2
+lassign [box_of M2.g] gx1 gy1 gx2 gy2
+strap d1_rf2 D1 2 2 $gx1 $gy1 $gx2 $y2 0
+strap d1_pad D1 2 2 $x2 $y1 $gx2 $y2 0
+lassign [box_of RF2.b0] x1 y1
+lassign [box_of RF2.b2] - - x2 y2
+strap mf2 MF2 1 2 $x1 $y1 $x2 $y2 0
+
+res_pads RB [ends_of RB]
+ring_tie RB bottom 0
+
+# ============================================================================
+# Shared row
+# ============================================================================
+
+# Sources of every unit on one bus under the row, drains each on a riser of
+# metal2 to its strap above; each unit's two gates joined by a poly bridge
+# under the row, its bottom pad carried down in metal1 to its gate strap.
+set row_strips [lmap v [dev ROW strips] {expr {[dev ROW x] + $v}}]
+set row_y [dev ROW y]
+set near [U 0.15]
+set far [expr {[dev ROW half] - [U 0.05]}]
+set bus_x1 [expr {[lindex $row_strips 0] - [U 0.2]}]
+set bus_x2 [expr {[lindex $row_strips end] + [U 0.2]}]
+strap ROW.a VSS 2 3 $bus_x1 [expr {$row_y - $far}] $bus_x2 [expr {$row_y - $near}]
+
+foreach net $gate_nets {
+    lassign $gate_y($net) y1 y2
+    set gate_x($net) {}
+}
+foreach {net width} $drain_straps { set drain_x($net) {} }
+
+set pads [lsearch -all -inline -index 1 -regexp [dev ROW pads] {^-}]
+
+# the pads over the row are left alone, so each gets the least area of metal1
+foreach r [lsearch -all -inline -index 1 -regexp [dev ROW pads] {^[0-9]}] {
+    lassign $r p1 p2 p3 p4
+    set xc [expr {[dev ROW x] + ($p1 + $p3) / 2}]
+    rect metal1 [expr {$xc - [U 0.145]}] [expr {$row_y + $p2 - [U 0.03]}] [expr {$xc + [U 0.145]}] [expr {$row_y + $p4 + [U 0.15]}]
+}
+
+set u 0
+foreach unit $row_units {
+    set source [lindex $row_strips [expr {2 * $u}]]
+    set drain [lindex $row_strips [expr {2 * $u + 1}]]
+    set next [lindex $row_strips [expr {2 * $u + 2}]]
+    strip_via $source [expr {$row_y - $far}] [expr {$row_y - $near}]
+    if {$u == [llength $row_units] - 1} { strip_via $next [expr {$row_y - $far}] [expr {$row_y - $near}] }
+
+    # poly bridge from the unit's bottom pad to its other finger
+    set pad {}
+    foreach r $pads {
+        set xc [expr {[dev ROW x] + ([lindex $r 0] + [lindex $r 2]) / 2}]
+        if {$xc > $source && $xc < $next} { set pad $r }
     }
-    return [dict get $unit $W,$L]
-}
+    lassign $pad p1 p2 p3 p4
+    set xc [expr {[dev ROW x] + ($p1 + $p3) / 2}]
+    set other [expr {$xc < $drain ? ($drain + $next) / 2 : ($source + $drain) / 2}]
+    rect poly [expr {min($xc - [U 0.165], $other - [U 0.075])}] [expr {$row_y + $p2 - [U 0.08]}] \
+              [expr {max($xc + [U 0.165], $other + [U 0.075])}] [expr {$row_y + $p4 + [U 0.08]}]
 
-# Array of nx by ny units whose metal3 right edge is at x_right and whose
-# vertical centre is at y_mid
-proc mim_array {name W L nx ny x_right y_mid} {
-    set first [mim_unit ${name}_0_0 $W $L]
-    set pitch_x [expr {[dict get $first right] - [dict get $first left]}]
-    set pitch_y [expr {[dict get $first top] - [dict get $first bottom] + [U 1.0]}]
-    set x0 [expr {$x_right - [dict get $first right] - ($nx - 1) * $pitch_x}]
-    set y0 [expr {$y_mid - ($ny - 1) * $pitch_y / 2}]
-    set strap_half [expr {min([U 5.0], ([dict get $first cap_right] - [dict get $first cap_left]) / 3)}]
-    set cap_mid [expr {([dict get $first cap_left] + [dict get $first cap_right]) / 2}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            if {$i > 0 || $j > 0} { mim_unit ${name}_${i}_${j} $W $L }
-            place ${name}_${i}_${j} [expr {$x0 + $i * $pitch_x}] [expr {$y0 + $j * $pitch_y}]
-        }
+    if {$unit eq "DUM"} {
+        # dummy: drain on the source bus, gate down to the VSS strap
+        strip_via $drain [expr {$row_y - $far}] [expr {$row_y - $near}]
+        rect metal1 [expr {$xc - [U 0.145]}] 0 [expr {$xc + [U 0.145]}] [expr {$row_y + $p4 + [U 0.03]}]
+    } else {
+        lassign [lrange [lsearch -inline -exact -index 0 [lmap {n w g d} $row_devices {list $n $g $d}] $unit] 1 2] gate dnet
+        lassign $gate_y($gate) y1 y2
+        rect metal1 [expr {$xc - [U 0.145]}] $y1 [expr {$xc + [U 0.145]}] [expr {$row_y + $p4 + [U 0.03]}]
+        rect metal1 [expr {$xc - [U 0.19]}] $y1 [expr {$xc + [U 0.19]}] $y2
+        rect via1 [expr {$xc - [U 0.13]}] [expr {$y1 + [U 0.1]}] [expr {$xc + [U 0.13]}] [expr {$y2 - [U 0.1]}]
+        lappend gate_x($gate) [expr {$xc - [U 0.4]}] [expr {$xc + [U 0.4]}]
+
+        lassign $drain_y($dnet) y1 y2
+        strip_via $drain [expr {$row_y + $near}] [expr {$row_y + $far}]
+        rect metal2 [expr {$drain - [U 0.4]}] [expr {$row_y + $near}] [expr {$drain + [U 0.4]}] $y2
+        cut via2 [expr {$drain - [U 0.4]}] $y1 [expr {$drain + [U 0.4]}] $y2
+        lappend drain_x($dnet) [expr {$drain - [U 0.4]}] [expr {$drain + [U 0.4]}]
+        dict set straps riser.$unit.$u [list $dnet 2 2 [expr {$drain - [U 0.4]}] [expr {$row_y + $near}] [expr {$drain + [U 0.4]}] $y2]
     }
-    set x_last [expr {$x0 + ($nx - 1) * $pitch_x}]
-    set y_last [expr {$y0 + ($ny - 1) * $pitch_y}]
-    set left   [expr {$x0 + [dict get $first left]}]
-    set right  [expr {$x_last + [dict get $first right]}]
-    set bottom [expr {$y0 + [dict get $first bottom]}]
-    set top    [expr {$y_last + [dict get $first top]}]
-    rect metal3 $left $bottom $right $top
+    incr u
+}
 
-    set bar_bottom [expr {$top + [U 1.0]}]
-    set bar_top [expr {$bar_bottom + [U 3.0]}]
-    for {set i 0} {$i < $nx} {incr i} {
-        set cx [expr {$x0 + $i * $pitch_x + $cap_mid}]
-        rect metal4 [expr {$cx - $strap_half}] [expr {$y0 + [dict get $first cap_top] - [U 0.5]}] [expr {$cx + $strap_half}] $bar_bottom
+# Star: metal3 to metal5 over the source bus and down over the gate
+# straps, one link at the centre into the VSS strap
+set star_x [expr {($bus_x1 + $bus_x2) / 2}]
+strap star VSS 3 4 $bus_x1 [U 0.4] $bus_x2 [expr {$row_y - $near}]
+strap star_top VSS 5 5 $bus_x1 [U 1.7] $bus_x2 [expr {$row_y - $near}] 0
+cut via4 $bus_x1 [U 1.7] $bus_x2 [expr {$row_y - $near}]
+strap star_link VSS 3 5 [expr {$star_x - [U 5.0]}] 0 [expr {$star_x + [U 5.0]}] [U 1.8] 0
+
+# ring sides to the VSS strap and up to the cascodes' rings
+foreach x [list $row_x1 [expr {$row_x2 - [U 0.23]}]] {
+    rect metal1 $x 0 [expr {$x + [U 0.23]}] [expr {$cascode_bottom + [U 0.17]}]
+}
+rect metal1 $row_x1 $cascode_bottom [expr {$cascode_right}] [expr {$cascode_bottom + [U 0.17]}]
+
+# ============================================================================
+# Cascodes and bias nfets
+# ============================================================================
+
+# A riser request is kept until the channel straps' extents are known:
+# name metal x width from-strap channel-net
+set requests {}
+proc request {name layer x width from net} {
+    global requests
+    lappend requests [list $name $layer $x $width $from $net]
+}
+
+proc nets_of {name} {
+    global mos_devices
+    set i [lsearch -exact $mos_devices $name]
+    return [lrange $mos_devices [expr {$i + 6}] [expr {$i + 8}]]
+}
+
+foreach name $cascodes {
+    lassign [nets_of $name] a b g
+    mos_buses $name $a $b
+    mos_gate $name $g left top 2
+    lassign [box_of $name.a] x1 - x2
+    set width [expr {min($x2 - $x1 - [U 0.4], [U 6.0])}]
+    set x [expr {($x1 + $x2) / 2}]
+    lappend drain_x($a) [expr {$x - $width / 2}] [expr {$x + $width / 2}]
+    set source_riser($name) [list $x $width $a]
+    lassign [box_of $name.b] x1 - x2
+    request $name.drain 2 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [U 2.0])}] $name.b $b
+    request $name.gate 2 [mid_x $name.g] [U 0.5] $name.g $g
+}
+
+foreach {net width} $drain_straps {
+    lassign $drain_y($net) y1 y2
+    strap drain.$net $net 3 3 [lmin $drain_x($net)] $y1 [lmax $drain_x($net)] $y2 0
+}
+foreach name $cascodes {
+    lassign $source_riser($name) x width net
+    riser $name.src 4 $x $width $name.a drain.$net
+}
+
+# Bias nfets: sources down to the VSS strap in metal3, over the VBN strap;
+# each lower device's drain straight up into the source of the one above
+foreach {lower upper} {MN1 MCN1 MVA MVB MN2 -} {
+    lassign [nets_of $lower] a b g
+    mos_buses $lower $a $b
+    lassign [box_of $lower.a] x1 - x2 y2
+    strap $lower.vss VSS 3 3 $x1 0 $x2 $y2 0
+    ring_tie $lower bottom 0
+    if {$upper eq "-"} {
+        lassign [box_of $lower.b] x1 - x2
+        request $lower.drain 2 [expr {($x1 + $x2) / 2}] [U 0.6] $lower.b $b
+        continue
     }
-    rect metal4 [expr {$x0 + [dict get $first cap_left]}] $bar_bottom [expr {$right + [U 5.0]}] $bar_top
-    return [dict create left $left right $right bottom $bottom top $top bar_top $bar_top]
+    lassign [nets_of $upper] ua ub ug
+    mos_buses $upper $ua $ub
+    lassign [box_of $lower.b] x1 y1 x2
+    lassign [box_of $upper.a] u1 - u2 y2
+    strap $b $b 2 3 [expr {min($x1, $u1)}] $y1 [expr {max($x2, $u2)}] $y2 0
+    mos_gate $upper $ug left top 2
+    request $upper.gate 2 [mid_x $upper.g] [U 0.5] $upper.g $ug
+    lassign [box_of $upper.b] x1 - x2
+    request $upper.drain 2 [expr {($x1 + $x2) / 2}] [U 0.6] $upper.b $ub
 }
-
-# CF1 left of the rails, centred on the channel: the metal3 sheet runs
-# straight onto its track, the top plate comes down from the bar in metal4
-set tracks_left [expr {$rail_left - [U 2.0]}]
-lassign [lrange $mims 1 end] W L nx ny top bottom
-set cf1 [mim_array CF1 $W $L $nx $ny [expr {$tracks_left - [U 6.0]}] [expr {($channel_bottom + $channel_top) / 2}]]
-reach $bottom [expr {[dict get $cf1 right] - [U 1.0]}]
-set x_top [expr {[dict get $cf1 right] + [U 4.0]}]
-lassign [track_y $top] t1 t2
-rect metal4 [expr {$x_top - [U 0.5]}] $t1 [expr {$x_top + [U 0.5]}] [dict get $cf1 bar_top]
-rect via3 [expr {$x_top - [U 0.5]}] [expr {$t1 + [U 0.07]}] [expr {$x_top + [U 0.5]}] [expr {$t2 - [U 0.07]}]
-reach $top [expr {$x_top - [U 0.5]}]
-
-# p-tap mesh under CF1: its metal3 plate couples to the substrate, whose
-# return must not wander. Stripes every 10 um join a metal1 spine that drops
-# onto the VSS track.
-set spine [expr {[dict get $cf1 right] + [U 2.0]}]
-set stripes {}
-for {set y [expr {[dict get $cf1 bottom] + [U 1.0]}]} {$y < [dict get $cf1 top]} {incr y [U 10.0]} {
-    rect psubdiffcont [dict get $cf1 left] $y $spine [expr {$y + [U 0.5]}]
-    rect mcon [expr {[dict get $cf1 left] + [U 0.2]}] [expr {$y + [U 0.1]}] [expr {$spine - [U 0.2]}] [expr {$y + [U 0.4]}]
-    rect metal1 [expr {[dict get $cf1 left] - [U 0.1]}] $y [expr {$spine + [U 0.5]}] [expr {$y + [U 0.5]}]
-    lappend stripes $y
-}
-lassign [track_y VSS] v1 v2
-rect metal1 [expr {$spine - [U 0.5]}] [lmin $stripes] [expr {$spine + [U 0.5]}] [expr {[lmax $stripes] + [U 0.5]}]
-rect via1 [expr {$spine - [U 0.4]}] [expr {$v1 + [U 0.1]}] [expr {$spine + [U 0.4]}] [expr {$v2 - [U 0.1]}]
-rect via2 [expr {$spine - [U 0.4]}] [expr {$v1 + [U 0.1]}] [expr {$spine + [U 0.4]}] [expr {$v2 - [U 0.1]}]
-reach VSS [expr {$spine - [U 0.7]}]
+rect metal1 $row_x1 $cascode_bottom [expr {$bias_right}] [expr {$cascode_bottom + [U 0.17]}]
+foreach name {MN1 MN2} { mos_gate $name VBN left bottom 2 }
+mos_gate MVA VCAS left top 2
+request MVA.gate 2 [mid_x MVA.g] [U 0.5] MVA.g VCAS
 
 # ============================================================================
-# Channel
+# Gate straps under the shared row
 # ============================================================================
 
-foreach entry $stubs {
-    lassign $entry net x y width layer
-    if {![dict exists $track $net]} { error "net $net has a stub but no track" }
-    lassign [dict get $track $net] t1 t2
-    set half [expr {$width / 2}]
-    set end [expr {$y < $t1 ? $t2 : $t1}]
-    rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $end
-    set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
-    set vh [expr {max($half, [U 0.2])}]
-    rect $via [expr {$x - $vh}] [expr {$t1 + [U 0.07]}] [expr {$x + $vh}] [expr {$t2 - [U 0.07]}]
-    reach $net [expr {$x - $vh - [U 0.1]}]
-    reach $net [expr {$x + $vh + [U 0.1]}]
+# IN reaches left to Rf1 and RB, VB2 to its riser left of the row, VBN
+# right under the bias nfets and to its riser between them
+set vb2_x [expr {([lindex [outline RB] 2] + $row_x1) / 2}]
+set vbn_x [expr {([lindex [outline MN1] 2] + [lindex [outline MVA] 0]) / 2}]
+lappend gate_x(IN) [lindex [box_of RF1.b0] 0] [lindex [box_of RB.b0] 2]
+lappend gate_x(VB2) [expr {$vb2_x - [U 0.4]}]
+lappend gate_x(VBN) [expr {$vbn_x + [U 0.4]}] [expr {[mid_x MN2.g] + [U 0.3]}]
+foreach net $gate_nets {
+    lassign $gate_y($net) y1 y2
+    strap gate.$net $net 2 2 [lmin $gate_x($net)] $y1 [lmax $gate_x($net)] $y2 0
 }
-
-# tracks, and the port tracks out to the right edge
-set right_edge [expr {$row_end + [U 3.0]}]
-dict for {net xs} $reach {
-    lassign [dict get $track $net] t1 t2
-    set x2 [expr {$net in $ports ? $right_edge : [lmax $xs]}]
-    rect metal3 [lmin $xs] $t1 $x2 $t2
-}
-
-# Kelvin return: VSSK meets VSS once, midway between M1's two source stubs
-lassign [dict get $track VSS] v1 v2
-lassign [dict get $track VSSK] k1 k2
-set x_star [expr {([dict get $device M1_A x_a] + [dict get $device M1_B x_a]) / 2}]
-rect metal3 [expr {$x_star - [U 0.5]}] $v1 [expr {$x_star + [U 0.5]}] $k2
+strap in_pads IN 2 2 [lindex [box_of RF1.b0] 0] [lindex $gate_y(IN) 0] [lindex [box_of RB.b0] 2] [lindex [box_of RF1.b0] 3] 0
+foreach name {MN1 MN2} { riser $name.gate 2 [mid_x $name.g] [U 0.5] $name.g gate.VBN }
+request vb2.gate 2 $vb2_x [U 0.8] gate.VB2 VB2
+request vbn.gate 2 $vbn_x [U 0.8] gate.VBN VBN
+request RB.top 2 [mid_x RB.t0] [U 1.0] RB.t0 VB2
+request RF2.d1 2 [mid_x RF2.t2] [U 1.0] RF2.t2 D1
+request out.m2 2 [dev M2 x] [U 8.0] out OUT
 
 # ============================================================================
-# Resistance of the source paths
+# pfet rows
 # ============================================================================
 
-# Extraction is capacitance only, so the resistance of the paths that set
-# the mirror ratio and Rs2 is estimated here from the drawn widths at the
-# kit's typical sheet resistances. Currents are those of the typical code
-# (IB = 230 uA), and gm/Id of M1 is 9 /V.
-set sheet [dict create metal2 0.125 metal3 0.047 strap 0.0342 heavy 0.0198]
-proc squares {length width} { return [expr {double($length) / $width}] }
-
-# A device's own source resistance: its bus, fed along its length, and its
-# stub up to the track
-proc source_path {name net_y} {
-    global device sheet channel_bottom
-    set d [dict get $device $name]
-    set strips [dict get $d strips]
-    set span [expr {[lindex $strips end] - [lindex $strips 0]}]
-    set bus [expr {[squares $span [dict get $d bus_h]] * [dict get $sheet strap] / 3.0}]
-    set sw [U [dict get $d stub]]
-    set edge [expr {$channel_bottom - [U 0.6]}]
-    set stub [expr {[squares [expr {$edge - [dict get $d y_a]}] $sw] * [dict get $sheet strap] + [squares [expr {$net_y - $edge}] $sw] * [dict get $sheet metal2]}]
-    return [expr {$bus + $stub}]
-}
-
-set kelvin_r [expr {[dict get $sheet metal3] / double($k2 - $k1)}]
-
-# taps on the Kelvin track: {device x current}, halves carrying half
-set ib 230e-6
-set taps {}
-foreach {group current} [list M1 [expr {10 * $ib}] MB $ib MB2 [expr {4 * $ib}]] {
-    set members [lsearch -all -inline -regexp [dict keys $device] "^${group}(_\[AB\])?\$"]
-    foreach name $members {
-        lappend taps [list $name [dict get $device $name x_a] [expr {$current / [llength $members]}] $group]
+# Sources straight up into the VDD strap, each source's drain straight down
+# into its cascode's source; drains and gates down to the channel in metal4
+foreach {upper lower} $columns {
+    lassign [nets_of $upper] a b g
+    mos_buses $upper $a $b
+    set supply [expr {$b eq "VDD" ? "b" : "a"}]
+    lassign [box_of $upper.$supply] x1 y1 x2
+    strap $upper.vdd VDD 2 3 $x1 $y1 $x2 $vdd_bottom 0
+    if {$g eq "VDD"} {
+        mos_gate $upper $g left top 1
+        rect metal1 [expr {[mid_x $upper.g] - [U 0.15]}] [mid_y $upper.g] [expr {[mid_x $upper.g] + [U 0.15]}] $vdd_bottom
+    } else {
+        # landing at the top: a wider cascode's ring may lie under the bottom
+        mos_gate $upper $g left top 4
+        request $upper.gate 4 [mid_x $upper.g] [U 0.5] $upper.g $g
     }
-}
-
-# Track voltage at each tap above the star: every tap on the same side
-# drives its current through the part of the track it shares with it.
-proc track_drop {x taps x_star per_unit} {
-    set v 0.0
-    foreach tap $taps {
-        lassign $tap name xj current
-        if {($xj - $x_star) * ($x - $x_star) <= 0} { continue }
-        set v [expr {$v + $current * $per_unit * min(abs($xj - $x_star), abs($x - $x_star))}]
+    if {[dev $upper kind] eq "pfet"} { ring_tie $upper top $vdd_bottom }
+    if {$lower ne "-"} {
+        lassign [nets_of $lower] la lb lg
+        mos_buses $lower $la $lb
+        lassign [box_of $lower.a] x1 y1 x2
+        lassign [box_of $upper.b] u1 - u2 y2
+        strap $upper.$b $b 2 3 [expr {max($x1, $u1)}] $y1 [expr {min($x2, $u2)}] $y2 0
+        mos_gate $lower $lg right bottom 4
+        request $lower.gate 4 [mid_x $lower.g] [U 0.5] $lower.g $lg
+        set drain $lower.b
+    } elseif {$b ne "VDD"} {
+        set drain $upper.b
+    } elseif {$a ne "VDD"} {
+        set drain $upper.a
+    } else {
+        continue
     }
-    return $v
+    lassign [strap_get $drain] net
+    lassign [box_of $drain] x1 - x2
+    request $drain 4 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [U 4.0])}] $drain $net
 }
-set drop [dict create]
-foreach tap $taps {
-    lassign $tap name x current group
-    set v [expr {[track_drop $x $taps $x_star $kelvin_r] + $current * [source_path $name $k1]}]
-    dict lappend drop $group $v
-    puts [format "path %-6s source above the star: %6.3f mV (%.1f squares of Kelvin track)" $name [expr {1e3 * $v}] [expr {abs($x - $x_star) / double($k2 - $k1)}]]
+
+# The two halves of each source and cascode pair share their middle node
+# through a metal5 strap over the rows
+set join_y {AP -6.0 A1 -2.4 A2 1.2 A3 4.8}
+dict for {net offset} $join_y {
+    set xs {}
+    foreach {upper lower} $columns {
+        if {![dict exists $straps $upper.$net]} { continue }
+        set x [mid_x $upper.$net]
+        set y [expr {$upper_bottom + [U $offset]}]
+        strap $upper.$net.up $net 3 5 [expr {$x - [U 1.0]}] $y [expr {$x + [U 1.0]}] [expr {$y + [U 2.0]}]
+        lappend xs $x
+    }
+    strap join.$net $net 5 5 [expr {[lmin $xs] - [U 1.0]}] $y [expr {[lmax $xs] + [U 1.0]}] [expr {$y + [U 2.0]}] 0
 }
-proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
-foreach reference {MB MB2} {
-    set shift [expr {-100 * 9.0 * ([mean [dict get $drop M1]] - [mean [dict get $drop $reference]])}]
-    puts [format "path M1 against %-3s mirror shift %+.2f %% (redraw above 0.5 %%)" $reference $shift]
-}
-set d [dict get $device M2]
-set strips [dict get $d strips]
-set bus [expr {[squares [expr {[lindex $strips end] - [lindex $strips 0]}] [dict get $d bus_h]] * [dict get $sheet heavy] / 3.0}]
-set rise [expr {[squares [expr {$s2_bottom - [dict get $d y_b]}] [U [dict get $d stub]]] * [dict get $sheet heavy]}]
-set first [expr {[lmin $rs2_tops] - [dict get $d x_b]}]
-set spread [expr {[lmax $rs2_tops] - [lmin $rs2_tops]}]
-set run [squares [expr {$first + $spread / 3.0}] [expr {$s2_top - $s2_bottom}]]
-set r [expr {$bus + $rise + $run * [dict get $sheet heavy]}]
-puts [format "path M2 source to Rs2: %6.1f squares of strap, %6.3f ohm, %.2f %% of Rs2 at 18.5 ohm (redraw above 1 %%)" $run $r [expr {100 * $r / 18.5}]]
 
 # ============================================================================
-# Ports and output
+# Decoupling MOS
 # ============================================================================
 
-foreach net $ports {
-    lassign [dict get $track $net] t1 t2
-    box values [expr {$right_edge - [U 2.0]}] $t1 $right_edge $t2
-    label $net c metal3
+# The pfets' fingers reach down to the VDD strap in metal2, under the gate
+# straps; the nfets' run left in metal2 and metal3 to the MIM array's ring
+foreach name {MDGP MDVCASP} {
+    lassign [nets_of $name] a b g
+    mos_buses $name $a $b
+    lassign [box_of $name.b] x1 y1 x2
+    strap $name.vdd VDD 2 2 $x1 $vdd_top $x2 [lindex [box_of $name.a] 3] 0
+    ring_tie $name bottom $vdd_top
+    mos_gate $name $g left bottom 2
+}
+foreach name {MDVCAS MDVBN} {
+    lassign [nets_of $name] a b g
+    mos_buses $name $a $b
+    mos_gate $name $g left bottom 4
+}
+lassign [box_of MDVCAS.a] - y1
+lassign [box_of MDVBN.b] - - x2 y2
+strap decap_vss VSS 2 3 [expr {$rx2 - [U 0.5]}] $y1 $x2 $y2 0
+cut via1 [expr {$rx2 - [U 0.5]}] $y1 $rx2 $y2
+cut via2 [expr {$rx2 - [U 0.5]}] $y1 $rx2 $y2
+
+# ============================================================================
+# Channel straps
+# ============================================================================
+
+# Each strap spans the risers that land on it; the decoupling gates' nets
+# run on left to their feeders
+set channel_y(RDP) $channel_y(PINS)
+set channel_y(RDN) $channel_y(PINS)
+foreach request $requests {
+    lassign $request name layer x width from net
+    lappend channel_x($net) [expr {$x - $width / 2 - [U 0.3]}] [expr {$x + $width / 2 + [U 0.3]}]
+}
+set k 0
+foreach net $feeders {
+    set feed_x($net) [expr {$vdd_left - [U 1.5] - $k * [U 1.5]}]
+    lappend channel_x($net) [expr {$feed_x($net) - [U 0.4]}]
+    incr k
+}
+foreach net [array names channel_x] {
+    lassign $channel_y($net) y1 y2
+    strap channel.$net $net 3 3 [lmin $channel_x($net)] $y1 [lmax $channel_x($net)] $y2 0
+}
+foreach request $requests {
+    lassign $request name layer x width from net
+    riser $name $layer $x $width $from channel.$net
+}
+
+# feeders up to the decoupling gates' straps over the VDD strap
+foreach net $feeders {
+    lassign $feed_y($net) y1 y2
+    set reach $feed_x($net)
+    foreach name {MDGP MDVCASP MDVCAS MDVBN} {
+        if {[lindex [nets_of $name] 2] eq $net} { set reach [expr {max($reach, [mid_x $name.g] + [U 0.9])}] }
+    }
+    strap feed.$net $net 3 3 [expr {$feed_x($net) - [U 0.4]}] $y1 $reach $y2 0
+    riser feeder.$net 2 $feed_x($net) [U 0.6] channel.$net feed.$net
+}
+foreach name {MDGP MDVCASP} { riser $name.gate 2 [mid_x $name.g] [U 0.5] $name.g feed.[lindex [nets_of $name] 2] }
+foreach name {MDVCAS MDVBN} { riser $name.gate 4 [mid_x $name.g] [U 0.5] $name.g feed.[lindex [nets_of $name] 2] }
+
+# ============================================================================
+# Ports
+# ============================================================================
+
+# Every port is labelled on metal3 of its strap, in the schematic's order
+set pins [list \
+    VDD  [list [mid_x MPR_B.a] [mid_y vdd]] \
+    VSS  [list $star_x [mid_y vss]] \
+    IN   [list [mid_x RF1.b0] [mid_y in_pads]] \
+    OUT  [list [mid_x out] [mid_y out]] \
+    VBN  [list [mid_x channel.VBN] [mid_y channel.VBN]] \
+    VCAS [list [mid_x channel.VCAS] [mid_y channel.VCAS]] \
+    RGP  [list [mid_x gate.RGP] [mid_y gate.RGP]] \
+    RGN  [list [mid_x gate.RGN] [mid_y gate.RGN]] \
+    RDP  [list [mid_x channel.RDP] [mid_y channel.RDP]] \
+    RDN  [list [mid_x channel.RDN] [mid_y channel.RDN]]]
+foreach {net point} $pins {
+    lassign $point x y
+    set layer [expr {$net in {IN RGP RGN} ? "metal2" : "metal3"}]
+    box values [expr {$x - [U 0.1]}] [expr {$y - [U 0.1]}] [expr {$x + [U 0.1]}] [expr {$y + [U 0.1]}]
+    label $net c $layer
     port make
 }
+
+# ============================================================================
+# Output
+# ============================================================================
+
 select top cell
-property FIXED_BBOX [box values]
 lassign [box values] x1 y1 x2 y2
-set area [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
-set cf1_area [expr {([dict get $cf1 right] - [dict get $cf1 left]) * ([dict get $cf1 bar_top] - [dict get $cf1 bottom]) / 40000.0}]
-puts [format "area: core %.0f x %.0f um, %.0f um2; Cf1 array %.0f um2, %.0f %% of it" \
-    [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $area $cf1_area [expr {100 * $cf1_area / $area}]]
+foreach n {RS2 RF1 RB M2 RF2 ROW CS2 MC1 DPL MSU MDGP MPC1_A MPC2_A MPVA MPVB} { catch { puts "POS $n [lmap v [outline $n] {um $v}]" } }
+puts "S2TOP [um $s2_top] BAR [um $bar_top] VDD [um $vdd_bottom] [um $vdd_top] CH [um $channel_bottom] [um $channel_top]"
+puts [format "area: core %.0f x %.0f um, %.0f um2" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]] [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
 cd $out_dir
 save gotrim_core
 gds write gotrim_core.gds
