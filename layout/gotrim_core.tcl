@@ -49,8 +49,8 @@ set elements {rf1 165 rf2 430 rs2 18}
 # Operating point of the schematic view at ff, 1.98 V, 85 C, code 31, with
 # the sensor running (the highest currents that a track sees), in mA
 set amps {
-    MB   0.507  MN1  0.53   MN2  0.53   MVB  0.53   MP4  0.53
-    M1   5.13   MC1  5.13   M2   10.12  MB2  2.04   MCB2 2.04  MP3 2.04
+    MB   0.507  MN1  0.53   MN2  0.53   MVB  0.53   MP4  0.53   MSU 0
+    M1   5.13   MC1  5.13   M2   10.12  MB2  2.04   MCB2 2.04  MP3 2.04  MPC3 2.04
     MRA  4.99   MRCA 4.99   MRB  3.25   MRCB 3.25   MCB  0.507 MCN1 0.53
     MP1  5.09   MPC1 5.09   MP2  10.17  MPC2 10.17  MPR  0.51  MPCR 0.51
     MPVA 0.52   MPVB 0.52   VDD  18.9   VSS  27.6
@@ -127,13 +127,14 @@ set mos_devices {
 #   name  L     ends of each segment (top bottom)
 set res_devices {
     RS2   1.98  {S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS}
-    RF2   3.75  {OUT MF2 OUT MF2 D1 MF2}
+    RF2   3.75  {MF2 OUT MF2 OUT MF2 D1}
     RF1   1.6   {F1 IN}
     RB    9.42  {VB2 IN}
 }
 
 # Cf1 on the upper MIM (metal5 over metal4), Cs2 on the lower (metal4 over
-# metal3): name  kind  W  L  columns  rows  top  bottom
+# metal3), both turned a quarter clockwise as drawn:
+#   name  kind  W  L  columns  rows  top  bottom
 set mim_devices {
     CF1  m3_2  30    30    20  5  F1  S2
     CS2  m3_1  27.2  27.2  1   1  S2  VSS
@@ -238,13 +239,13 @@ proc generate_res {name L segments} {
         bottoms [lsearch -all -inline -index 1 -regexp $pads {^-}]]
 }
 
-proc generate_mim {name kind W L columns rows} {
+proc generate_mim {name kind W L nx ny} {
     global device
     set p [sky130::sky130_fd_pr__cap_mim_${kind}_defaults]
     dict set p w $W
     dict set p l $L
-    dict set p nx $columns
-    dict set p ny $rows
+    dict set p nx $nx
+    dict set p ny $ny
     set def [gen sky130_fd_pr__cap_mim_$kind $name $p]
     set plate [expr {$kind eq "m3_2" ? "metal4" : "metal3"}]
     set contact [expr {$kind eq "m3_2" ? "mimcap2contact" : "mimcapcontact"}]
@@ -268,7 +269,7 @@ foreach {name kind W L nf flip a b g} $mos_devices {
     generate_mos $name $kind $W $L $nf $flip [expr {[dict exists $ring_metal $name] ? [dict get $ring_metal $name] : ""}]
 }
 foreach {name L ends} $res_devices { generate_res $name $L [expr {[llength $ends] / 2}] }
-foreach {name kind W L columns rows top bottom} $mim_devices { generate_mim $name $kind $W $L $columns $rows }
+foreach {name kind W L columns rows top bottom} $mim_devices { generate_mim $name $kind $W $L $rows $columns }
 
 proc dev {name key} { global device; return [dict get $device $name $key] }
 proc ends_of {name} { global res_devices; return [lindex $res_devices [expr {[lsearch $res_devices $name] + 2}]] }
@@ -334,14 +335,20 @@ proc riser {name layer x width from to} {
     set x1 [expr {$x - $width / 2}]
     set x2 [expr {$x + $width / 2}]
     rect metal$layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+    set ends {}
     foreach end [list $from $to] {
         lassign [strap_get $end] - low high ex1 ey1 ex2 ey2
         set a [expr {max($x1, $ex1)}]
         set c [expr {min($x2, $ex2)}]
-        if {$layer == $high + 1} { cut via$high $a $ey1 $c $ey2 }
-        if {$layer == $low - 1} { cut via$layer $a $ey1 $c $ey2 }
+        set via {}
+        if {$layer == $high + 1} { set via via$high }
+        if {$layer == $low - 1} { set via via$layer }
+        if {$via ne {}} {
+            cut $via $a $ey1 $c $ey2
+            lappend ends [list $via $a $ey1 $c $ey2]
+        }
     }
-    dict set straps $name [list $net $layer $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]]
+    dict set straps $name [list $net $layer $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}] $ends]
 }
 
 # ============================================================================
@@ -349,10 +356,13 @@ proc riser {name layer x width from to} {
 # ============================================================================
 
 # via1 on a source or drain strip, whose metal1 is narrower than the cut
-# region: the strip is widened so that metal1 encloses the region across
-proc strip_via {x y1 y2} {
-    rect metal1 [expr {$x - [U 0.16]}] [expr {min($y1, $y2) - [U 0.03]}] [expr {$x + [U 0.16]}] [expr {max($y1, $y2) + [U 0.03]}]
-    rect via1 [expr {$x - [U 0.13]}] [expr {min($y1, $y2)}] [expr {$x + [U 0.13]}] [expr {max($y1, $y2)}]
+# region: the strip is widened so that metal1 encloses the region across.
+# A single finger's strips take a second column of cuts on their outer side.
+proc strip_via {x y1 y2 {outward 0}} {
+    set x1 [expr {$x - [U 0.13] + min($outward, 0)}]
+    set x2 [expr {$x + [U 0.13] + max($outward, 0)}]
+    rect metal1 [expr {$x1 - [U 0.03]}] [expr {min($y1, $y2) - [U 0.03]}] [expr {$x2 + [U 0.03]}] [expr {max($y1, $y2) + [U 0.03]}]
+    rect via1 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
 }
 
 # Buses over the two halves of the fingers in metal2 and metal3, with via1
@@ -374,7 +384,8 @@ proc mos_buses {name net_a net_b} {
     set index 0
     foreach strip $strips {
         set side [expr {$index % 2 ? -$s : $s}]
-        strip_via $strip [expr {$y + $side * $near}] [expr {$y + $side * $far}]
+        set outward [expr {[llength $strips] > 2 ? 0 : ($index ? [U 0.32] : [U -0.32])}]
+        strip_via $strip [expr {$y + $side * $near}] [expr {$y + $side * $far}] $outward
         incr index
     }
 }
@@ -438,11 +449,30 @@ set vss_height [U 10.0]
 set base [U 0.5]
 set gap [U 1.0]
 
-# Cf1, its plates joined in a metal5 bar under the array
+# Cf1 turned clockwise, so that each row of top plates runs right to a
+# metal5 bar along the array's right edge and the bottom plates' tabs lie
+# between the rows, clear of the bar
+set bar_width [U 8.0]
 set bar_bottom [U 1.7]
-set bar_top [U 13.0]
-set array_bottom [expr {$bar_top + [U 2.4]}]
-place CF1 [expr {-[dev CF1 right]}] [expr {$array_bottom - [dev CF1 bottom]}]
+# Turning keeps the lower left corner of the cell's box, so a point (x, y)
+# of the cell lands on (y + turn_dx, turn_dy - x) once moved
+set turn_dx [expr {-$bar_width - [U 2.3] - [dev CF1 top]}]
+set turn_dy [expr {[U 2.0] + [dev CF1 right]}]
+select cell CF1
+lassign [box values] x0 y0 x1
+clockwise 90
+select cell CF1
+move e [expr {$turn_dx - $x0 + $y0}]
+move n [expr {$turn_dy - $y0 - $x1}]
+select clear
+
+# a rectangle of the generated array, as turned and placed
+proc cf1_rect {r} {
+    global turn_dx turn_dy
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$y1 + $turn_dx}] [expr {$turn_dy - $x2}] [expr {$y2 + $turn_dx}] [expr {$turn_dy - $x1}]]
+}
+lassign [cf1_rect [list [dev CF1 left] [dev CF1 bottom] [dev CF1 right] [dev CF1 top]]] cf1_left cf1_bottom cf1_right cf1_top
 
 # Cs2 turned clockwise so that its bottom plate's metal4 tab lies on the
 # VSS strap, with the metal3 plate reaching into the strap
@@ -484,7 +514,7 @@ place ROW [expr {$row_x1 + [dev ROW ring_half]}] [expr {$y + [U 0.3] + [dev ROW 
 lassign [outline ROW] row_x1 row_y1 row_x2 row_y2
 
 # Drain straps over the row, widths in um
-set drain_straps {X1 1.5 SA 1.5 SB 1.2 XB2 1.0 XB 0.6}
+set drain_straps {X1 1.8 SA 1.8 SB 1.4 XB2 1.0 XB 1.0}
 set y [expr {$row_y2 + [U 0.6]}]
 foreach {net width} $drain_straps {
     set drain_y($net) [list $y [expr {$y + [U $width]}]]
@@ -523,7 +553,7 @@ set channel_bottom [U 1.2]
 foreach name [concat $cascodes {MCN1 MVB RB RF2}] {
     set channel_bottom [expr {max($channel_bottom, [lindex [outline $name] 3] + [U 1.5])}]
 }
-set channel_straps {PINS 0.8 VCAS 0.8 VBN 0.8 VB2 0.8 D1 1.6 OUT 3.2 GP 0.8 VCASP 0.8}
+set channel_straps {PINS 2.0 VCAS 1.2 VBN 1.2 VB2 1.6 D1 1.8 OUT 3.2 GP 1.2 VCASP 1.2}
 set y $channel_bottom
 foreach {net width} $channel_straps {
     set channel_y($net) [list $y [expr {$y + [U $width]}]]
@@ -588,7 +618,7 @@ foreach {lower upper} {MDGP MDVCAS MDVCASP MDVBN} {
 }
 set decap_right [expr {$x - [U 3.0]}]
 
-set core_left [expr {[dev CF1 x] + [dev CF1 left] - [U 3.0]}]
+set core_left [expr {$cf1_left - [U 3.0]}]
 set core_right [expr {max($bias_right, $pfet_right, $decap_right) + [U 3.0]}]
 
 # ============================================================================
@@ -605,20 +635,18 @@ strap vdd VDD 1 5 $vdd_left $vdd_bottom $core_right $vdd_top
 # MIM capacitors
 # ============================================================================
 
-# Cf1's bottom plates are one metal4 sheet reaching down under the bar; each
-# column of top plates is one metal5 strap down to the bar. The bar runs on
-# to the right as the F1 strap over S2.
-set cf1_left [expr {[dev CF1 x] + [dev CF1 left]}]
-set cf1_top [expr {[dev CF1 y] + [dev CF1 top]}]
-strap cf1_plate S2 4 4 $cf1_left $bar_bottom 0 $cf1_top
-strap f1_bar F1 5 5 $cf1_left $bar_bottom [U 2.0] $bar_top
-set columns_x [lsort -unique -integer [column [dev CF1 contacts] 0]]
-set contact_w [expr {[lindex [dev CF1 contacts] 0 2] - [lindex [dev CF1 contacts] 0 0]}]
-foreach cx $columns_x {
-    set x1 [expr {[dev CF1 x] + $cx - [U 0.12]}]
-    rect metal5 $x1 [expr {$bar_top - [U 0.1]}] [expr {$x1 + $contact_w + [U 0.24]}] [expr {[dev CF1 y] + [lmax [column [dev CF1 contacts] 3]] + [U 0.12]}]
+# Cf1's bottom plates are one metal4 sheet reaching right under the bar;
+# each row of top plates is one metal5 strap to the bar, which runs on
+# from its foot to the right as the F1 strap over S2
+strap cf1_plate S2 4 4 $cf1_left $cf1_bottom 0 $cf1_top
+strap f1_bar F1 5 5 [expr {-$bar_width}] $bar_bottom 0 $cf1_top
+set contacts [lmap r [dev CF1 contacts] {cf1_rect $r}]
+foreach y1 [lsort -unique -integer [column $contacts 1]] {
+    set row [lsearch -all -inline -index 1 $contacts $y1]
+    rect metal5 [expr {[lmin [column $row 0]] - [U 0.12]}] [expr {$y1 - [U 0.12]}] \
+        [expr {-$bar_width + [U 0.1]}] [expr {[lmax [column $row 3]] + [U 0.12]}]
 }
-dict set straps f1_columns [list F1 5 5 $cf1_left $bar_top 0 $cf1_top]
+dict set straps f1_rows [list F1 5 5 $cf1_left $cf1_bottom [expr {-$bar_width}] $cf1_top]
 
 # p-tap ring around the array, tied to the VSS strap
 set ring_box [list [expr {$cf1_left - [U 2.0]}] [U 0.4] [U 0.8] [expr {$cf1_top + [U 2.0]}]]
@@ -653,37 +681,35 @@ strap rs2_vss VSS 2 3 $x1 0 $x2 $y2
 ring_tie RS2 bottom 0
 
 # F1 over S2 from the bar to Rf1's top contact: tall over Cs2 and the leg's
-# room (clear of the last column's bottom-plate tabs), lower over Rs2 where
-# M2's drain begins, clear of Rf1's IN contact
+# room, lower over Rs2 where M2's drain begins, clear of Rf1's IN contact
 res_pads RF1 [ends_of RF1]
 lassign [box_of RF1.t0] - f1_y1 f1_x2 f1_y2
-strap f1_cs2 F1 5 5 [U 2.0] $bar_bottom [lindex $leg_rs2 1] [expr {$c4 - [U 0.5]}]
+strap f1_cs2 F1 5 5 0 $bar_bottom [lindex $leg_rs2 1] [expr {$c4 - [U 0.5]}]
 strap f1_rs2 F1 5 5 [lindex $leg_rs2 1] $bar_bottom $rs2_x2 [expr {$s2_top - [U 0.3]}]
 strap f1_rf1 F1 5 5 $rs2_x2 $f1_y1 $f1_x2 [expr {$s2_top - [U 0.3]}]
-strap f1_drop F1 2 5 [lindex [box_of RF1.t0] 0] $f1_y1 $f1_x2 $f1_y2
+strap f1_drop F1 2 5 [lindex [box_of RF1.t0] 0] $f1_y1 $f1_x2 [expr {$s2_top - [U 0.3]}]
 ring_tie RF1 bottom 0
 
 # ============================================================================
 # M2, Rf2 and RB
 # ============================================================================
 
-# OUT strap over M2 and Rf2's two OUT segments, clear of Rf2's D1 segment;
-# D1 from M2's gate column to Rf2's D1 contact under it
+# Rf2's OUT and D1 ends lie at its bottom, level with M2's drain bus: OUT
+# joins them in metal3 over M2's drain, and D1 runs in metal1 and metal2
+# from Rf2's D1 contact into M2's gate column
 res_pads RF2 [ends_of RF2]
-mos_gate M2 D1 left top 2
-lassign [outline M2] m2_x1 m2_y1 m2_x2 m2_y2
-strap out_m2 OUT 2 3 [lindex [box_of M2.b] 0] [lindex [box_of M2.b] 1] [lindex [box_of M2.b] 2] [expr {$m2_y2 + [U 1.0]}] 0
-strap out OUT 3 3 [lindex [box_of RF2.t0] 0] [expr {$m2_y2 + [U 0.4]}] $m2_x2 [lindex [box_of RF2.t0] 3]
+mos_gate M2 D1 left top 1
+lassign [box_of M2.b] bx1 by1 bx2 by2
+lassign [box_of RF2.b0] x1 y1 - y2
+strap out OUT 3 3 $x1 $by1 $bx2 [expr {max($y2, $by2)}] 0
 foreach k {0 1} {
-    lassign [box_of RF2.t$k] x1 y1 x2 y2
+    lassign [box_of RF2.b$k] x1 y1 x2 y2
     cut via2 $x1 $y1 $x2 $y2
 }
-lassign [box_of RF2.t2] x1 y1 x2 y2
-lassign [box_of M2.g] gx1 gy1 gx2 gy2
-strap d1_rf2 D1 2 2 $gx1 $gy1 $gx2 $y2 0
-strap d1_pad D1 2 2 $x2 $y1 $gx2 $y2 0
-lassign [box_of RF2.b0] x1 y1
-lassign [box_of RF2.b2] - - x2 y2
+lassign [box_of RF2.b2] x1 y1 x2 y2
+strap d1_rf2 D1 1 2 $x1 $y1 [expr {[mid_x M2.g] + [U 0.15]}] $y2 0
+lassign [box_of RF2.t0] x1 y1
+lassign [box_of RF2.t2] - - x2 y2
 strap mf2 MF2 1 2 $x1 $y1 $x2 $y2 0
 
 res_pads RB [ends_of RB]
@@ -753,10 +779,12 @@ foreach unit $row_units {
 
         lassign $drain_y($dnet) y1 y2
         strip_via $drain [expr {$row_y + $near}] [expr {$row_y + $far}]
-        rect metal2 [expr {$drain - [U 0.4]}] [expr {$row_y + $near}] [expr {$drain + [U 0.4]}] $y2
-        cut via2 [expr {$drain - [U 0.4]}] $y1 [expr {$drain + [U 0.4]}] $y2
-        lappend drain_x($dnet) [expr {$drain - [U 0.4]}] [expr {$drain + [U 0.4]}]
-        dict set straps riser.$unit.$u [list $dnet 2 2 [expr {$drain - [U 0.4]}] [expr {$row_y + $near}] [expr {$drain + [U 0.4]}] $y2]
+        set left [expr {$drain - [U 0.41]}]
+        set right [expr {$drain + [U 0.41]}]
+        rect metal2 $left [expr {$row_y + $near}] $right $y2
+        cut via2 $left $y1 $right $y2
+        lappend drain_x($dnet) $left $right
+        dict set straps riser.$unit.$u [list $dnet 2 2 $left [expr {$row_y + $near}] $right $y2 [list [list via2 $left $y1 $right $y2]]]
     }
     incr u
 }
@@ -782,6 +810,17 @@ rect metal1 $row_x1 $cascode_bottom [expr {$cascode_right}] [expr {$cascode_bott
 # A riser request is kept until the channel straps' extents are known:
 # name metal x width from-strap channel-net
 set requests {}
+
+# Width of a riser for its current: half the metal's limit, and room for
+# the cuts at its ends at half theirs
+proc wide {mA layer} {
+    global track_limit
+    return [U [expr {max(1.0, $mA / (0.5 * [dict get $track_limit m$layer]) + 0.2, 0.6 * $mA)}]]
+}
+proc half_mA {name} {
+    if {[regexp {^(.*)_[AB]$} $name -> group]} { return [expr {[mA $group] / 2.0}] }
+    return [mA $name]
+}
 proc request {name layer x width from net} {
     global requests
     lappend requests [list $name $layer $x $width $from $net]
@@ -803,8 +842,8 @@ foreach name $cascodes {
     lappend drain_x($a) [expr {$x - $width / 2}] [expr {$x + $width / 2}]
     set source_riser($name) [list $x $width $a]
     lassign [box_of $name.b] x1 - x2
-    request $name.drain 2 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [U 2.0])}] $name.b $b
-    request $name.gate 2 [mid_x $name.g] [U 0.5] $name.g $g
+    request $name.b.riser 2 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [wide [mA $name] 2])}] $name.b $b
+    request $name.g.riser 2 [mid_x $name.g] [U 0.5] $name.g $g
 }
 
 foreach {net width} $drain_straps {
@@ -826,7 +865,7 @@ foreach {lower upper} {MN1 MCN1 MVA MVB MN2 -} {
     ring_tie $lower bottom 0
     if {$upper eq "-"} {
         lassign [box_of $lower.b] x1 - x2
-        request $lower.drain 2 [expr {($x1 + $x2) / 2}] [U 0.6] $lower.b $b
+        request $lower.b.riser 2 [expr {($x1 + $x2) / 2}] [wide [mA $lower] 2] $lower.b $b
         continue
     }
     lassign [nets_of $upper] ua ub ug
@@ -837,7 +876,7 @@ foreach {lower upper} {MN1 MCN1 MVA MVB MN2 -} {
     mos_gate $upper $ug left top 2
     request $upper.gate 2 [mid_x $upper.g] [U 0.5] $upper.g $ug
     lassign [box_of $upper.b] x1 - x2
-    request $upper.drain 2 [expr {($x1 + $x2) / 2}] [U 0.6] $upper.b $ub
+    request $upper.b.riser 2 [expr {($x1 + $x2) / 2}] [wide [mA $upper] 2] $upper.b $ub
 }
 rect metal1 $row_x1 $cascode_bottom [expr {$bias_right}] [expr {$cascode_bottom + [U 0.17]}]
 foreach name {MN1 MN2} { mos_gate $name VBN left bottom 2 }
@@ -864,8 +903,8 @@ foreach name {MN1 MN2} { riser $name.gate 2 [mid_x $name.g] [U 0.5] $name.g gate
 request vb2.gate 2 $vb2_x [U 0.8] gate.VB2 VB2
 request vbn.gate 2 $vbn_x [U 0.8] gate.VBN VBN
 request RB.top 2 [mid_x RB.t0] [U 1.0] RB.t0 VB2
-request RF2.d1 2 [mid_x RF2.t2] [U 1.0] RF2.t2 D1
-request out.m2 2 [dev M2 x] [U 8.0] out OUT
+request RF2.d1 2 [expr {[lindex [outline M2] 0] - [U 1.6]}] [U 1.0] d1_rf2 D1
+request out.m2 2 [dev M2 x] [U 8.0] M2.b OUT
 
 # ============================================================================
 # pfet rows
@@ -906,7 +945,8 @@ foreach {upper lower} $columns {
     }
     lassign [strap_get $drain] net
     lassign [box_of $drain] x1 - x2
-    request $drain 4 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [U 4.0])}] $drain $net
+    set source [lindex [split $drain .] 0]
+    request $drain.riser 4 [expr {($x1 + $x2) / 2}] [expr {min($x2 - $x1 - [U 0.4], [wide [half_mA $source] 4])}] $drain $net
 }
 
 # The two halves of each source and cascode pair share their middle node
@@ -990,6 +1030,341 @@ foreach name {MDGP MDVCASP} { riser $name.gate 2 [mid_x $name.g] [U 0.5] $name.g
 foreach name {MDVCAS MDVBN} { riser $name.gate 4 [mid_x $name.g] [U 0.5] $name.g feed.[lindex [nets_of $name] 2] }
 
 # ============================================================================
+# Wire estimates
+# ============================================================================
+
+# Extraction is capacitance only, so the resistance of every path that
+# carries more than 100 uA or lies in series with a feedback element is
+# estimated here from the drawn straps at the typical sheet and cut values.
+# A term returns its ohm at the path's current, its squares, the worst
+# metal's density and the worst cut's current, each over its limit.
+proc conductance {low high} {
+    global sheet
+    set g 0.0
+    for {set k $low} {$k <= $high} {incr k} { set g [expr {$g + 1.0 / [dict get $sheet m$k]}] }
+    return $g
+}
+
+proc run_term {low high length width share} {
+    global sheet track_limit amps_now
+    set g [conductance $low $high]
+    set squares [expr {double($length) / $width}]
+    set worst 0.0
+    for {set k $low} {$k <= $high} {incr k} {
+        set part [expr {$amps_now * $share / [dict get $sheet m$k] / $g}]
+        set worst [expr {max($worst, $part / [um $width] / [dict get $track_limit m$k])}]
+    }
+    return [list [expr {$share * $squares / $g}] $squares $worst 0.0]
+}
+
+# current along a strap over a fraction of its length; share is the part
+# of the path's current that it carries
+proc along {name axis {fraction 1.0} {share 1.0}} {
+    lassign [strap_get $name] - low high x1 y1 x2 y2
+    set length [expr {$fraction * ($axis eq "x" ? $x2 - $x1 : $y2 - $y1)}]
+    return [run_term $low $high $length [expr {$axis eq "x" ? $y2 - $y1 : $x2 - $x1}] $share]
+}
+
+# current along a strap between two points, across the strap's own width
+# or a narrower one
+proc span {name axis from to {width 0}} {
+    lassign [strap_get $name] - low high x1 y1 x2 y2
+    if {$width == 0} { set width [expr {$axis eq "x" ? $y2 - $y1 : $x2 - $x1}] }
+    return [run_term $low $high [expr {max(abs($to - $from), 1)}] $width 1.0]
+}
+
+# cuts that the GDS gives a region of one via, inset from its metal or not
+proc cut_count {via x1 y1 x2 y2 {inset 1}} {
+    global cut_grid cut_inset
+    lassign [dict get $cut_grid $via] border size space
+    set edge [expr {$inset ? [dict get $cut_inset $via] : 0.0}]
+    set n 1
+    foreach length [list [um [expr {abs($x2 - $x1)}]] [um [expr {abs($y2 - $y1)}]]] {
+        set fit [expr {int(floor(($length - 2 * $edge - 2 * $border + $space) / ($size + $space)))}]
+        set n [expr {$n * max($fit, 0)}]
+    }
+    return $n
+}
+
+proc cut_term {via count share} {
+    global cut_ohm cut_limit amps_now
+    if {$count < 1} { error "a path crosses a $via region with no cut" }
+    return [list [expr {$share * [dict get $cut_ohm $via] / $count}] 0.0 0.0 \
+                 [expr {$amps_now * $share / $count / [dict get $cut_limit $via]}]]
+}
+
+# the cuts of one via in the straps named, all in parallel
+proc cuts {names via {share 1.0}} {
+    set count 0
+    foreach name $names {
+        lassign [box_of $name] x1 y1 x2 y2
+        incr count [cut_count $via $x1 $y1 $x2 $y2]
+    }
+    return [cut_term $via $count $share]
+}
+
+# a riser: its run and the cuts at its ends
+proc riser_path {name {share 1.0}} {
+    lassign [strap_get $name] - low high x1 y1 x2 y2 ends
+    set terms [list [run_term $low $high [expr {$y2 - $y1}] [expr {$x2 - $x1}] $share]]
+    foreach end $ends { lappend terms [cut_term [lindex $end 0] [cut_count {*}$end] $share] }
+    return [sum $terms]
+}
+
+# via1 on the strips of one terminal, and metal1 carrying half of each
+# strip's current along the strip to its cuts
+proc strips {name terminal {share 1.0}} {
+    global amps_now
+    set count [expr {([llength [dev $name strips]] + ($terminal eq "a")) / 2}]
+    set cut_h [expr {[dev $name half] - [U 0.05] - [U 0.25]}]
+    set per [cut_count via1 0 0 [expr {[llength [dev $name strips]] > 2 ? [U 0.26] : [U 0.58]}] $cut_h 0]
+    set terms [list [cut_term via1 [expr {$count * $per}] $share]]
+    set strip [expr {$amps_now * $share / $count / 2 / 0.23 / 2.8}]
+    lappend terms [list 0.0 0.0 $strip 0.0]
+    return [sum $terms]
+}
+
+# sum of terms: ohm and squares add, ratios take the worst
+proc sum {terms} {
+    set total {0.0 0.0 0.0 0.0}
+    foreach term $terms {
+        lassign $total r q d v
+        lassign $term a b c e
+        set total [list [expr {$r + $a}] [expr {$q + $b}] [expr {max($d, $c)}] [expr {max($v, $e)}]]
+    }
+    return $total
+}
+
+proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
+
+# Potential along a strip of strap fed at one point by taps of current:
+# each tap's current flows through the part of the strap that it shares
+# with the point looked at. taps: {x mA} ...; ohm_per a 5 nm unit of length
+proc strip_drop {x taps feed ohm_per} {
+    set v 0.0
+    foreach tap $taps {
+        lassign $tap xj current
+        if {($xj - $feed) * ($x - $feed) <= 0} { continue }
+        set v [expr {$v + $current * $ohm_per * min(abs($xj - $feed), abs($x - $feed))}]
+    }
+    return $v
+}
+
+set estimates {}
+set failures {}
+proc path {name element mA from to devices terms} {
+    global estimates elements amps_now
+    set amps_now $mA
+    lassign [sum [lmap term $terms {uplevel #0 $term}]] ohm squares density via
+    set share [expr {$element eq "none" ? 0.0 : 100.0 * $ohm / [dict get $elements $element]}]
+    lappend estimates [list $name $element $mA $from $to $devices $ohm $squares $share $density $via]
+}
+proc fixed {ohm {density 0.0} {via 0.0}} { return [list $ohm 0.0 $density $via] }
+
+# Shared row: each unit's source on the source bus and the star sheet,
+# fed by the link at the centre
+set star_g [expr {[conductance 2 5] * [um [expr {$row_y - $near}]]}]
+set row_taps {}
+set u 0
+foreach unit $row_units {
+    if {$unit ne "DUM"} {
+        set units($unit) [expr {[llength [lsearch -all $row_units $unit]]}]
+        lappend row_taps [list [lindex $row_strips [expr {2 * $u + 1}]] [expr {[mA $unit] / $units($unit)}] $unit]
+    }
+    incr u
+}
+foreach tap $row_taps {
+    lassign $tap x current unit
+    lappend row_v($unit) [strip_drop $x $row_taps $star_x [expr {1.0 / $star_g / 200.0}]]
+}
+foreach unit {M1 MB MB2 MRA MRB} { set row_mean($unit) [mean $row_v($unit)] }
+
+# VDD strap fed at the pin over MPR, VSS strap at the star link
+set vdd_pin [mid_x MPR_B.a]
+set vdd_taps {}
+foreach {upper lower} $columns {
+    if {[regexp {^(MP[0-9R])_[AB]$} $upper -> group]} { lappend vdd_taps [list [mid_x $upper.a] [expr {[mA $group] / 2}] $group] }
+}
+lappend vdd_taps [list [mid_x MPVA.a] [mA MPVA] MPVA]
+set vdd_g [expr {[conductance 1 5] * [um [expr {$vdd_top - $vdd_bottom}]]}]
+foreach tap $vdd_taps {
+    lassign $tap x current group
+    lappend vdd_v($group) [strip_drop $x $vdd_taps $vdd_pin [expr {1.0 / $vdd_g / 200.0}]]
+}
+set vss_taps [list [list [dev RS2 x] [mA M2] RS2]]
+foreach name {MN1 MN2 MVA} { lappend vss_taps [list [mid_x $name.vss] [mA [expr {$name eq "MVA" ? "MVB" : $name}]] $name] }
+set vss_g [expr {[conductance 1 5] * [um $vss_height]}]
+
+# path  element  mA  from-node  to-node  devices moved  terms
+path in rf1 0 in in_rf1 xrf1 {
+    {cuts RF1.b0 via1}
+}
+path f1 rf1 0 f1 f1_rf1 xrf1 {
+    {cuts RF1.t0 via1} {cuts f1_drop via2} {cuts f1_drop via3} {cuts f1_drop via4}
+    {along f1_rf1 x} {along f1_rs2 x} {along f1_cs2 x} {along f1_bar y 0.33} {along f1_rows x 0.33}
+}
+path s2_cf1 rf1 0 s2 s2_cf1 xcf1 {
+    {along cf1_plate x 0.33} {along s2_cs2 x} {along s2_join x}
+    {span s2_rs2 x [lindex [box_of s2_rs2] 0] [dev M2 x]}
+}
+set rs2_tops [lsearch -all -inline [dict keys $straps] RS2.t*]
+set rs2_bottoms [lsearch -all -inline [dict keys $straps] RS2.b*]
+path s2 rs2 [mA M2] s2 s2_rs2 xrs2_0 {
+    {strips M2 a} {cuts M2.a via2}
+    {span s2_rs2 y [mid_y RS2.t0] $s2_top [expr {[lindex [box_of M2.a] 2] - [lindex [box_of M2.a] 0]}]}
+    {cuts $rs2_tops via1}
+}
+path rs2_vss rs2 [mA M2] vss vss_rs2 xrs2_0 {
+    {cuts $rs2_bottoms via1} {along rs2_vss y} {cuts rs2_vss via2}
+    {span vss x [dev RS2 x] $star_x}
+}
+path star none [expr {[mA M1] + [mA MB] + [mA MB2] + [mA MRA] + [mA MRB]}] vss vss_star {xm1 xmb xmb2 xmra xmrb} {
+    {span star y 0 [expr {$row_y - $near}] [U 10.0]}
+}
+foreach unit {M1 MB MB2 MRA MRB} {
+    path [string tolower $unit] none [mA $unit] vss_star vss_[string tolower $unit] x[string tolower $unit] {
+        {fixed [expr {$row_mean($unit) / [mA $unit]}]}
+        {cut_term via1 [expr {$units($unit) * 2 * [cut_count via1 0 0 [U 0.26] [expr {$far - $near}] 0]}] 1.0}
+        {cut_term via2 [expr {$units($unit) * [cut_count via2 0 0 [U 0.96] [expr {$far - $near}]]}] 1.0}
+    }
+}
+path d1_rf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] d1 d1_rf2 xrf2a {
+    {along d1_rf2 x} {cuts RF2.b2 via1}
+}
+path mf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] mf2 mf2_rf2b xrf2b {
+    {along mf2 x 0.5} {cuts RF2.t0 via1}
+}
+path out_rf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] out out_rf2 xrf2b {
+    {cuts RF2.b0 via1} {cuts RF2.b0 via2}
+    {span out x [mean [list [mid_x RF2.b0] [mid_x RF2.b1]]] [dev M2 x]}
+}
+path out none [mA MPC2] out out_mpc2 xmpc2 {
+    {riser_path MPC2_A.b.riser 0.5} {strips MPC2_A b 0.5}
+    {span channel.OUT x [mean [list [mid_x MPC2_A.b] [mid_x MPC2_B.b]]] [dev M2 x]}
+    {riser_path out.m2} {strips M2 b}
+}
+path d1 none [mA MPC1] d1 d1_mpc1 xmpc1 {
+    {riser_path MPC1_A.b.riser 0.5} {strips MPC1_A b 0.5}
+    {span channel.D1 x [mean [list [mid_x MPC1_A.b] [mid_x MPC1_B.b]]] [mid_x MC1.b]}
+    {riser_path MC1.b.riser} {strips MC1 b}
+}
+foreach {net source cascode} {X1 M1 MC1 SA MRA MRCA SB MRB MRCB XB2 MB2 MCB2 XB MB MCB} {
+    set xs {}
+    set u 0
+    foreach unit $row_units {
+        if {$unit eq $source} { lappend xs [lindex $row_strips [expr {2 * $u + 1}]] }
+        incr u
+    }
+    set first [lsearch -inline [dict keys $straps] riser.$source.*]
+    path [string tolower $net] none [mA $source] [string tolower $net] [string tolower $net]_[string tolower $cascode] x[string tolower $cascode] {
+        {riser_path $first [expr {1.0 / [llength $xs]}]}
+        {span drain.$net x [mean $xs] [mid_x $cascode.a]}
+        {riser_path $cascode.src} {strips $cascode a}
+    }
+}
+foreach {net cascode} {RDP MRCA RDN MRCB} {
+    path [string tolower $net] none [mA $cascode] [string tolower $net] [string tolower $net]_[string tolower $cascode] x[string tolower $cascode] {
+        {riser_path $cascode.b.riser} {strips $cascode b}
+    }
+}
+path vb2 none [mA MCB2] vb2 vb2_mpc3 xmpc3 {
+    {riser_path MPC3_A.b.riser 0.5} {strips MPC3_A b 0.5}
+    {span channel.VB2 x [mean [list [mid_x MPC3_A.b] [mid_x MPC3_B.b]]] [mid_x MCB2.b]}
+    {riser_path MCB2.b.riser} {strips MCB2 b}
+}
+path vbn none [mA MCB] vbn vbn_mcb xmcb {
+    {span channel.VBN x [mid_x channel.VBN] [mid_x MCB.b]} {riser_path MCB.b.riser} {strips MCB b}
+}
+path vcas none [mA MP4] vcas vcas_mp4 xmp4 {
+    {riser_path MP4_A.b.riser 0.5} {strips MP4_A b 0.5}
+    {span channel.VCAS x [mean [list [mid_x MP4_A.b] [mid_x MP4_B.b]]] [mid_x MVB.b]}
+    {riser_path MVB.b.riser} {strips MVB b}
+}
+path gp none [mA MPCR] gp gp_mpcr xmpcr {
+    {riser_path MPCR_A.b.riser 0.5} {strips MPCR_A b 0.5}
+    {span channel.GP x [mean [list [mid_x MPCR_A.b] [mid_x MPCR_B.b]]] [mid_x MCN1.b]}
+    {riser_path MCN1.b.riser} {strips MCN1 b}
+}
+path vcasp none [mA MPVB] vcasp vcasp_mn2 xmn2 {
+    {riser_path MPVB.b.riser} {strips MPVB b}
+    {span channel.VCASP x [mid_x MPVB.b] [mid_x MN2.b]}
+    {riser_path MN2.b.riser} {strips MN2 b}
+}
+foreach {net lower upper} {YV MVA MVB XN1 MN1 MCN1} {
+    path [string tolower $net] none [mA $upper] [string tolower $net] [string tolower $net]_[string tolower $lower] x[string tolower $lower] {
+        {along $net y 0.5} {strips $lower b} {strips $upper a}
+    }
+}
+path yp none [mA MPVA] yp yp_mpvb xmpvb {
+    {along MPVA.YP y 0.5} {strips MPVA b} {strips MPVB a}
+}
+foreach {net source cascode} {A1 MP1 MPC1 A2 MP2 MPC2 A3 MP3 MPC3 AP MPR MPCR} {
+    path [string tolower $net] none [mA $source] [string tolower $net] [string tolower $net]_[string tolower $cascode] x[string tolower $cascode] {
+        {along ${source}_A.$net y 0.5 0.5} {strips ${source}_A b 0.5} {strips ${cascode}_A a 0.5}
+    }
+}
+foreach group {MP1 MP2 MP3 MP4 MPR MPVA} {
+    set half [expr {$group eq "MPVA" ? $group : "${group}_A"}]
+    set share [expr {$group eq "MPVA" ? 1.0 : 0.5}]
+    path vdd_[string tolower $group] none [mA $group] vdd vdd_[string tolower $group] x[string tolower $group] {
+        {fixed [expr {[mean $vdd_v($group)] / [mA $group]}]}
+        {along $half.vdd y 1.0 $share} {strips $half a $share}
+    }
+}
+foreach tap [lrange $vss_taps 1 end] {
+    lassign $tap x current name
+    path vss_[string tolower $name] none $current vss vss_[string tolower $name] x[string tolower $name] {
+        {fixed [expr {[strip_drop $x $vss_taps $star_x [expr {1.0 / $vss_g / 200.0}]] / $current}]}
+        {along $name.vss y} {strips $name a}
+    }
+}
+
+# Printout for the log, and the estimates as series resistors that a bench
+# inserts into the extracted core
+set stream [open $out_dir/gotrim_core_wires.spice w]
+puts $stream "* ----------------------------------------------------------------------------"
+puts $stream "* gotrim_core_wires.spice  estimated track resistance of the drawn core"
+puts $stream "* ----------------------------------------------------------------------------"
+puts $stream "* Generated by layout/gotrim_core.tcl from the drawn widths; not committed."
+puts "path sheet ohm/sq: metal1 and metal2 0.125, metal3 and metal4 0.047, metal5 0.0285 (typical tech LEF)"
+puts [format "path %-9s %-7s %8s %8s %8s %8s %8s %8s" name element squares ohm share% mA density via]
+set over {}
+foreach estimate $estimates {
+    lassign $estimate name element mA from to devices ohm squares share density via
+    set flag [expr {$share > 1.0 || $density > 0.5 || $via > 0.5 ? "  over budget" : ""}]
+    if {$flag ne ""} { lappend over $name }
+    puts [format "path %-9s %-7s %8.1f %8.4f %8.3f %8.3f %8.2f %8.2f%s" $name $element $squares $ohm $share $mA $density $via $flag]
+    puts $stream [format "%-14s %-10s %-14s %.4f" Rw_$name $from $to $ohm]
+    foreach device $devices { puts $stream "*.move $device $from $to" }
+    puts $stream [format "*.path %s element=%s ohm=%.4f share_pct=%.3f amps=%.5g density_ratio=%.3f via_ratio=%.3f" \
+        $name $element $ohm $share [expr {$mA / 1000.0}] $density $via]
+}
+close $stream
+
+# sources that a mirror or the sensor compares, in mV
+proc source_mv {name} {
+    global estimates
+    set v 0.0
+    foreach estimate $estimates {
+        lassign $estimate path - mA from to devices ohm
+        if {$path eq $name || ($path eq "star" && $name in {m1 mb mb2 mra mrb})} { set v [expr {$v + $mA * $ohm}] }
+    }
+    return $v
+}
+foreach {a b} {m1 mb mb2 mb mra m1 mrb m1 mra mrb vdd_mp1 vdd_mpr vdd_mp2 vdd_mpr vdd_mp3 vdd_mpr vdd_mp4 vdd_mpr vss_mn1 mb vss_mn2 mb} {
+    set difference [expr {abs([source_mv $a] - [source_mv $b])}]
+    if {$difference > 1.0} { lappend over "$a-$b" }
+    puts [format "path sources %-8s against %-8s %6.3f mV (budget 1 mV)" $a $b $difference]
+}
+set star_ohm [lindex [lsearch -inline -index 0 $estimates star] 6]
+if {$star_ohm > 0.15} { lappend over star }
+puts [format "path star link to the VSS pin %.4f ohm (budget 0.15 ohm)" $star_ohm]
+puts "path over budget: [expr {$over eq {} ? "none" : $over}]"
+puts [format "room leg of Rs2 %.0f x %.0f um, left of Rs2 under S2; leg of Rf2 %.0f x %.0f um, left of Rf2" \
+    [um [expr {[lindex $leg_rs2 1] - [lindex $leg_rs2 0]}]] [um [expr {[lindex $cs2_top 3]}]] \
+    [um [expr {[lindex $leg_rf2 1] - [lindex $leg_rf2 0]}]] [um [expr {$channel_bottom - $s2_top}]]]
+
+# ============================================================================
 # Ports
 # ============================================================================
 
@@ -1019,8 +1394,6 @@ foreach {net point} $pins {
 
 select top cell
 lassign [box values] x1 y1 x2 y2
-foreach n {RS2 RF1 RB M2 RF2 ROW CS2 MC1 DPL MSU MDGP MPC1_A MPC2_A MPVA MPVB} { catch { puts "POS $n [lmap v [outline $n] {um $v}]" } }
-puts "S2TOP [um $s2_top] BAR [um $bar_top] VDD [um $vdd_bottom] [um $vdd_top] CH [um $channel_bottom] [um $channel_top]"
 puts [format "area: core %.0f x %.0f um, %.0f um2" [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]] [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
 cd $out_dir
 save gotrim_core
