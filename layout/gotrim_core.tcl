@@ -273,6 +273,11 @@ foreach {name kind W L columns rows top bottom} $mim_devices { generate_mim $nam
 
 proc dev {name key} { global device; return [dict get $device $name $key] }
 proc ends_of {name} { global res_devices; return [lindex $res_devices [expr {[lsearch $res_devices $name] + 2}]] }
+proc nets_of {name} {
+    global mos_devices
+    set i [lsearch -exact $mos_devices $name]
+    return [lrange $mos_devices [expr {$i + 6}] [expr {$i + 8}]]
+}
 
 # outline of a placed device's ring: x1 y1 x2 y2
 proc outline {name} {
@@ -300,8 +305,9 @@ proc cut {via x1 y1 x2 y2} {
     set c [expr {max($x1, $x2) - $inset}]
     set d [expr {max($y1, $y2) - $inset}]
     set least [U [dict get $cut_least $via]]
-    if {$c - $a < $least || $d - $b < $least} { return }
+    if {$c - $a < $least || $d - $b < $least} { return 0 }
     rect $via $a $b $c $d
+    return 1
 }
 
 # Metal m$low to m$high over a rectangle, cut between each pair
@@ -344,7 +350,7 @@ proc riser {name layer x width from to} {
         if {$layer == $high + 1} { set via via$high }
         if {$layer == $low - 1} { set via via$layer }
         if {$via ne {}} {
-            cut $via $a $ey1 $c $ey2
+            if {![cut $via $a $ey1 $c $ey2]} { error "riser $name finds no room for $via on $end" }
             lappend ends [list $via $a $ey1 $c $ey2]
         }
     }
@@ -367,7 +373,9 @@ proc strip_via {x y1 y2 {outward 0}} {
 
 # Buses over the two halves of the fingers in metal2 and metal3, with via1
 # on every strip of the terminal: a over the half towards the source side
-# (below an nfet, above a pfet), b over the other.
+# (below an nfet, above a pfet), b over the other. A drain on D1 or OUT
+# keeps to 2 um next to the middle, clear of the gate bar and of most of
+# the gate fingers, to keep its capacitance low.
 proc mos_buses {name net_a net_b} {
     set x [dev $name x]
     set y [dev $name y]
@@ -377,15 +385,18 @@ proc mos_buses {name net_a net_b} {
     set strips [lmap v [dev $name strips] {expr {$x + $v}}]
     set x1 [expr {[lindex $strips 0] - [U 0.2]}]
     set x2 [expr {[lindex $strips end] + [U 0.2]}]
+    set edge(a) $far
+    set edge(b) [expr {$net_b in {D1 OUT} ? min($far - [U 0.3], $near + [U 2.0]) : $far}]
     foreach terminal {a b} net [list $net_a $net_b] side [list $s [expr {-$s}]] {
-        strap $name.$terminal $net 2 3 $x1 [expr {$y + $side * $near}] $x2 [expr {$y + $side * $far}]
+        strap $name.$terminal $net 2 3 $x1 [expr {$y + $side * $near}] $x2 [expr {$y + $side * $edge($terminal)}]
     }
     if {$net_a eq $net_b} { stack 2 3 $x1 [expr {$y - $near}] $x2 [expr {$y + $near}] 0 }
     set index 0
     foreach strip $strips {
+        set terminal [expr {$index % 2 ? "b" : "a"}]
         set side [expr {$index % 2 ? -$s : $s}]
         set outward [expr {[llength $strips] > 2 ? 0 : ($index ? [U 0.32] : [U -0.32])}]
-        strip_via $strip [expr {$y + $side * $near}] [expr {$y + $side * $far}] $outward
+        strip_via $strip [expr {$y + $side * $near}] [expr {$y + $side * $edge($terminal)}] $outward
         incr index
     }
 }
@@ -440,7 +451,7 @@ proc ring_tie {name side y_to} {
 # ============================================================================
 
 # y = 0 is the top edge of the VSS strap and x = 0 the right edge of Cf1's
-# bottom plate. Along the bottom, left to right: Cs2, room for a switched
+# metal5 bar, with the array to its left. Along the bottom, left to right: Cs2, room for a switched
 # leg of Rs2, Rs2 under M2 and Rf2 (with room for a second Rf2 to its
 # left), Rf1, RB, the shared nfet row under its cascodes, and the bias
 # nfets. The pfet sources sit above a channel of straps, their cascodes
@@ -524,8 +535,6 @@ foreach {net width} $drain_straps {
 # Cascodes in a row over the drain straps, bottoms of their rings aligned
 set cascodes {MC1 MCB2 MCB MRCA MRCB}
 set cascode_bottom [expr {$y + [U 0.4]}]
-set span [U -2.5]
-foreach name $cascodes { incr span [expr {[width_of $name] + [U 2.5]}] }
 set x [expr {$row_x1 + [U 1.5]}]
 foreach name $cascodes {
     place $name [expr {$x + [dev $name ring_half]}] [expr {$cascode_bottom + [dev $name ring_far]}]
@@ -548,32 +557,44 @@ foreach {lower upper} {MN1 MCN1 MVA MVB MN2 -} {
 }
 set bias_right [expr {$x - [U 3.0]}]
 
-# Channel straps between the nfets and the pfet cascodes, from the bottom
+# Channel straps between the nfets and the pfet cascodes, from the bottom.
+# D1 and OUT lie apart, so that M2's Miller capacitance stays off D1, and
+# D1 keeps a wider space to its neighbours: every fF there costs S11.
 set channel_bottom [U 1.2]
 foreach name [concat $cascodes {MCN1 MVB RB RF2}] {
     set channel_bottom [expr {max($channel_bottom, [lindex [outline $name] 3] + [U 1.5])}]
 }
-set channel_straps {PINS 2.0 VCAS 1.2 VBN 1.2 VB2 1.6 D1 1.8 OUT 3.2 GP 1.2 VCASP 1.2}
+#   net  width  space above (um)
+set channel_straps {
+    PINS   2.0  0.5
+    VCAS   1.2  2.0
+    D1     1.8  2.0
+    VBN    1.2  0.5
+    VB2    1.6  0.5
+    GP     1.2  0.5
+    OUT    3.2  0.5
+    VCASP  1.2  0.5
+}
 set y $channel_bottom
-foreach {net width} $channel_straps {
+foreach {net width space} $channel_straps {
     set channel_y($net) [list $y [expr {$y + [U $width]}]]
-    set y [expr {$y + [U $width] + [U 0.5]}]
+    set y [expr {$y + [U $width] + [U $space]}]
 }
 set channel_top $y
 
 # pfet sources (upper row) over their cascodes (lower row), in columns
-# mirrored about the master MPR, dummies at the ends, between the
-# decoupling pfets on the left and the decoupling nfets on the right
+# mirrored about the master MPR with dummies at the ends; MPC1's halves
+# stand next to the master, so that D1 stays short
 set columns {
     DPL    -
     MP4_A  -
     MP3_A  MPC3_A
-    MP1_A  MPC1_A
     MP2_A  MPC2_A
+    MP1_A  MPC1_A
     MPR_A  MPCR_A
     MPR_B  MPCR_B
-    MP2_B  MPC2_B
     MP1_B  MPC1_B
+    MP2_B  MPC2_B
     MP3_B  MPC3_B
     MP4_B  -
     DPR    -
@@ -664,14 +685,17 @@ foreach side [list \
 rect metal1 $rx1 0 $rx2 [expr {$ry1 + [U 0.5]}]
 
 # S2: Cs2's top plate and the leg's room in metal4, then metal2 to metal4
-# from Rs2's top contacts up to M2's source bus
+# from Rs2's top contacts up to M2's source bus, without metal2 over M2's
+# gate bar (D1)
 lassign $cs2_top c1 c2 c3 c4
 strap s2_cs2 S2 4 4 0 $bar_bottom [lindex $leg_rs2 1] $c4
 res_pads RS2 [ends_of RS2]
 lassign [box_of RS2.t0] x1 y1
 lassign [box_of RS2.t[expr {[llength [dev RS2 tops]] - 1}]] - - x2
 mos_buses M2 S2 OUT
-strap s2_rs2 S2 2 4 [expr {min($x1, [lindex [box_of M2.a] 0])}] $y1 [expr {max($x2, [lindex [box_of M2.a] 2])}] $s2_top
+set bar [expr {[dev M2 y] - [dev M2 half] - [U 0.6]}]
+strap s2_rs2 S2 2 4 [expr {min($x1, [lindex [box_of M2.a] 0])}] $y1 [expr {max($x2, [lindex [box_of M2.a] 2])}] $bar
+strap s2_m2 S2 3 4 [expr {min($x1, [lindex [box_of M2.a] 0])}] $bar [expr {max($x2, [lindex [box_of M2.a] 2])}] $s2_top
 strap s2_join S2 4 4 [lindex $leg_rs2 1] $y1 $x1 $s2_top
 
 # Rs2's bottom contacts straight down into the VSS strap
@@ -694,14 +718,18 @@ ring_tie RF1 bottom 0
 # M2, Rf2 and RB
 # ============================================================================
 
-# Rf2's OUT and D1 ends lie at its bottom, level with M2's drain bus: OUT
-# joins them in metal3 over M2's drain, and D1 runs in metal1 and metal2
-# from Rf2's D1 contact into M2's gate column
+# Rf2's OUT and D1 ends lie at its bottom, level with M2's drain bus. D1
+# runs in metal1 and metal2 from Rf2's D1 contact into M2's gate column;
+# OUT joins in metal3 from M2's drain over Rf2's body, not over D1.
 res_pads RF2 [ends_of RF2]
 mos_gate M2 D1 left top 1
 lassign [box_of M2.b] bx1 by1 bx2 by2
 lassign [box_of RF2.b0] x1 y1 - y2
-strap out OUT 3 3 $x1 $by1 $bx2 [expr {max($y2, $by2)}] 0
+lassign [box_of RF2.b1] - - x2
+set bridge [expr {$y2 + [U 0.6]}]
+strap out OUT 3 3 $bx1 $by1 $bx2 [expr {$bridge + [U 2.0]}] 0
+strap out_rf2 OUT 3 3 $x1 $y1 $x2 [expr {$bridge + [U 2.0]}] 0
+strap out_bridge OUT 3 3 $x1 $bridge $bx2 [expr {$bridge + [U 2.0]}] 0
 foreach k {0 1} {
     lassign [box_of RF2.b$k] x1 y1 x2 y2
     cut via2 $x1 $y1 $x2 $y2
@@ -730,10 +758,7 @@ set bus_x1 [expr {[lindex $row_strips 0] - [U 0.2]}]
 set bus_x2 [expr {[lindex $row_strips end] + [U 0.2]}]
 strap ROW.a VSS 2 3 $bus_x1 [expr {$row_y - $far}] $bus_x2 [expr {$row_y - $near}]
 
-foreach net $gate_nets {
-    lassign $gate_y($net) y1 y2
-    set gate_x($net) {}
-}
+foreach net $gate_nets { set gate_x($net) {} }
 foreach {net width} $drain_straps { set drain_x($net) {} }
 
 set pads [lsearch -all -inline -index 1 -regexp [dev ROW pads] {^-}]
@@ -790,12 +815,11 @@ foreach unit $row_units {
 }
 
 # Star: metal3 to metal5 over the source bus and down over the gate
-# straps, one link at the centre into the VSS strap
+# straps but IN's, one link at the centre into the VSS strap
 set star_x [expr {($bus_x1 + $bus_x2) / 2}]
-strap star VSS 3 4 $bus_x1 [U 0.4] $bus_x2 [expr {$row_y - $near}]
-strap star_top VSS 5 5 $bus_x1 [U 1.7] $bus_x2 [expr {$row_y - $near}] 0
-cut via4 $bus_x1 [U 1.7] $bus_x2 [expr {$row_y - $near}]
-strap star_link VSS 3 5 [expr {$star_x - [U 5.0]}] 0 [expr {$star_x + [U 5.0]}] [U 1.8] 0
+set star_bottom [expr {[lindex $gate_y(IN) 1] + [U 0.4]}]
+strap star VSS 3 5 $bus_x1 $star_bottom $bus_x2 [expr {$row_y - $near}]
+strap star_link VSS 3 5 [expr {$star_x - [U 5.0]}] 0 [expr {$star_x + [U 5.0]}] [expr {$star_bottom + [U 0.1]}] 0
 
 # ring sides to the VSS strap and up to the cascodes' rings
 foreach x [list $row_x1 [expr {$row_x2 - [U 0.23]}]] {
@@ -824,12 +848,6 @@ proc half_mA {name} {
 proc request {name layer x width from net} {
     global requests
     lappend requests [list $name $layer $x $width $from $net]
-}
-
-proc nets_of {name} {
-    global mos_devices
-    set i [lsearch -exact $mos_devices $name]
-    return [lrange $mos_devices [expr {$i + 6}] [expr {$i + 8}]]
 }
 
 foreach name $cascodes {
@@ -993,27 +1011,35 @@ cut via2 [expr {$rx2 - [U 0.5]}] $y1 $rx2 $y2
 # Channel straps
 # ============================================================================
 
-# Each strap spans the risers that land on it; the decoupling gates' nets
-# run on left to their feeders
+# Each strap spans the risers that land on it and, for the decoupling
+# gates' nets, their feeders on the left. D1 is wide only where its
+# current runs, from MPC1 to MC1; its reach to M2's gate and Rf2 carries
+# none and is kept narrow against D1's load.
 set channel_y(RDP) $channel_y(PINS)
 set channel_y(RDN) $channel_y(PINS)
-foreach request $requests {
-    lassign $request name layer x width from net
-    lappend channel_x($net) [expr {$x - $width / 2 - [U 0.3]}] [expr {$x + $width / 2 + [U 0.3]}]
-}
 set k 0
 foreach net $feeders {
     set feed_x($net) [expr {$vdd_left - [U 1.5] - $k * [U 1.5]}]
     lappend channel_x($net) [expr {$feed_x($net) - [U 0.4]}]
     incr k
 }
+foreach request $requests {
+    lassign $request name layer x width from net
+    if {$name eq "RF2.d1"} {
+        set reach_x [expr {$x - $width / 2 - [U 0.3]}]
+        continue
+    }
+    lappend channel_x($net) [expr {$x - $width / 2 - [U 0.3]}] [expr {$x + $width / 2 + [U 0.3]}]
+}
 foreach net [array names channel_x] {
     lassign $channel_y($net) y1 y2
     strap channel.$net $net 3 3 [lmin $channel_x($net)] $y1 [lmax $channel_x($net)] $y2 0
 }
+lassign $channel_y(D1) y1
+strap d1_reach D1 3 3 $reach_x $y1 [lindex [box_of channel.D1] 0] [expr {$y1 + [U 0.6]}] 0
 foreach request $requests {
     lassign $request name layer x width from net
-    riser $name $layer $x $width $from channel.$net
+    riser $name $layer $x $width $from [expr {$name eq "RF2.d1" ? "d1_reach" : "channel.$net"}]
 }
 
 # feeders up to the decoupling gates' straps over the VDD strap
@@ -1116,7 +1142,8 @@ proc riser_path {name {share 1.0}} {
 proc strips {name terminal {share 1.0}} {
     global amps_now
     set count [expr {([llength [dev $name strips]] + ($terminal eq "a")) / 2}]
-    set cut_h [expr {[dev $name half] - [U 0.05] - [U 0.25]}]
+    lassign [box_of $name.$terminal] - y1 - y2
+    set cut_h [expr {$y2 - $y1}]
     set per [cut_count via1 0 0 [expr {[llength [dev $name strips]] > 2 ? [U 0.26] : [U 0.58]}] $cut_h 0]
     set terms [list [cut_term via1 [expr {$count * $per}] $share]]
     set strip [expr {$amps_now * $share / $count / 2 / 0.23 / 2.8}]
@@ -1133,6 +1160,17 @@ proc sum {terms} {
         set total [list [expr {$r + $a}] [expr {$q + $b}] [expr {max($d, $c)}] [expr {max($v, $e)}]]
     }
     return $total
+}
+
+# density of a whole strap's cross-section at a supply's total current
+proc whole {name mA} {
+    global amps_now
+    set saved $amps_now
+    set amps_now $mA
+    lassign [strap_get $name] - low high x1 y1 x2 y2
+    set term [run_term $low $high 0 [expr {$y2 - $y1}] 1.0]
+    set amps_now $saved
+    return $term
 }
 
 proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
@@ -1163,7 +1201,7 @@ proc fixed {ohm {density 0.0} {via 0.0}} { return [list $ohm 0.0 $density $via] 
 
 # Shared row: each unit's source on the source bus and the star sheet,
 # fed by the link at the centre
-set star_g [expr {[conductance 2 5] * [um [expr {$row_y - $near}]]}]
+set star_g [expr {[conductance 2 5] * [um [expr {$row_y - $near - $star_bottom}]]}]
 set row_taps {}
 set u 0
 foreach unit $row_units {
@@ -1211,12 +1249,13 @@ set rs2_tops [lsearch -all -inline [dict keys $straps] RS2.t*]
 set rs2_bottoms [lsearch -all -inline [dict keys $straps] RS2.b*]
 path s2 rs2 [mA M2] s2 s2_rs2 xrs2_0 {
     {strips M2 a} {cuts M2.a via2}
-    {span s2_rs2 y [mid_y RS2.t0] $s2_top [expr {[lindex [box_of M2.a] 2] - [lindex [box_of M2.a] 0]}]}
+    {span s2_rs2 y [mid_y RS2.t0] $bar [expr {[lindex [box_of M2.a] 2] - [lindex [box_of M2.a] 0]}]}
+    {span s2_m2 y $bar [mid_y M2.a] [expr {[lindex [box_of M2.a] 2] - [lindex [box_of M2.a] 0]}]}
     {cuts $rs2_tops via1}
 }
 path rs2_vss rs2 [mA M2] vss vss_rs2 xrs2_0 {
     {cuts $rs2_bottoms via1} {along rs2_vss y} {cuts rs2_vss via2}
-    {span vss x [dev RS2 x] $star_x}
+    {span vss x [dev RS2 x] $star_x} {whole vss [mA VSS]}
 }
 path star none [expr {[mA M1] + [mA MB] + [mA MB2] + [mA MRA] + [mA MRB]}] vss vss_star {xm1 xmb xmb2 xmra xmrb} {
     {span star y 0 [expr {$row_y - $near}] [U 10.0]}
@@ -1236,7 +1275,7 @@ path mf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] mf2 mf2_rf2b xrf2b {
 }
 path out_rf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] out out_rf2 xrf2b {
     {cuts RF2.b0 via1} {cuts RF2.b0 via2}
-    {span out x [mean [list [mid_x RF2.b0] [mid_x RF2.b1]]] [dev M2 x]}
+    {along out_rf2 y 0.5} {span out_bridge x [mean [list [mid_x RF2.b0] [mid_x RF2.b1]]] [dev M2 x]} {along out y 0.5}
 }
 path out none [mA MPC2] out out_mpc2 xmpc2 {
     {riser_path MPC2_A.b.riser 0.5} {strips MPC2_A b 0.5}
@@ -1308,7 +1347,7 @@ foreach group {MP1 MP2 MP3 MP4 MPR MPVA} {
     set share [expr {$group eq "MPVA" ? 1.0 : 0.5}]
     path vdd_[string tolower $group] none [mA $group] vdd vdd_[string tolower $group] x[string tolower $group] {
         {fixed [expr {[mean $vdd_v($group)] / [mA $group]}]}
-        {along $half.vdd y 1.0 $share} {strips $half a $share}
+        {along $half.vdd y 1.0 $share} {strips $half a $share} {whole vdd [mA VDD]}
     }
 }
 foreach tap [lrange $vss_taps 1 end] {

@@ -16,7 +16,9 @@ LAYERS = {
     (69, 20): "#c040c0",   # metal2
     (70, 20): "#20b0b0",   # metal3
     (71, 20): "#d0a000",   # metal4
+    (72, 20): "#e04060",   # metal5
     (89, 44): "#ff8040",   # capm
+    (97, 44): "#ff8040",   # capm2
 }
 
 view = pya.LayoutView()
@@ -33,5 +35,10 @@ for (layer, datatype), colour in LAYERS.items():
     node.dither_pattern = 1
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
-view.save_image(png, int(os.environ.get("WIDTH", "1200")), int(os.environ.get("HEIGHT", "900")))
+
+# The picture takes the layout's own proportions, so that the core fills it
+box = view.active_cellview().layout().top_cell().dbbox()
+width = int(os.environ.get("WIDTH", "1600"))
+height = int(os.environ.get("HEIGHT", str(max(200, round(width * box.height() / box.width() * 1.05)))))
+view.save_image(png, width, height)
 print(f"plot_layout: wrote {png}")
