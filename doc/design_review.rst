@@ -264,11 +264,16 @@ A finding whose covering bench is not yet built says so.
    * - DR-27
      - Capacitance-only extraction hides the source and plate-return resistances.
      - high
-     - Kelvin return of M1, MB and MB2 to one star, metal2, metal3 and metal4 in
-       parallel on M2's source path to Rs2, a p-tap mesh under the MIM array.
-     - ``make layout`` prints each path's squares and estimated resistance: mirror
-       shifts of −0.26% and −0.21% against the 0.5% limit, 0.95% of Rs2
-       against the 1% limit.
+     - The core is placement and short, wide straps. M1, MB, MB2 and the replica
+       pair share one row of fingers and one star, linked to the VSS pin by
+       0.011 Ω. F1 and S2 leave the MIM array as metal5 over metal4, Rs2 lies
+       under M2 on the VSS strap, and a p-tap ring surrounds the array.
+     - ``make layout`` prints every path's squares, resistance, share of its
+       element, current density and via current, and writes them to
+       ``build/layout/gotrim_core_wires.spice``. The worst are 0.41% of Rf1
+       and 0.45% of Rs2 (limit 1%) and 0.36 mV between compared sources
+       (limit 1 mV), and every density and via current is within half its
+       limit.
    * - DR-28
      - A 1 nF coupling capacitor costs the match at 10 MHz.
      - medium

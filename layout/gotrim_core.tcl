@@ -509,7 +509,7 @@ lassign [outline RS2] rs2_x1 - rs2_x2 rs2_y2
 place M2 [expr {$rs2_x2 - $gap - [dev M2 ring_half]}] [expr {$rs2_y2 + [U 0.3] + [dev M2 ring_far]}]
 set s2_top [expr {[dev M2 y] - [U 0.15]}]
 place RF2 [expr {[lindex [outline M2] 0] - [U 2.5] - [dev RF2 ring_half]}] [expr {$s2_top + [U 0.3] + [dev RF2 ring_far]}]
-set leg_rf2 [list [lindex $leg_rs2 0] [expr {[lindex [outline RF2] 0] - $gap}]]
+set leg_rf2 [list [expr {$rs2_x1 + $gap}] [expr {[lindex [outline RF2] 0] - $gap}]]
 place RF1 [expr {$rs2_x2 + [U 2.0] + [dev RF1 ring_half]}] [expr {$base + [dev RF1 ring_far]}]
 place RB [expr {[lindex [outline RF1] 2] + $gap + [dev RB ring_half]}] [expr {$base + [dev RB ring_far]}]
 
@@ -567,8 +567,8 @@ foreach name [concat $cascodes {MCN1 MVB RB RF2}] {
 #   net  width  space above (um)
 set channel_straps {
     PINS   2.0  0.5
-    VCAS   1.2  2.0
-    D1     1.8  2.0
+    VCAS   1.2  1.5
+    D1     1.8  1.5
     VBN    1.2  0.5
     VB2    1.6  0.5
     GP     1.2  0.5
@@ -1399,9 +1399,11 @@ set star_ohm [lindex [lsearch -inline -index 0 $estimates star] 6]
 if {$star_ohm > 0.15} { lappend over star }
 puts [format "path star link to the VSS pin %.4f ohm (budget 0.15 ohm)" $star_ohm]
 puts "path over budget: [expr {$over eq {} ? "none" : $over}]"
-puts [format "room leg of Rs2 %.0f x %.0f um, left of Rs2 under S2; leg of Rf2 %.0f x %.0f um, left of Rf2" \
-    [um [expr {[lindex $leg_rs2 1] - [lindex $leg_rs2 0]}]] [um [expr {[lindex $cs2_top 3]}]] \
-    [um [expr {[lindex $leg_rf2 1] - [lindex $leg_rf2 0]}]] [um [expr {$channel_bottom - $s2_top}]]]
+lassign $leg_rf2 x1 x2
+puts [format "room leg of Rs2 %.0f x %.0f um left of Rs2 under S2; leg of Rf2 %.0f x %.0f um left of Rf2; %.0f x %.0f um free above Cs2" \
+    [um [expr {[lindex $leg_rs2 1] - [lindex $leg_rs2 0]}]] [um [lindex $cs2_top 3]] \
+    [um [expr {$x2 - $x1}]] [um [expr {$channel_bottom - $s2_top}]] \
+    [um [expr {$feed_x(VCASP) - [U 1.0]}]] [um [expr {$vdd_top - $channel_bottom}]]]
 
 # ============================================================================
 # Ports

@@ -51,7 +51,7 @@ The logic, through d_cosim, settles on the search's code at every corner with 6.
 
 The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within 40 mV of MB's, and the comparator's threshold lies within 0.29 mV of zero after either decision (bound 0.65 mV), deciding in 2.6 ns or less.
 
-The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 941 × 317 µm (0.30 mm²), and the Cf1 array is 47% of it. Its layout script prints the estimated resistance of the source paths that capacitance-only extraction leaves out: mirror shifts of −0.26% and −0.21% and 0.95% of Rs2.
+The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 903 × 189 µm (0.17 mm²), and the Cf1 array is two thirds of it. Its layout script places the devices and joins them by short, wide straps. Rf1 lies between the IN pin and the Cf1 array, whose top plates meet a metal5 bar that runs on as F1 over S2, and Cf1's metal4 bottom plate reaches M2's source, Rs2 and Cs2. M1, MB, MB2 and the replica pair share one row of fingers, whose sources meet in one star with a 0.011 Ω link to the VSS pin. The script prints the estimated resistance, current density and via current of every path that carries more than 100 µA or lies in series with Rf1, Rf2 or Rs2, which capacitance-only extraction leaves out (at most 0.41% of Rf1, 0.17% of Rf2 and 0.45% of Rs2, and at most 0.36 mV between sources that a mirror or the sensor compares), and writes them as series resistors to `build/layout/gotrim_core_wires.spice`.
 
 The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. In the same run, at the searched code, its S21 at 100 MHz lies within 0.32 dB of the extracted transistors' at every corner. Its bandwidth reads 0.08 to 0.68 GHz high, most at the hot fast corners, which no row judges.
 
@@ -78,7 +78,7 @@ make check          # builds, runs the tests and signs off, as CI does
 | `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run). The code-range row, which sign-off judges at ff_low_vdd, is printed at the chosen corner too; at ss 6 of 30 samples settle below code 2 (`dac_span_ss` in `signoff/pending`), so the command ends with a non-zero status there |
 | `make core CORNER=tt` | the drawn core alone, biased by a bench current searched for 12 dB |
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
-| `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and prints the estimated resistance of its source paths and its area |
+| `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and the wire estimates `build/layout/gotrim_core_wires.spice`, and prints each path's estimated resistance, current density and via current, and the area |
 | `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
 | `make crossings` | sparams, oppoint and cmp once at seven crossings outside the locked corners; writes `doc/crossings.md` |
 | `make model CORNER=ss` | the model table of the extracted core at every code, the Verilog-A model compiled by OpenVAF, and its S21 error against the transistors |
