@@ -1400,7 +1400,7 @@ if {$star_ohm > 0.15} { lappend over star }
 puts [format "path star link to the VSS pin %.4f ohm (budget 0.15 ohm)" $star_ohm]
 puts "path over budget: [expr {$over eq {} ? "none" : $over}]"
 lassign $leg_rf2 x1 x2
-puts [format "room leg of Rs2 %.0f x %.0f um left of Rs2 under S2; leg of Rf2 %.0f x %.0f um left of Rf2; %.0f x %.0f um free above Cs2" \
+puts [format "area room for gain legs: %.0f x %.0f um left of Rs2 under S2, %.0f x %.0f um left of Rf2, %.0f x %.0f um free above Cs2" \
     [um [expr {[lindex $leg_rs2 1] - [lindex $leg_rs2 0]}]] [um [lindex $cs2_top 3]] \
     [um [expr {$x2 - $x1}]] [um [expr {$channel_bottom - $s2_top}]] \
     [um [expr {$feed_x(VCASP) - [U 1.0]}]] [um [expr {$vdd_top - $channel_bottom}]]]
@@ -1409,10 +1409,11 @@ puts [format "room leg of Rs2 %.0f x %.0f um left of Rs2 under S2; leg of Rf2 %.
 # Ports
 # ============================================================================
 
-# Every port is labelled on metal3 of its strap, in the schematic's order
+# Every port is labelled on metal of its strap, clear of cuts, in the
+# schematic's order
 set pins [list \
-    VDD  [list [mid_x MPR_B.a] [mid_y vdd]] \
-    VSS  [list $star_x [mid_y vss]] \
+    VDD  [list [mid_x MPR_B.a] [expr {$vdd_top - [U 0.04]}]] \
+    VSS  [list $star_x [U -0.04]] \
     IN   [list [mid_x RF1.b0] [mid_y in_pads]] \
     OUT  [list [mid_x out] [mid_y out]] \
     VBN  [list [mid_x channel.VBN] [mid_y channel.VBN]] \
@@ -1424,7 +1425,7 @@ set pins [list \
 foreach {net point} $pins {
     lassign $point x y
     set layer [expr {$net in {IN RGP RGN} ? "metal2" : "metal3"}]
-    box values [expr {$x - [U 0.1]}] [expr {$y - [U 0.1]}] [expr {$x + [U 0.1]}] [expr {$y + [U 0.1]}]
+    box values [expr {$x - [U 0.02]}] [expr {$y - [U 0.02]}] [expr {$x + [U 0.02]}] [expr {$y + [U 0.02]}]
     label $net c $layer
     port make
 }
