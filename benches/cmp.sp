@@ -21,14 +21,13 @@ vsupply vdd    0 {vdd}
 ven     enable 0 {vdd}
 ren     enable en 1k
 
-* TAP: the string's four and a half units from VDD - 0.2 V
+* TAP: the string's five units from VDD - 0.2 V
 vtapcm tapth  vdd  -0.2
 xrt0   tt1    tapth 0 sky130_fd_pr__res_high_po_1p41 L=9.65
 xrt1   tt2    tt1   0 sky130_fd_pr__res_high_po_1p41 L=9.65
 xrt2   tt3    tt2   0 sky130_fd_pr__res_high_po_1p41 L=9.65
 xrt3   tt4    tt3   0 sky130_fd_pr__res_high_po_1p41 L=9.65
-xrt4_0 tap    tt4   0 sky130_fd_pr__res_high_po_1p41 L=9.65
-xrt4_1 tap    tt4   0 sky130_fd_pr__res_high_po_1p41 L=9.65
+xrt4   tap    tt4   0 sky130_fd_pr__res_high_po_1p41 L=9.65
 xctap  tap   vdd  sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 
 * SNS: R_sense from VDD - 0.2 V plus the history step and the trial difference

@@ -86,8 +86,8 @@ set mos_devices {
     MC1      nfet  80    0.15  20  0     X1    D1     VCAS
     MCB2     nfet  32    0.15  8   0     XB2   VB2    VCAS
     MCB      nfet  12    0.2   2   0     XB    VBN    VCAS
-    MRCA     nfet  64    0.15  16  0     SA    RDP    VCAS
-    MRCB     nfet  64    0.15  16  0     SB    RDN    VCAS
+    MRCA     nfet  124   0.2   31  0     SA    RDP    VCAS
+    MRCB     nfet  64    0.2   16  0     SB    RDN    VCAS
     M2       nfet  160   0.15  40  0     S2    OUT    D1
     MN1      nfet  8     0.15  2   0     VSS   XN1    VBN
     MN2      nfet  8     0.15  2   0     VSS   VCASP  VBN
@@ -128,8 +128,8 @@ set mos_devices {
 set res_devices {
     RS2   1.98  {S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS S2 VSS}
     RF2   3.75  {MF2 OUT MF2 OUT MF2 D1}
-    RF1   1.6   {F1 IN}
-    RB    9.42  {VB2 IN}
+    RF1   1.4   {F1 IN}
+    RB    7.2   {VB2 IN}
 }
 
 # Cf1 on the upper MIM (metal5 over metal4), Cs2 on the lower (metal4 over

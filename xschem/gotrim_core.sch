@@ -60,11 +60,11 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 700 -1000 0 0 {name=RF2C L=3.75 model=res_
 C {lab_pin.sym} 700 -1030 0 1 {name=l162 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 700 -970 0 1 {name=l163 sig_type=std_logic lab=MF2}
 C {lab_pin.sym} 680 -1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 800 -800 0 0 {name=RF1 L=1.6 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 800 -800 0 0 {name=RF1 L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -830 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 800 -770 0 1 {name=l29 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 780 -800 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {165 Ohm, input match at the ff and high-resistance corner} 740 -875 0 0 0.2 0.2 {}
+T {about 150 Ohm, sets the input match near 1 GHz at the slow and high-resistance corners} 740 -875 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 -800 0 0 {name=CF1 W=30 L=30 MF=100 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 1000 -830 0 1 {name=l31 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 1000 -770 0 1 {name=l32 sig_type=std_logic lab=S2}
@@ -135,11 +135,11 @@ C {lab_pin.sym} 320 -170 0 1 {name=l78 sig_type=std_logic lab=XB2}
 C {lab_pin.sym} 280 -200 0 0 {name=l79 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 320 -200 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {four unit cascodes} 240 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 500 -100 0 0 {name=RB L=9.42 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 500 -100 0 0 {name=RB L=7.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -130 0 1 {name=l81 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 500 -70 0 1 {name=l82 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 480 -100 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {600 Ohm, IN settles in 5 us through 1 nF} 440 -175 0 0 0.2 0.2 {}
+T {about 470 Ohm, M1 gate bias; its shunt on IN helps S11 near 1 GHz} 440 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l84 sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 720 30 0 1 {name=l85 sig_type=std_logic lab=VSS}

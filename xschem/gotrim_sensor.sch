@@ -185,7 +185,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 3740 0 0 {name=RT0 L=9.65 model=res_high
 C {lab_pin.sym} 0 3710 0 1 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 3770 0 1 {name=l240 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} -20 3740 0 0 {name=l241 sig_type=std_logic lab=VSS}
-T {4 tap units and half of one, which centres the calibrated S21 over the corners} 40 3680 0 0 0.2 0.2 {}
+T {5 tap units, which centre the calibrated S21 over the corners on the extracted core} 40 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 420 3740 0 0 {name=RT1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3710 0 1 {name=l244 sig_type=std_logic lab=TT1}
 C {lab_pin.sym} 420 3770 0 1 {name=l245 sig_type=std_logic lab=TT2}
@@ -220,15 +220,10 @@ C {lab_pin.sym} 420 4050 0 1 {name=l273 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 4110 0 1 {name=l274 sig_type=std_logic lab=RGN}
 C {lab_pin.sym} 400 4080 0 0 {name=l275 sig_type=std_logic lab=VSS}
 T {half of dV below VBN} 460 4020 0 0 0.2 0.2 {}
-T {half a tap unit, two units in parallel} 40 4360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 4420 0 0 {name=RT4_0 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 4420 0 0 {name=RT4 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 4390 0 1 {name=l920 sig_type=std_logic lab=TT4}
 C {lab_pin.sym} 0 4450 0 1 {name=l921 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -20 4420 0 0 {name=l922 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 420 4420 0 0 {name=RT4_1 L=9.65 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 420 4390 0 1 {name=l924 sig_type=std_logic lab=TT4}
-C {lab_pin.sym} 420 4450 0 1 {name=l925 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 400 4420 0 0 {name=l926 sig_type=std_logic lab=VSS}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=VBN}
