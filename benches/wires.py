@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 ESTIMATES = ROOT / "build" / "layout" / "gotrim_core_wires.spice"
 SCHEMATIC = ROOT / "build" / "netlists" / "gotrim_core.spice"
 
-# budgets of the design, printed beside the figures and gating no row
+# budgets of the design, printed beside the figures (the last two are also rows)
 BUDGETS = [
     ("s11_max_db",         -8.5, " dB"),
     ("s22_max_db",         -7.5, " dB"),
