@@ -162,7 +162,8 @@ fsm: venv
 flow: venv
 	signoff sim $(CONFIG) flow --corner tt
 
-# sparams and cmp once at each crossing, outside CI; writes doc/crossings.md
+# sparams, oppoint, cmp, wires and startup once at each crossing, outside CI;
+# writes doc/crossings.md
 crossings: venv netlists layout
 	$(PYTHON) doc/crossings.py
 

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings/gotrim_crossings.toml"
 OUTPUT = ROOT / "doc" / "crossings.md"
-BENCHES = ("sparams", "oppoint", "cmp")
+BENCHES = ("sparams", "oppoint", "cmp", "wires", "startup")
 
 # column, figure, format
 COLUMNS = [
@@ -25,11 +25,18 @@ COLUMNS = [
     ("mirror_ratio", "oppoint.m1_mirror_ratio", "{:.3f}"),
     ("sat_margin_mv", "oppoint.sat_margin_mv", "{:.0f}"),
     ("offset_mv", "cmp.offset_mv", "{:.2f}"),
+    ("wired_s11_db", "wires.s11_max_db", "{:.2f}"),
+    ("startup_us", "startup.startup_us", "{:.2f}"),
 ]
 
-# The DAC span has no row of its own, so its budget from the architecture
-# (codes 2 to 29 at every corner and crossing) stands in as the code's limit.
-OWN_LIMITS = {"sparams.code": [("dac_span", 2, 29)]}
+# The DAC span and the match budget have no rows of their own, so the
+# architecture's budgets stand in: codes 2 to 29, and S11 0.5 dB inside its
+# limit with and without the track estimates, at every corner and crossing.
+OWN_LIMITS = {
+    "sparams.code": [("dac_span", 2, 29)],
+    "sparams.s11_max_db": [("s11_budget", None, -8.5)],
+    "wires.s11_max_db": [("s11_budget", None, -8.5)],
+}
 
 
 def fail(text):
@@ -157,7 +164,8 @@ def main():
         "## 2. Figures",
         "",
         "The table below gives each corner's figures. A figure in bold misses the row named beside it, "
-        "and dac_span is the architecture's budget of codes 2 to 29.",
+        "dac_span is the architecture's budget of codes 2 to 29, s11_budget its match budget of −8.5 dB, and wired_s11_db "
+        "the worst S11 of the wires bench, with the layout's track estimates in series.",
         "",
         "| Corner | " + " | ".join(column for column, _, _ in COLUMNS) + " |",
         "|---|" + "---|" * len(COLUMNS),

@@ -81,7 +81,7 @@ make check          # builds, runs the tests and signs off, as CI does
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
 | `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and the wire estimates `build/layout/gotrim_core_wires.spice`, and prints each path's estimated resistance, current density and via current, and the area |
 | `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
-| `make crossings` | sparams, oppoint and cmp once at seven crossings outside the locked corners; writes `doc/crossings.md` |
+| `make crossings` | sparams, oppoint, cmp, wires and startup once at seven crossings outside the locked corners; writes `doc/crossings.md` |
 | `make model CORNER=ss` | the model table of the extracted core at every code, the Verilog-A model compiled by OpenVAF, and its S21 error against the transistors |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last whole sign-off run (`make check`) and `make mc300` |
 | `make mc300` | 300 mismatch samples at ss on the schematic, outside CI, for the datasheet |
