@@ -62,11 +62,16 @@ rload   p2 0 50
 
 .control
 set num_threads=1
+save all {sensor_currents}
 tran 1n {stop} 0 50n uic
 write {raw} v(in)
 meas tran done_v   find v(done_a) at={stop}
 meas tran done_at  when v(done_a)={half} rise=1
 meas tran power_a  avg i(vsupply) from={power_from} to={stop}
+
+* current that the sensor passes into the replica drains, RDP and RDN
+let replica_a = abs({mpca}) + abs({mcg}) - abs({moffp}) + abs({mpcb}) - abs({moffn})
+meas tran replica_idle_a avg replica_a from={power_from} to={stop}
 meas tran bit0 find v(d0) at={stop}
 meas tran bit1 find v(d1) at={stop}
 meas tran bit2 find v(d2) at={stop}
@@ -128,13 +133,19 @@ def measures(output, names):
     return found
 
 
+# The sensor is a schematic in every view, so its devices keep their names.
+SENSOR_DEVICES = {"mpca": "pfet", "mcg": "nfet", "moffp": "nfet", "mpcb": "pfet", "moffn": "nfet"}
+SENSOR_PROBES = {name: f"@m.xdut.xsensor.x{name}.msky130_fd_pr__{kind}_01v8[id]" for name, kind in SENSOR_DEVICES.items()}
+
+
 def power_up(folder, settings, coupling):
     vdd, stop = settings["vdd"], COUPLINGS[coupling]
     name = f"power_up_{coupling}"
     text = TRANSIENT.format(coupling=coupling, half=vdd / 2, ramp=RAMP_S, release=RELEASE_S, clock=clock(vdd),
                             release_end=RELEASE_S + 0.5e-9, stop=stop, power_from=stop - POWER_WINDOW_S,
-                            raw=f"{name}.raw", logic=logic(folder, vdd), **settings)
-    values = measures(ngspice(folder, name, text), ["done_v", "done_at", "power_a"] + [f"bit{n}" for n in range(5)])
+                            raw=f"{name}.raw", logic=logic(folder, vdd), sensor_currents=" ".join(SENSOR_PROBES.values()),
+                            **SENSOR_PROBES, **settings)
+    values = measures(ngspice(folder, name, text), ["done_v", "done_at", "power_a", "replica_idle_a"] + [f"bit{n}" for n in range(5)])
     for n in range(5):
         level = values[f"bit{n}"]
         if 0.1 * vdd < level < 0.9 * vdd:
@@ -241,6 +252,7 @@ def main():
         "bw_ghz": bandwidth / 1e9,
         "power_mw": -stated["power_a"] * settings["vdd"] * 1e3,
         "in_settle_us": settle * 1e6,
+        "replica_idle_ua": abs(stated["replica_idle_a"]) * 1e6,
         **application,
         "code_1n": runs["1n"]["code"],
         "code_100p": runs["100p"]["code"],

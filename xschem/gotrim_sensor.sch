@@ -37,8 +37,9 @@ C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
+T {L 0.25: cut off when idle, an L 0.15 cascode leaks 23 uA at ff, 85 C into the replicas} 480 935 0 0 0.2 0.2 {}
 T {L 0.3 um for output resistance, since RDP and RDN differ} 60 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.25 W=1536 nf=192 mult=1 ad=222.72 as=224.88 pd=1601.28 ps=1617.96 nrd=0.000189 nrs=0.000189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
@@ -49,7 +50,7 @@ C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {copy of I_B at the same Vsd, sized as MPB} 900 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.25 W=1536 nf=192 mult=1 ad=222.72 as=224.88 pd=1601.28 ps=1617.96 nrd=0.000189 nrs=0.000189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
@@ -142,12 +143,12 @@ C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
 T {MPCB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 3060 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {sets Vsd of MPA and MPB} 880 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 3060 0 0 {name=RV2 L=6.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 3060 0 0 {name=RV2 L=0.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3030 0 1 {name=l205 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1260 3090 0 1 {name=l206 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1240 3060 0 0 {name=l207 sig_type=std_logic lab=VSS}
@@ -247,3 +248,9 @@ C {lab_pin.sym} 440 310 0 1 {name=l_MOFFN_d sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 370 0 1 {name=l_MOFFN_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 340 0 0 {name=l_MOFFN_g sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 440 340 0 1 {name=l_MOFFN_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 840 340 0 0 {name=MCPOFF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 310 0 1 {name=l_MCPOFF_d sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 860 370 0 1 {name=l_MCPOFF_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 340 0 0 {name=l_MCPOFF_g sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 860 340 0 1 {name=l_MCPOFF_b sig_type=std_logic lab=VDD}
+T {lifts VCP to VDD when idle, so the loads' cascodes cut the pfet loads whose gates sit at VSS} 780 265 0 0 0.2 0.2 {}
