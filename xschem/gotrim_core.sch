@@ -271,7 +271,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -800 0 0 {name=CS2 W=27.2 L=27.2 MF=1 mod
 C {lab_pin.sym} 1300 -830 0 1 {name=l_CS2_t sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1300 -770 0 1 {name=l_CS2_u sig_type=std_logic lab=VSS}
 T {Cs2 1.5 pF, above Cf1's plate; the two peak the pair} 1240 -875 0 0 0.2 0.2 {}
-C {capa.sym} 1500 -800 0 0 {name=CPLATE m=1 value=1.48p footprint=1206 device="plate estimate" lvs_ignore=open}
+C {capa.sym} 1500 -800 0 0 {name=CPLATE m=1 value=1.22p footprint=1206 device="plate estimate" lvs_ignore=open}
 C {lab_pin.sym} 1500 -830 0 1 {name=l_CPLATE_t sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1500 -770 0 1 {name=l_CPLATE_u sig_type=std_logic lab=VSS}
 T {estimate of Cf1's metal4 plate, left out for LVS} 1440 -875 0 0 0.2 0.2 {}
