@@ -178,11 +178,12 @@ DIAGRAM = """\
           | IB(code)      | IDIV                                          |
    +------v------------+  |   +------------------+    +-------------+     |
 IN-| gotrim_core       |  +-->| gotrim_sensor    |SNS | gotrim_cmp  | CMP | gotrim_fsm
-   | M1 -> M2, Rf2,    |-OUT  | replica pair of  |--->| preamp,     |---->| (SAR,
-   | Rs2, Rf1 + Cf1    |      | M1, R_sense, TAP |TAP | StrongARM,  |     |  10 MHz)
-   | pfet sources      |-VBN->|                  |--->| SR latch    |     |
-   +--------VCAS-------+----->+--------^---------+    +------^------+     |
-                                       +------------ EN -----+-----------+
+   | M1 -> M2, Rf2,    |<-RG--| gate string on   |--->| preamp,     |---->| (SAR,
+   | Rs2 || Cs2,       |      | VBN, R_sense,    |TAP | StrongARM,  |     |  10 MHz)
+   | Rf1 + Cf1,        |--RD->| TAP              |--->| SR latch    |     |
+   | replica pair,     |-OUT  +--------^---------+    +------^------+     |
+   | pfet sources      |               +------------ EN -----+-----------+
+   +-------------------+
 ```"""
 
 PINS = [
@@ -213,6 +214,9 @@ def section_results(run, view):
     for label, row, limit, digits in spec:
         lines.append(corner_line(label, [run.row(row, corner) for corner in CORNERS], digits, limit))
     lines.append(corner_line("Power, calibration done (mW)", [run.figure("cal", "power_mw", c) for c in CORNERS], 1, "≤ 20 at tt"))
+    lines.append(corner_line("Bias settled after VDD reaches 1.62 V (µs)", [run.row("startup_time", c) for c in CORNERS], 2, "≤ 0.5"))
+    lines.append(corner_line("Bias error after a supply ramp (%)", [run.row("startup", c) for c in CORNERS], 2, "≤ 2"))
+    lines.append(corner_line("Replica current after done (µA)", [run.row("replica_idle", c) for c in CORNERS], 3, "≤ 1"))
     return (f"The table below gives the calibrated block's figures at the five corners, from {view}. "
             "Every figure is taken after the calibration at the corner's own temperature. "
             "Power is a row of the specification at tt only, and is printed at the other corners.\n\n"
@@ -354,6 +358,58 @@ def section_resistors(run):
             "every corner with the extracted input capacitance, rather than at its nodal best at tt.")
 
 
+def section_peaking(run):
+    lines = [
+        corner_line("Cs2, MIM (pF)", [run.figure("model", "s2_cs2_pf", c) for c in CORNERS]),
+        corner_line("Plate and wiring on S2 (pF)", [run.figure("model", "s2_plate_pf", c) for c in CORNERS]),
+        corner_line("S2 to ground, devices included (pF)", [run.figure("model", "s2_total_pf", c) for c in CORNERS]),
+    ]
+    caps = {name: corners_of("signoff/gotrim.toml")[name].get("cap", "typical") for name in CORNERS}
+    return ("Cs2 on M2's source lifts the pair's overdamped poles, which is the peaking of the design. It is a "
+            "cap_mim_m3_1 of its own, beside the bottom plate of Cf1 on cap_mim_m3_2, whose metal4 lies over the "
+            "substrate on S2. The table below gives Cs2 at the corner's cap corner, the extracted capacitance "
+            "from S2 to ground other than Cs2 (the plate and the tracks), and the whole node with the devices' own "
+            "capacitance, from the model bench of the same run on the extracted core. The cap corners are "
+            + ", ".join(f"{caps[name]} at {name}" for name in CORNERS) + ".\n\n"
+            + table(["Figure", "Limit"] + CORNERS, lines))
+
+
+PATH_LINE = re.compile(r"(?m)^path (\w+): ([-+0-9.eE]+) ohm in (\w+), ([-+0-9.eE]+)% of it, ([-+0-9.eE]+) A, "
+                       r"density ([-+0-9.eE]+) and vias ([-+0-9.eE]+) of the limit\s*$")
+
+
+def section_wiring(run):
+    log = run.folder / "spec" / "wires" / "tt" / "command.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    paths = PATH_LINE.findall(log.read_text(errors="replace"))
+    if not paths:
+        raise DatasheetError(f"{log} lists no path")
+    path_lines = [[name, element, number(float(ohm), 3), number(float(share), 2), number(1e3 * float(amps), 2),
+                   number(float(density), 2), number(float(via), 2)]
+                  for name, ohm, element, share, amps, density, via in paths if element != "none" or float(amps) > 1e-4]
+    figure_lines = [
+        corner_line("Code with the track estimates", [run.figure("wires", "code", c) for c in CORNERS], 0),
+        corner_line("S21 at 100 MHz (dB)", [run.row("wires_s21", c) for c in CORNERS], 2, "11 to 13"),
+        corner_line("Worst S11, 10 MHz to 1 GHz (dB)", [run.row("wires_s11", c) for c in CORNERS], 2, "≤ −8"),
+        corner_line("Worst S22, 10 MHz to 1 GHz (dB)", [run.row("wires_s22", c) for c in CORNERS], 2, "≤ −7"),
+        corner_line("Shift of S21 (dB)", [run.figure("wires", "s21_shift_db", c) for c in CORNERS], 2),
+        corner_line("Shift of S11 (dB)", [run.figure("wires", "s11_shift_db", c) for c in CORNERS], 2),
+        corner_line("Shift of S22 (dB)", [run.figure("wires", "s22_shift_db", c) for c in CORNERS], 2),
+    ]
+    return ("Capacitance-only extraction leaves out the resistance of the drawn tracks, so the layout script "
+            "estimates it from the drawn widths at the kit's typical sheet resistances and the `wires` bench "
+            "inserts the estimates into the extracted core as series resistors. The first table below lists each "
+            "path in series with a feedback element or carrying more than 0.1 mA, with its share of that element "
+            "and its current density and via current against the kit's average limits, at the highest code at "
+            "ff, 1.98 V and 85 °C. The budgets are 1% of the element and half of each limit.\n\n"
+            + table(["Path", "In series with", "Resistance (Ω)", "Share (%)", "Current (mA)", "Density / limit",
+                     "Via / limit"], path_lines)
+            + "\n\nThe second table gives the calibrated figures of the extracted core with the estimates inserted, "
+            "from the same run, and their shift against the extracted core alone.\n\n"
+            + table(["Figure", "Limit"] + CORNERS, figure_lines))
+
+
 def section_model(run):
     names = [("code", "Code compared", ""),
              ("s21_db", "S21 at 100 MHz, transistors (dB)", ""), ("s21_model_db", "S21 at 100 MHz, model (dB)", ""),
@@ -479,12 +535,16 @@ def write(run, core, long_run, output, plots):
         section_noise(run),
         "## 10. Feedback resistors",
         section_resistors(run),
-        "## 11. Model",
+        "## 11. Peaking capacitance",
+        section_peaking(run),
+        "## 12. Model",
         section_model(run),
-        "## 12. Logic",
+        "## 13. Logic",
         section_logic(run),
-        "## 13. Layout",
+        "## 14. Layout",
         section_layout(core),
+        "## 15. Track resistance",
+        section_wiring(run),
     ]
     output.write_text("\n\n".join(parts) + "\n")
 

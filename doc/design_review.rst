@@ -9,7 +9,9 @@ The plan was read by reviewers who had only the specification and the plan.
 They worked cases by hand and by low-frequency nodal solves. A second reading
 of the revised plan added DR-9 to DR-13, and a third reading added R3-1 to
 R3-3. The first cut of the circuit was then read and rerun (DR-14 to DR-24),
-and the revised plan read once more (DR-25 to DR-29). Each finding is listed below with its failing case, its severity, the
+and the revised plan read once more (DR-25 to DR-29). The drawn design was then
+read and rerun (DR-30 to DR-36), and the plan revised for the drawn core, the
+calibration and the gain modes was read again (DR-37 to DR-41). Each finding is listed below with its failing case, its severity, the
 fix now in the design, and the bench or test that covers it in this project.
 A finding whose covering bench is not yet built says so.
 
@@ -98,10 +100,12 @@ A finding whose covering bench is not yet built says so.
      - A one-sided replica pair reads a secant gm that moves with corner.
      - high
      - The replica gates sit at VBN ± ΔV/2.
-     - ``oppoint`` prints ``replica_gm_error_pct``. It reads −7 to −15% on
-       the schematic at five corners against the 1% aim, because the two
-       replica cascodes carry currents 2:1 apart; the miss is listed in
-       ``signoff/pending`` as ``replica_gm``.
+     - ``oppoint`` prints ``replica_gm_error_pct``. The replica cascodes are
+       now 124/0.2 µm and 64/0.2 µm, so the two replica drains sit within
+       30 mV of each other at the trip; the error on the extracted core is
+       −0.1 to −3.6% at five corners, still above the 1% aim because the
+       secant over ΔV differs from the mean of the two end gm values. The
+       miss is listed in ``signoff/pending`` as ``replica_gm``.
    * - DR-10
      - The sensor pair's offset uses up the mismatch budget.
      - high
@@ -114,9 +118,9 @@ A finding whose covering bench is not yet built says so.
      - high
      - The subtracting device sits at the same source-drain voltage as its
        reference.
-     - ``oppoint`` prints ``sense_current_error_pct``: −4.2 to +4.0% on the
-       schematic against the 1% aim, listed in ``signoff/pending`` as
-       ``sense_current``.
+     - ``oppoint`` prints ``sense_current_error_pct``: within ±0.1% on the
+       extracted core at five corners against the 1% aim, with the pfet loads
+       at 1152/0.3 µm and the common gate at 48/0.15 µm.
    * - DR-12
      - MB does not sit at M1's drain voltage, so M1 carries 9 to 18% more
        than its mirror.
@@ -166,11 +170,10 @@ A finding whose covering bench is not yet built says so.
      - Cf1's metal3 bottom plate (about 2.2 pF on M2's source) was missing from the
        schematic, and S11 at ss fell to −7.8 dB with it.
      - high
-     - Cf1 is 140 cap_mim_m3_1 units (255 pF) in one layer, Cs2 has no MIM of its own
-       and is the plate. A stacked Cf1 could not be drawn with the kit's
-       generators (see the layout notes in the failure list). The schematic
-       carried a 1.79 pF plate estimate until the core was drawn, and the
-       extracted core now carries the plate.
+     - Superseded by DR-31 and DR-40: Cf1 is 100 cap_mim_m3_2 units (180 pF),
+       whose metal4 plate lies farther from the substrate, and Cs2 is a MIM of
+       its own. The schematic view keeps the plate as a labelled estimate that
+       the netlists for LVS leave out.
      - ``sparams`` S11 row at five corners on the extracted core; ``core`` bench
        (``core_bw``) in ``signoff/gotrim_core.toml``.
    * - DR-15
@@ -202,7 +205,8 @@ A finding whose covering bench is not yet built says so.
      - medium
      - The reference is a transient at full supply under the same clock.
      - Row ``startup``; a run without the ramp read 0.0005% at ff (schematic, outside
-       CI).
+       CI). The sensor's idle state once added a slow leak to this figure (1.6% at
+       ff, see the failure notes); row ``replica_idle`` now guards it.
    * - DR-19
      - Ten mutations of the measurement code survived the tests.
      - medium
@@ -252,14 +256,18 @@ A finding whose covering bench is not yet built says so.
    * - DR-25
      - The replica pair's offset uses most of the mismatch budget.
      - medium
-     - Not mended: the pair's share is printed per sample (``pair_error_pct``), with
-       the preamplifier's (``preamp_offset_mv``).
-     - ``mc`` at ss; sigma 0.38 dB on the schematic against the 0.25 dB budget, with
-       the yield met; listed in ``signoff/pending`` as ``mc_sigma``.
+     - Not mended. The pair now sits in the extracted core, whose devices are
+       renumbered, so ``mc`` prints only the preamplifier's share
+       (``preamp_offset_mv``); the shares of sigma by block are the next part of
+       the calibration work.
+     - ``mc`` at ss on the extracted core; sigma 0.28 dB against the 0.25 dB
+       budget, with 30 of 30 in the window; listed in ``signoff/pending`` as
+       ``mc_sigma``.
    * - DR-26
      - One fixed-current string seemed unable to set both TAP and the gates.
      - answered
-     - The string's cascode takes up the difference; the tap string is 4 1/6 units.
+     - The string's cascode takes up the difference; the tap string is 5 units, which
+       centres the calibrated S21 on the extracted core.
      - The crossings at 1.62 and 1.98 V (``make crossings``).
    * - DR-27
      - Capacitance-only extraction hides the source and plate-return resistances.
@@ -287,3 +295,75 @@ A finding whose covering bench is not yet built says so.
      - The bound is a quarter of the smallest LSB at the sensor over codes 2 to 29:
        0.65 mV.
      - Row ``cmp_threshold`` at every corner.
+   * - DR-30
+     - Track resistance left out of the extraction broke S11 and the calibration:
+       the channel router ran each net across the 941 µm core (about 21 Ω in
+       series with Rf1, 3.5 Ω between M1's star and the VSS pin).
+     - high
+     - The core is redrawn as placement and short, wide straps (DR-27). The
+       layout script writes its estimates as series resistors, and the
+       ``wires`` bench simulates the extracted core with them inserted.
+     - Rows ``wires_s21``, ``wires_s11``, ``wires_s22``, ``wires_path_share``
+       and ``wires_density`` at five corners; the bench prints the shift of
+       code, S21, bandwidth, S11 and S22 against the core alone. ``make
+       wire-check`` compares the estimates with a resistance extraction by
+       Magic once, outside CI (``doc/wire_check.md``). Planted fault
+       ``thin_vss_strap``.
+   * - DR-31
+     - Cs2 was a parasitic: S2's only capacitance was Cf1's bottom plate
+       (3.07 pF), which the schematic lacked.
+     - high
+     - Cs2 is a cap_mim_m3_1 of its own (27.2 µm square, 1.32 to 1.68 pF over
+       the cap corners). The plate of Cf1 on cap_mim_m3_2 is 1.26 pF on the
+       extracted core, below Cs2. The schematic view keeps a 1.22 pF estimate
+       (``lvs_ignore``), and its S2 capacitance is within 2% of the extracted
+       core's at ss.
+     - ``model`` prints ``s2_cs2_pf``, ``s2_plate_pf`` and ``s2_total_pf`` at
+       every corner; the datasheet gives them at the low and high cap
+       corners. ``sparams`` at five corners.
+   * - DR-37
+     - A switch near 0.9 V has no gate drive at ss, so a switched gain leg at
+       D1, OUT or IN breaks the 12 dB mode.
+     - high
+     - Covered by the later part that adds the 18 dB mode; this core leaves room
+       beside Rs2 and Rf2 for legs switched at VSS potential. The same finding
+       ruled out a series switch between VBN and the sensor's gate string
+       (see DR-39).
+     - Not yet built: the gain bench.
+   * - DR-38
+     - Switching Rf2 and Rf1 alone cannot give the 18 dB match.
+     - high
+     - Covered by the later part that adds the 18 dB mode.
+     - Not yet built: the ideal-switch solution and the gain bench.
+   * - DR-39
+     - A separate sense ground would carry the replica current unseen by
+       capacitance-only extraction.
+     - medium
+     - The replica pair and its cascodes sit in the core, in M1's row of
+       fingers and star (star link 0.011 Ω). The sensor cuts them after done
+       by pulling the replica drains to VSS and lifting its loads' cascode
+       gate to VDD; pulling RGP and RGN to VSS would load VBN through the
+       gate string, and a switch between VBN and the string has no gate drive
+       at ss.
+     - Row ``replica_idle`` (current into the replica drains after done, from
+       the ``cal`` transient, at most 1 µA); rows ``replica_drain``,
+       ``mirror_ratio`` and the ``wires`` rows with the star link inserted.
+   * - DR-40
+     - The plate falls below Cs2 only with Cf1 on the upper MIM, whose metal4
+       and metal5 plates the supply straps over the array would short.
+     - low
+     - Cf1 is on cap_mim_m3_2, and the supply straps run beside the array. 60
+       units failed S11 at 10 MHz (−6.95 dB at ff_low_vdd on the schematic), so
+       Cf1 is 100 units.
+     - ``sparams`` at five corners; the datasheet's table of Cs2, plate and
+       their sum.
+   * - DR-41
+     - A long settle count overruns the calibration transient.
+     - low
+     - A start-up device (MSU, on while VBN floats high and VCAS is low) brings
+       the bias up within 0.32 µs of the supply reaching 1.62 V at every
+       corner on the extracted core, and is off once the bias stands. The
+       settle count in the logic is the next part of the calibration work.
+     - Rows ``startup_time`` (``startup.startup_us``, at most 0.5 µs) and
+       ``startup_off`` (VCAS at least 150 mV above VBN after done) at five
+       corners; the crossings print ``startup_us``.

@@ -54,3 +54,27 @@ def test_core_view_from_cells(tmp_path):
     assert datasheet.Run(run).core_view() == "extracted layout"
     cells.write_text("* gotrim_core\n")
     assert datasheet.Run(run).core_view() == "schematic"
+
+
+def test_wiring_table_from_the_wires_log(tmp_path):
+    run = report(tmp_path / "run")
+    log = run / "spec" / "wires" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("path f1: 0.6682 ohm in rf1, 0.41% of it, 0 A, density 0 and vias 0 of the limit\n"
+                   "path xb: 4.69 ohm in none, 0% of it, 0.000507 A, density 0.23 and vias 0.49 of the limit\n"
+                   "path yp: 0.43 ohm in none, 0% of it, 5e-05 A, density 0.1 and vias 0.1 of the limit\n")
+    text = datasheet.section_wiring(datasheet.Run(run))
+    assert "| f1 | rf1 | 0.668 | 0.41 |" in text
+    assert "| xb | none | 4.690 | 0.00 | 0.51 | 0.23 | 0.49 |" in text
+    assert "| yp |" not in text
+
+
+def test_wiring_table_without_paths_fails(tmp_path):
+    run = report(tmp_path / "run")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.section_wiring(datasheet.Run(run))
+    log = run / "spec" / "wires" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("code = 8\n")
+    with pytest.raises(datasheet.DatasheetError, match="no path"):
+        datasheet.section_wiring(datasheet.Run(run))

@@ -36,6 +36,14 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Calibrated S21 settled low once kickback was gone.** The comparator's kickback had pushed each search 1 to 2 codes up, and the trip had been set with it; with the preamplifier the search sits at the sensor's static trip and S21 settled at 11.5 to 12.0 dB. Fix: a sixth of a tap unit (six units in parallel) added to the TAP string raises the trip by 25/24 in the same resistor unit as the gate step, so it tracks over corners; S21 settles at 11.8 to 12.2 dB on the schematic.
 
+**Cf1 of 60 upper-MIM units failed S11 at 10 MHz.** Moved to cap_mim_m3_2 so that its metal4 plate lies farther from the substrate, Cf1 of 60 units (108 pF) left S11 at 10 MHz at −7.92 dB at tt and −6.95 dB at ff_low_vdd on the schematic, since its reactance there (147 Ω) rivals Rf1. Fix: 100 units (180 pF), −10.4 dB at ff_low_vdd. The plate grows with the array (1.26 pF on the extracted core), so Cs2 is 1.5 pF at tt to stay above it.
+
+**A start-up device from GP to VCAS locked the bias off.** With VBN floating high in the off state, an nfet from GP to VCAS (gate VBN) was added to pull the pfet gates down. At 4/0.15 µm it tied GP and VCAS together at about 0.7 V at ss, where MB's cascode could not pull VBN down, and the supply ramp ended with the core off (0.8 mA). Fix: one start-up nfet from VDD to VCAS only (MSU, gate VBN), which VBN turns off once VCAS stands 0.25 to 0.42 V above it.
+
+**The first start-up device was slow at ss.** MSU at 1/0.5 µm lifted VCAS only to about 0.7 V at ss, −40 °C, where MCN1 barely conducts, and the bias took 0.82 µs after the supply reached 1.62 V. Fix: 4/0.15 µm, 0.32 µs at ss on the extracted core.
+
+**Extracted D1 capacitance took S11 at ff_high_rc to −8.15 dB.** The drawn core adds about 80 fF at D1, mostly MPC1's own drain, and S11 near 1 GHz moves about 0.8 dB per 100 fF. Smaller Cs2 helped little (−8.42 dB at 1.0 pF). Fix: Rf1 1.4 µm long (about 150 Ω at tt) and RB 7.2 µm (about 470 Ω), which bring S11 to −9.07 dB at ff_high_rc; the calibrated S21 fell by 0.3 dB with them and was recentred by the tap string (see section 2).
+
 ## 2. DAC and sensor
 
 **Series pfet switches stayed off.** With Vsg equal to VBN, below |Vth| at ss, the DAC's series switches never conducted. Fix: each bit steers its unit through a cascode to IB or to a dump, by driving the cascode gate to its bias or to VDD.
@@ -58,9 +66,17 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Sensor pfet loads short of headroom at ff.** MPA and MPB had 26 to 42 mV over Vdsat at ff and ff_low_vdd, because the VCP generator runs on IDIV while the loads carry the code's current. Fix: RV1 16 µm long (was 11.5 µm), which moves VCP down and shifts margin from the load cascodes (330 mV) to the loads.
 
-**Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV falls 6.7% (ss) to 15.0% (ff_low_vdd) short of the replicas' mean gm. The two replica cascodes carry currents about 2:1 apart, so SA sits 75 mV below SB, and the replicas' output conductance across that spread accounts for all but 1% (tt) to 4% (ff) of the error. The sensed current reaches R_sense within −4.2 to +4.0%, the rest of the spread being the pfet loads' copy at ff. Not fixed yet: the replica drains need to be held equal (a regulated or much wider cascode), with the mean drain still on MB's.
+**Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV fell 6.6% (ss) to 14.6% (ff_low_vdd) short of the replicas' mean gm, because the two replica cascodes carried currents about 2:1 apart, so SA sat 75 mV below SB, and the sensed current reached R_sense within −4.2 to +4.0%. Three attempts on the schematic at five corners: loads and their cascodes at 1152/0.3 µm with a new cascode bias put the string's cascodes in triode and was reverted; the loads MPA and MPB at 1152/0.3 µm and MCG cut to 48/0.15 µm, which sets RDP near RDN at the trip, brought the sensed current within ±0.21% and was kept; the replica cascodes at 124/0.2 and 64/0.2 µm, which hold the two replica drains within 30 mV of each other at the trip, took the gm error to −3.2 to −5.7% and were kept. On the extracted core the error is −0.1 to −3.6%. The rest is the secant over ΔV against the mean of the two end gm values: with both drains held on X1 by an ideal source it is still −1.7 to −4.0%. Not fixed further: halving ΔV would double the pair's offset in a mismatch budget that is already over.
 
 **`make mc` at ss ended with a non-zero status.** The user command runs the mc bench at the chosen corner, and signoff then applies every row of that bench there, also the code-range row that sign-off judges at ff_low_vdd only. At ss 6 of 30 samples settle below code 2, so the command fails after printing the yield. Not fixed: it is the DAC span shortfall at ss (`dac_span_ss` in `signoff/pending`), and the README says so.
+
+**A switch between VBN and the gate string did not conduct at ss.** To pull the replica gates RGP and RGN to VSS after done without loading VBN through the string, the string's middle was joined to VBN by an nfet switch. At ss, −40 °C and 1.62 V, with VBN at 0.91 V, the switch passed almost nothing (3.4 MΩ at 0.5 µA, a pfet 184 kΩ), the string's middle sat 75 mV below VBN and every decision was 1, code 31. Fix: the string stays on VBN, and the sensor cuts the replicas at their drains, pulling RDP and RDN to VSS when EN is low.
+
+**The sensor's idle loads leaked into the replicas.** With the replica drains pulled low, the pfet loads' gates sat at VSS and the loads conducted, and their cascodes at L 0.15 µm leaked 30 µA each at ff, 85 °C with no gate drive (an off L 0.15 µm pfet of 768 µm passes 23 µA there, one of L 0.25 µm 1.3 nA). The replicas took that current after done, and VCP floated up slowly, so the start-up bench read a 1.6% bias error at ff. Fix: a pfet lifts VCP to VDD when EN is low, and the loads' cascodes are 1536/0.25 µm; the current into the replica drains after done is 5 nA at ff and the bias error 0.003%.
+
+**Loads short of headroom with the longer cascodes.** The L 0.25 µm cascodes need more gate drive, which left the pfet loads 49 mV into triode at ff_low_vdd. Fix: RV1 22 µm and RV2 0.8 µm, which lower VCP by the added drop and keep VCS for the string's cascodes; the least margin is then 42 mV at ss.
+
+**Calibrated S21 settled low on the extracted core.** With the sensor reading correctly and Rf1 and RB shortened for S11, the calibrated S21 was 11.18 to 11.59 dB over the five corners on the extracted core. Fix: a tap string of five units, which puts it at 11.6 to 12.3 dB.
 
 ## 3. Comparator and logic
 
@@ -100,6 +116,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **A search transient stalls in about one draw in a hundred.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output step or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in its last nanoseconds. The stop time sets ngspice's first step, so the whole step sequence changes with it. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, and was dropped. Ending the transient at 44.8 ns let 87, 102, 140 and 146 finish, and the 300-sample run then hung in samples 192 and 221 instead. Not fixed: the hang is numerical and moves with the step sequence, about one draw in a hundred at ss. The locked corners and their 30-sample runs have not shown it in any whole run so far, and a hung sample in `make mc300` runs into the bench's time-out and counts as failed.
 
+**Start-up time read zero.** In the start-up bench, `abs(v - final) > 0.01 * abs(final)` did not give a vector of 0 and 1, and `$node[last_point]` inside a loop over node names was taken as an index into the loop variable, so every node read as settled before the supply reached 1.62 V. Fix: the comparison uses `gt` in parentheses, and each node's vector is copied before it is indexed.
+
 ## 5. Measurement code and tests
 
 **Ten mutations of the measurement code survived.** The tests checked K only for K > 1 and had no networks whose rows differ or whose worst match lies outside the band. Fix: hand-computed K and Δ in both port orders, an asymmetric network through the sparams post in both orders, the step and noise figure through their post scripts on simulated networks of known answer, the mc window's edges and the nodal solution against a controlled-source copy. All ten are caught now.
@@ -127,6 +145,12 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **Latch-up distance in the MOS capacitors.** Drawn with four fingers of 50 µm, the decoupling capacitors put diffusion more than 15 µm from their guard ring (LU.2, LU.3). Fix: fingers of at most 25 µm, which also bounds the pfet sources' fingers.
 
 **Via cuts at the end of a 22.86 µm finger.** MPC1's halves at 14 fingers of 22.86 µm left the strip's metal1 flush with the via1 region at one end (via.5a). Fix: 16 fingers of 20 µm.
+
+**Channel tracks hid tens of ohms.** The first core ran every net as one metal3 track across a 941 µm channel, which put about 21 Ω in series with Rf1 and 3.5 Ω between M1's star and the VSS pin; inserted into the extracted netlist they took S11 to −7.1 dB at tt. Fix: the core is placement and short straps, and its script writes the estimates that the wires bench inserts.
+
+**D1's strap ten times too wide is no longer caught.** Applied to the redrawn core, where D1 is short, the slip adds about 19 fF at D1, and S11 stays inside its limit at every corner, so the planted fault that checked this in the first core would pass. The layout fault is now the VSS strap drawn at a tenth of its height, which the track estimates carry to the wires bench's budget rows; the D1 patch is kept in `tests/faults` and listed in `signoff/pending` as a miss.
+
+**A search transient stalled on one variant of the core.** With the gaps around D1 widened to 2 µm, the search transient at ff_high_rc stalled at trial code 6. The gaps were put back, and the delivered core finishes at every corner; the stall itself is the numerical hazard listed as `search_stall`.
 
 ## 7. Model
 
