@@ -70,7 +70,7 @@ meas tran done_at  when v(done_a)={half} rise=1
 meas tran power_a  avg i(vsupply) from={power_from} to={stop}
 
 * current that the sensor passes into the replica drains, RDP and RDN
-let replica_a = abs({mpca}) + abs({mcg}) - abs({moffp}) + abs({mpcb}) - abs({moffn})
+let replica_a = abs({mpca}) + abs({mcg}) + abs({mpcb})
 meas tran replica_idle_a avg replica_a from={power_from} to={stop}
 meas tran bit0 find v(d0) at={stop}
 meas tran bit1 find v(d1) at={stop}
@@ -134,7 +134,7 @@ def measures(output, names):
 
 
 # The sensor is a schematic in every view, so its devices keep their names.
-SENSOR_DEVICES = {"mpca": "pfet", "mcg": "nfet", "moffp": "nfet", "mpcb": "pfet", "moffn": "nfet"}
+SENSOR_DEVICES = {"mpca": "pfet", "mcg": "nfet", "mpcb": "pfet"}
 SENSOR_PROBES = {name: f"@m.xdut.xsensor.x{name}.msky130_fd_pr__{kind}_01v8[id]" for name, kind in SENSOR_DEVICES.items()}
 
 

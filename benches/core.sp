@@ -10,7 +10,7 @@
 
 .param vdd=1.8
 
-xdut vdd 0 in out vbn vcas 0 0 vdd vdd gotrim_core
+xdut vdd 0 in out vbn vcas 0 0 vdd vdd 0 gotrim_core
 
 * supply and bench bias
 vsupply vdd 0 {vdd}

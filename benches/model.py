@@ -62,7 +62,7 @@ CORE = """\
 .include "{netlist}"
 .param vdd={vdd}
 
-xdut vdd 0 in out vbn vcas 0 0 vdd vdd gotrim_core
+xdut vdd 0 in out vbn vcas 0 0 vdd vdd 0 gotrim_core
 vsupply vdd 0 {vdd}
 ibias   0 vbn 100u
 dclamp  vbn vdd dcompliance

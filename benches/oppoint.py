@@ -32,9 +32,9 @@ TRIODE = [("nfet", "vcas", {"yv", "vss"}), ("pfet", "vcasp", {"yp", "vdd"})]
 # the sensor's replica pair and cascodes, biased only while the sensor runs
 REPLICAS = {
     "mra":  ("nfet", "rgp",  {"sa", "vss"}),
-    "mrca": ("nfet", "vcas", {"rdp", "sa"}),
+    "mrca": ("nfet", "rcg",  {"rdp", "sa"}),
     "mrb":  ("nfet", "rgn",  {"sb", "vss"}),
-    "mrcb": ("nfet", "vcas", {"rdn", "sb"}),
+    "mrcb": ("nfet", "rcg",  {"rdn", "sb"}),
 }
 
 # The start-up device is off once the bias stands, with VBN under VCAS.

@@ -341,10 +341,12 @@ A finding whose covering bench is not yet built says so.
      - medium
      - The replica pair and its cascodes sit in the core, in M1's row of
        fingers and star (star link 0.011 Ω). The sensor cuts them after done
-       by pulling the replica drains to VSS and lifting its loads' cascode
-       gate to VDD; pulling RGP and RGN to VSS would load VBN through the
-       gate string, and a switch between VBN and the string has no gate drive
-       at ss.
+       through the cascodes' gate, which it drives on a port of its own
+       (RCG): VCAS through a pass gate while searching, VSS after. Pulling
+       RGP and RGN to VSS would load VBN through the gate string, a switch
+       between VBN and the string has no gate drive at ss, and cutting the
+       drains left the sensor's loads leaking or their bias slow at enable
+       (failure notes).
      - Row ``replica_idle`` (current into the replica drains after done, from
        the ``cal`` transient, at most 1 µA); rows ``replica_drain``,
        ``mirror_ratio`` and the ``wires`` rows with the star link inserted.

@@ -86,8 +86,8 @@ set mos_devices {
     MC1      nfet  80    0.15  20  0     X1    D1     VCAS
     MCB2     nfet  32    0.15  8   0     XB2   VB2    VCAS
     MCB      nfet  12    0.2   2   0     XB    VBN    VCAS
-    MRCA     nfet  124   0.2   31  0     SA    RDP    VCAS
-    MRCB     nfet  64    0.2   16  0     SB    RDN    VCAS
+    MRCA     nfet  124   0.2   31  0     SA    RDP    RCG
+    MRCB     nfet  64    0.2   16  0     SB    RDN    RCG
     M2       nfet  160   0.15  40  0     S2    OUT    D1
     MN1      nfet  8     0.15  2   0     VSS   XN1    VBN
     MN2      nfet  8     0.15  2   0     VSS   VCASP  VBN
@@ -567,6 +567,7 @@ foreach name [concat $cascodes {MCN1 MVB RB RF2}] {
 #   net  width  space above (um)
 set channel_straps {
     PINS   2.0  0.5
+    RCG    1.2  0.5
     VCAS   1.2  1.5
     D1     1.8  1.5
     VBN    1.2  0.5
@@ -1428,7 +1429,8 @@ set pins [list \
     RGP  [list [mid_x gate.RGP] [mid_y gate.RGP]] \
     RGN  [list [mid_x gate.RGN] [mid_y gate.RGN]] \
     RDP  [list [mid_x channel.RDP] [mid_y channel.RDP]] \
-    RDN  [list [mid_x channel.RDN] [mid_y channel.RDN]]]
+    RDN  [list [mid_x channel.RDN] [mid_y channel.RDN]] \
+    RCG  [list [mid_x channel.RCG] [mid_y channel.RCG]]]
 foreach {net point} $pins {
     lassign $point x y
     set layer [expr {$net in {IN RGP RGN} ? "metal2" : "metal3"}]

@@ -28,6 +28,8 @@ C {opin.sym} -400 -580 0 0 {name=p15 lab=RDP}
 C {lab_pin.sym} -400 -580 0 1 {name=l_p15 sig_type=std_logic lab=RDP}
 C {opin.sym} -400 -540 0 0 {name=p16 lab=RDN}
 C {lab_pin.sym} -400 -540 0 1 {name=l_p16 sig_type=std_logic lab=RDN}
+C {ipin.sym} -400 -500 0 0 {name=p17 lab=RCG}
+C {lab_pin.sym} -400 -500 0 1 {name=l_p17 sig_type=std_logic lab=RCG}
 T {amplifier pair} 0 -920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 L=0.15 W=80 nf=20 mult=1 ad=11.6 as=12.76 pd=85.8 ps=94.38 nrd=0.00362 nrs=0.00362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 sig_type=std_logic lab=X1}
@@ -285,7 +287,7 @@ T {eight units at M1's density, gate at VBN + dV/2} -60 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MRCA L=0.2 W=124 nf=31 mult=1 ad=18.56 as=18.56 pd=137.28 ps=137.28 nrd=0.002339 nrs=0.002339 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l_MRCA_d sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 320 1330 0 1 {name=l_MRCA_s sig_type=std_logic lab=SA}
-C {lab_pin.sym} 280 1300 0 0 {name=l_MRCA_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 280 1300 0 0 {name=l_MRCA_g sig_type=std_logic lab=RCG}
 C {lab_pin.sym} 320 1300 0 1 {name=l_MRCA_b sig_type=std_logic lab=VSS}
 T {I_A is about twice I_B at the trip, so MRCA is about twice as wide and SA sits near SB} 240 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MRB L=0.15 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -298,5 +300,5 @@ T {L 0.2 um passes less of RDN - RDP to the replica drains, and the widths hold 
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MRCB L=0.2 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l_MRCB_d sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 920 1330 0 1 {name=l_MRCB_s sig_type=std_logic lab=SB}
-C {lab_pin.sym} 880 1300 0 0 {name=l_MRCB_g sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 880 1300 0 0 {name=l_MRCB_g sig_type=std_logic lab=RCG}
 C {lab_pin.sym} 920 1300 0 1 {name=l_MRCB_b sig_type=std_logic lab=VSS}

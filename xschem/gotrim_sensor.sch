@@ -37,9 +37,8 @@ C {lab_pin.sym} 20 990 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1020 0 0 {name=l69 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 20 1020 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {low-voltage cascode diode of I_B} 60 960 0 0 0.2 0.2 {}
-T {L 0.25: cut off when idle, an L 0.15 cascode leaks 23 uA at ff, 85 C into the replicas} 480 935 0 0 0.2 0.2 {}
 T {L 0.3 um for output resistance, since RDP and RDN differ} 60 935 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.25 W=1536 nf=192 mult=1 ad=222.72 as=224.88 pd=1601.28 ps=1617.96 nrd=0.000189 nrs=0.000189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1020 0 0 {name=MPCB L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1050 0 1 {name=l73 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 440 990 0 1 {name=l74 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 400 1020 0 0 {name=l75 sig_type=std_logic lab=VCP}
@@ -50,7 +49,7 @@ C {lab_pin.sym} 860 990 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1020 0 0 {name=l80 sig_type=std_logic lab=RDN}
 C {lab_pin.sym} 860 1020 0 1 {name=l81 sig_type=std_logic lab=VDD}
 T {copy of I_B at the same Vsd, sized as MPB} 900 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.25 W=1536 nf=192 mult=1 ad=222.72 as=224.88 pd=1601.28 ps=1617.96 nrd=0.000189 nrs=0.000189 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MPCA L=0.15 W=768 nf=128 mult=1 ad=111.36 as=113.1 pd=805.12 ps=817.7 nrd=0.000378 nrs=0.000378 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1050 0 1 {name=l84 sig_type=std_logic lab=RDP}
 C {lab_pin.sym} 1280 990 0 1 {name=l85 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1240 1020 0 0 {name=l86 sig_type=std_logic lab=VCP}
@@ -143,12 +142,12 @@ C {lab_pin.sym} 440 3030 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 3060 0 0 {name=l196 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 440 3060 0 1 {name=l197 sig_type=std_logic lab=VDD}
 T {MPCB density at mid-scale} 480 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 3060 0 0 {name=RV1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3030 0 1 {name=l200 sig_type=std_logic lab=VPV}
 C {lab_pin.sym} 840 3090 0 1 {name=l201 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 3060 0 0 {name=l202 sig_type=std_logic lab=VSS}
 T {sets Vsd of MPA and MPB} 880 3000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1260 3060 0 0 {name=RV2 L=0.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 3060 0 0 {name=RV2 L=6.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3030 0 1 {name=l205 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1260 3090 0 1 {name=l206 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1240 3060 0 0 {name=l207 sig_type=std_logic lab=VSS}
@@ -228,29 +227,31 @@ C {lab_pin.sym} -20 4420 0 0 {name=l922 sig_type=std_logic lab=VSS}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=VBN}
+C {ipin.sym} -600 100 0 0 {name=p3 lab=VCAS}
 C {ipin.sym} -600 160 0 0 {name=p4 lab=IDIV}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=EN}
 C {ipin.sym} -600 220 0 0 {name=p8 lab=RDP}
 C {ipin.sym} -600 230 0 0 {name=p9 lab=RDN}
 C {opin.sym} -600 235 0 0 {name=p10 lab=RGP}
 C {opin.sym} -600 238 0 0 {name=p11 lab=RGN}
+C {opin.sym} -600 239 0 0 {name=p12 lab=RCG}
 C {opin.sym} -600 240 0 0 {name=p6 lab=SNS}
 C {opin.sym} -600 280 0 0 {name=p7 lab=TAP}
-T {replica drains, cut after the search} -80 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MOFFP L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l_MOFFP_d sig_type=std_logic lab=RDP}
-C {lab_pin.sym} 20 370 0 1 {name=l_MOFFP_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 340 0 0 {name=l_MOFFP_g sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 20 340 0 1 {name=l_MOFFP_b sig_type=std_logic lab=VSS}
-T {pull the replica drains to VSS when idle, so the replicas draw nothing} -60 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MOFFN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 310 0 1 {name=l_MOFFN_d sig_type=std_logic lab=RDN}
-C {lab_pin.sym} 440 370 0 1 {name=l_MOFFN_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 340 0 0 {name=l_MOFFN_g sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 440 340 0 1 {name=l_MOFFN_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 340 0 0 {name=MCPOFF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 310 0 1 {name=l_MCPOFF_d sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 860 370 0 1 {name=l_MCPOFF_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 340 0 0 {name=l_MCPOFF_g sig_type=std_logic lab=ENP}
-C {lab_pin.sym} 860 340 0 1 {name=l_MCPOFF_b sig_type=std_logic lab=VDD}
-T {lifts VCP to VDD when idle, so the loads' cascodes cut the pfet loads whose gates sit at VSS} 780 265 0 0 0.2 0.2 {}
+T {replica cascode gate, VCAS while searching and VSS after} -80 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MTGN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 310 0 1 {name=l_MTGN_d sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 20 370 0 1 {name=l_MTGN_s sig_type=std_logic lab=RCG}
+C {lab_pin.sym} -20 340 0 0 {name=l_MTGN_g sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 20 340 0 1 {name=l_MTGN_b sig_type=std_logic lab=VSS}
+T {pass gate, its pfet carries it at VCAS near 1.3 V} -60 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 340 0 0 {name=MTGP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 310 0 1 {name=l_MTGP_d sig_type=std_logic lab=RCG}
+C {lab_pin.sym} 440 370 0 1 {name=l_MTGP_s sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 400 340 0 0 {name=l_MTGP_g sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 340 0 1 {name=l_MTGP_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MCOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 310 0 1 {name=l_MCOFF_d sig_type=std_logic lab=RCG}
+C {lab_pin.sym} 860 370 0 1 {name=l_MCOFF_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 340 0 0 {name=l_MCOFF_g sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 860 340 0 1 {name=l_MCOFF_b sig_type=std_logic lab=VSS}
+T {cuts both replicas when idle} 780 265 0 0 0.2 0.2 {}

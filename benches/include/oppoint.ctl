@@ -7,9 +7,9 @@
 * Switches are left out, because they pass their current at any Vds:
 *   xdac   XMI1P/N, XMI2P/N (bit inverters), XMGP/N, XMXP/N (cascode gate
 *          steering), XMX0..4 (dump of a bit that is off)
-*   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMSW (string to VBN),
-*          XMOFFP/N, XMNOFF, XMNOFC (pull-downs), XMCG (gate at VDD, passes
-*          I_A - I_B into R_sense)
+*   sensor XMEN1P/N, XMEN2P/N (enable inverters), XMTGN/P (replica
+*          cascode gate), XMCOFF, XMNOFF, XMNOFC (pull-downs), XMCG (gate at
+*          VDD, passes I_A - I_B into R_sense)
 * The replica pair and its cascodes sit in the core, so benches/oppoint.py
 * probes them by their connections while the sensor runs.
 * A bit's XMS and XMC are counted only while the bit is on, since an off

@@ -70,11 +70,9 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **`make mc` at ss ended with a non-zero status.** The user command runs the mc bench at the chosen corner, and signoff then applies every row of that bench there, also the code-range row that sign-off judges at ff_low_vdd only. At ss 6 of 30 samples settle below code 2, so the command fails after printing the yield. Not fixed: it is the DAC span shortfall at ss (`dac_span_ss` in `signoff/pending`), and the README says so.
 
-**A switch between VBN and the gate string did not conduct at ss.** To pull the replica gates RGP and RGN to VSS after done without loading VBN through the string, the string's middle was joined to VBN by an nfet switch. At ss, −40 °C and 1.62 V, with VBN at 0.91 V, the switch passed almost nothing (3.4 MΩ at 0.5 µA, a pfet 184 kΩ), the string's middle sat 75 mV below VBN and every decision was 1, code 31. Fix: the string stays on VBN, and the sensor cuts the replicas at their drains, pulling RDP and RDN to VSS when EN is low.
+**A switch between VBN and the gate string did not conduct at ss.** To pull the replica gates RGP and RGN to VSS after done without loading VBN through the string, the string's middle was joined to VBN by an nfet switch. At ss, −40 °C and 1.62 V, with VBN at 0.91 V, the switch passed almost nothing (3.4 MΩ at 0.5 µA, a pfet 184 kΩ), the string's middle sat 75 mV below VBN and every decision was 1, code 31. The replicas were then cut at their drains (next note).
 
-**The sensor's idle loads leaked into the replicas.** With the replica drains pulled low, the pfet loads' gates sat at VSS and the loads conducted, and their cascodes at L 0.15 µm leaked 30 µA each at ff, 85 °C with no gate drive (an off L 0.15 µm pfet of 768 µm passes 23 µA there, one of L 0.25 µm 1.3 nA). The replicas took that current after done, and VCP floated up slowly, so the start-up bench read a 1.6% bias error at ff. Fix: a pfet lifts VCP to VDD when EN is low, and the loads' cascodes are 1536/0.25 µm; the current into the replica drains after done is 5 nA at ff and the bias error 0.003%.
-
-**Loads short of headroom with the longer cascodes.** The L 0.25 µm cascodes need more gate drive, which left the pfet loads 49 mV into triode at ff_low_vdd. Fix: RV1 22 µm and RV2 0.8 µm, which lower VCP by the added drop and keep VCS for the string's cascodes; the least margin is then 42 mV at ss.
+**Cutting the replicas at their drains left the sensor leaking or slow.** With RDP and RDN pulled to VSS after done, the loads' gates sat at VSS and their L 0.15 µm cascodes leaked 30 µA each into the replicas at ff, 85 °C (an off L 0.15 µm pfet of 768 µm passes 23 µA there, one of L 0.25 µm 1.3 nA), and VCP floated up slowly, so the start-up bench read a 1.6% bias error at ff. Lifting VCP to VDD when idle, with the cascodes at 1536/0.25 µm and the VCP generator retrimmed for the loads' headroom, stopped the leak (5 nA), but VCP then had to fall by a volt through the generator's 20 µA when EN rose, about 300 ns, and the logic's first decision came before it had: at ff and ff_low_vdd the logic settled one and two codes below the search. Fix: the replica cascodes take their gate from the sensor on a port of their own (RCG), VCAS through a pass gate while searching and VSS after done, as the first cut did inside the sensor. The loads and VCP are back as before, the replicas carry 3 nA after done at ff, and the logic agrees with the search at every corner.
 
 **Calibrated S21 settled low on the extracted core.** With the sensor reading correctly and Rf1 and RB shortened for S11, the calibrated S21 was 11.18 to 11.59 dB over the five corners on the extracted core. Fix: a tap string of five units, which puts it at 11.6 to 12.3 dB.
 
