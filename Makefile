@@ -20,7 +20,7 @@ export PYTHONPATH := $(CURDIR)/python
 export PDK_ROOT   ?= /opt/pdk
 export FLOW_HOME  ?= /opt/orfs/flow
 
-.PHONY: all venv netlists cosim layout layout-png osdi cal sparams mc mc300 sweep core wires model stub-table fsm flow crossings datasheet test check conditions
+.PHONY: all venv netlists cosim layout layout-png osdi cal sparams mc mc300 sweep core wires wire-check model stub-table fsm flow crossings datasheet test check conditions
 .DELETE_ON_ERROR:
 
 all: venv netlists cosim layout osdi
@@ -130,6 +130,11 @@ WIRES ?= $(WIRES_ESTIMATES)
 
 wires: conditions venv netlists $(WIRES)
 	GOTRIM_WIRES=$(WIRES) signoff sim $(CONFIG) wires --corner $(CORNER) $(AT)
+
+# The estimates against Magic's resistance extraction of the core, outside
+# CI; writes doc/wire_check.md
+wire-check: venv netlists $(WIRES_ESTIMATES)
+	$(PYTHON) layout/wire_check.py
 
 # Model table of the extracted core at the corner, and the model's S21 error
 model: conditions venv netlists layout osdi

@@ -81,6 +81,7 @@ make check          # builds, runs the tests and signs off, as CI does
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |
 | `make layout` | draws the core, writes `build/layout/gotrim_core.gds` and the wire estimates `build/layout/gotrim_core_wires.spice`, and prints each path's estimated resistance, current density and via current, and the area |
 | `make layout-png` | remakes `doc/gotrim_core_layout.png` from the GDS |
+| `make wire-check` | each wire estimate against Magic's resistance extraction of the core, outside CI; writes `doc/wire_check.md` |
 | `make crossings` | sparams, oppoint, cmp, wires and startup once at seven crossings outside the locked corners; writes `doc/crossings.md` |
 | `make model CORNER=ss` | the model table of the extracted core at every code, the Verilog-A model compiled by OpenVAF, and its S21 error against the transistors |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last whole sign-off run (`make check`) and `make mc300` |
@@ -101,7 +102,7 @@ The project needs ngspice 45, xschem, Magic, KLayout, Verilator, Icarus Verilog,
 |---|---|
 | `xschem/` | leaf schematics `gotrim_core`, `gotrim_dac`, `gotrim_sensor`, `gotrim_cmp`, with symbols; the netlists are made from these |
 | `spice/gotrim.spice` | hand-written top level |
-| `layout/` | `gotrim_core.tcl`, the Magic script that draws the core, and `plot_layout.py`, which pictures it |
+| `layout/` | `gotrim_core.tcl`, the Magic script that draws the core, `plot_layout.py`, which pictures it, and `wire_check.py`, which checks its wire estimates against a resistance extraction |
 | `rtl/` | the calibration FSM, its cosimulation wrapper and build script, its self-checking testbench and reset test |
 | `model/` | `gotrim.va`, the two-pole Verilog-A model |
 | `flow/` | the OpenROAD flow script of the FSM, its settings and constraints |
@@ -109,4 +110,4 @@ The project needs ngspice 45, xschem, Magic, KLayout, Verilator, Icarus Verilog,
 | `python/gotrim/` | measurement code: raw files, S-parameters, stability, step, noise figure, hand values, the model table, the track estimates and the flow's reports |
 | `signoff/` | sign-off configurations of the block and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and of the bench methods, and the planted faults |
-| `doc/` | the datasheet and its generator, design review, failure notes, crossings and the layout picture |
+| `doc/` | the datasheet and its generator, design review, failure notes, crossings, the wire check and the layout picture |
