@@ -556,14 +556,14 @@ def write_doc(paths, runs, estimates, made_from, elapsed):
         "(`extresist threshold 0`, `tolerance 1e-6`). For each path of `build/layout/gotrim_core_wires.spice` the "
         "resistance between its two ends is solved on the extracted network of its net, with the terminals of "
         "each end shorted together, and set against the estimated network's resistance between the same ends. "
-        f"`{COMMAND}` runs it, which calls `build/venv/bin/python layout/wire_check.py`.",
+        f"The check is run by `{COMMAND}`, which calls `build/venv/bin/python layout/wire_check.py`.",
         "",
         "Every net but VSS is extracted in one run (`extresist ignore VSS`) and VSS alone in another "
         "(`extresist include VSS`), so that no run holds the whole core. Each pair of runs is made with two copies "
         "of the kit's tech file, written into `build/wire_check/`:",
         "",
         "- **Tracks** sets the diffusion, local interconnect, licon and mcon of the devices and the heads of the "
-        "poly resistors to 1 mOhm, which leaves metal1 to metal5, via1 to via4 and the MIM contacts. This is "
+        "poly resistors to 1 mΩ, which leaves metal1 to metal5, via1 to via4 and the MIM contacts. This is "
         "what the estimates count, and the ratio is taken against it.",
         "- **Contacts** keeps the kit's values but for the poly resistor heads, whose resistance the resistor "
         "model already holds (rcon). Its excess over the tracks column is the licon, local interconnect and mcon "
