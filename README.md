@@ -51,7 +51,7 @@ The logic, through d_cosim, settles on the search's code at every corner with 6.
 
 The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within 40 mV of MB's, and the comparator's threshold lies within 0.29 mV of zero after either decision (bound 0.65 mV), deciding in 2.6 ns or less.
 
-The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 903 × 189 µm (0.17 mm²), and the Cf1 array is two thirds of it. Its layout script places the devices and joins them by short, wide straps. Rf1 lies between the IN pin and the Cf1 array, whose top plates meet a metal5 bar that runs on as F1 over S2, and Cf1's metal4 bottom plate reaches M2's source, Rs2 and Cs2. M1, MB, MB2 and the replica pair share one row of fingers, whose sources meet in one star with a 0.011 Ω link to the VSS pin. The script prints the estimated resistance, current density and via current of every path that carries more than 100 µA or lies in series with Rf1, Rf2 or Rs2, which capacitance-only extraction leaves out (at most 0.41% of Rf1, 0.17% of Rf2 and 0.45% of Rs2, and at most 0.36 mV between sources that a mirror or the sensor compares), and writes them as series resistors to `build/layout/gotrim_core_wires.spice`.
+The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 903 × 189 µm (0.17 mm²), and the Cf1 array is two thirds of it. Its layout script places the devices and joins them by short, wide straps. Rf1 lies between the IN pin and the Cf1 array, whose top plates meet a metal5 bar that runs on as F1 over S2, and Cf1's metal4 bottom plate reaches M2's source, Rs2 and Cs2. M1, MB, MB2 and the replica pair share one row of fingers, whose sources meet in one star with a 0.011 Ω link to the VSS pin. The script prints the estimated resistance, current density and via current of every path that carries more than 100 µA or lies in series with Rf1, Rf2 or Rs2, which capacitance-only extraction leaves out (at most 0.41% of Rf1, 0.17% of Rf2 and 0.45% of Rs2, and at most 0.36 mV between sources that a mirror or the sensor compares), and writes them as series resistors to `build/layout/gotrim_core_wires.spice`. Set against Magic's resistance extraction of the core (`make wire-check`, outside CI, `doc/wire_check.md`), the estimates along single straps come within 13%, and those with a wide device at one end are high by up to 6.6 times. Rf2's D1 end and M2's gate reach MC1's drains through 8.7 Ω of riser and narrow metal3, against 0.30 Ω estimated, which is 2% of Rf2.
 
 The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. In the same run, at the searched code, its S21 at 100 MHz lies within 0.32 dB of the extracted transistors' at every corner. Its bandwidth reads 0.08 to 0.68 GHz high, most at the hot fast corners, which no row judges.
 
