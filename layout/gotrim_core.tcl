@@ -922,7 +922,7 @@ foreach name {MN1 MN2} { riser $name.gate 2 [mid_x $name.g] [U 0.5] $name.g gate
 request vb2.gate 2 $vb2_x [U 0.8] gate.VB2 VB2
 request vbn.gate 2 $vbn_x [U 0.8] gate.VBN VBN
 request RB.top 2 [mid_x RB.t0] [U 1.0] RB.t0 VB2
-request RF2.d1 2 [expr {[lindex [outline M2] 0] - [U 1.6]}] [U 1.0] d1_rf2 D1
+request RF2.d1 2 [expr {[lindex [outline M2] 0] - [U 1.6]}] [U 2.0] d1_rf2 D1
 request out.m2 2 [dev M2 x] [U 8.0] M2.b OUT
 
 # ============================================================================
@@ -1013,9 +1013,9 @@ cut via2 [expr {$rx2 - [U 0.5]}] $y1 $rx2 $y2
 # ============================================================================
 
 # Each strap spans the risers that land on it and, for the decoupling
-# gates' nets, their feeders on the left. D1 is wide only where its
-# current runs, from MPC1 to MC1; its reach to M2's gate and Rf2 carries
-# none and is kept narrow against D1's load.
+# gates' nets, their feeders on the left. D1's reach to M2's gate and Rf2
+# is as tall as its strap, since it lies in series with Rf2: a 0.6 um reach
+# measured 8.7 ohm there in the resistance extraction, 2% of Rf2.
 set channel_y(RDP) $channel_y(PINS)
 set channel_y(RDN) $channel_y(PINS)
 set k 0
@@ -1036,8 +1036,8 @@ foreach net [array names channel_x] {
     lassign $channel_y($net) y1 y2
     strap channel.$net $net 3 3 [lmin $channel_x($net)] $y1 [lmax $channel_x($net)] $y2 0
 }
-lassign $channel_y(D1) y1
-strap d1_reach D1 3 3 $reach_x $y1 [lindex [box_of channel.D1] 0] [expr {$y1 + [U 0.6]}] 0
+lassign $channel_y(D1) y1 y2
+strap d1_reach D1 3 3 $reach_x $y1 [lindex [box_of channel.D1] 0] $y2 0
 foreach request $requests {
     lassign $request name layer x width from net
     riser $name $layer $x $width $from [expr {$name eq "RF2.d1" ? "d1_reach" : "channel.$net"}]
@@ -1269,7 +1269,7 @@ foreach unit {M1 MB MB2 MRA MRB} {
     }
 }
 path d1_rf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] d1 d1_rf2 xrf2a {
-    {along d1_rf2 x} {cuts RF2.b2 via1}
+    {along d1_reach x} {riser_path RF2.d1} {along d1_rf2 x} {cuts RF2.b2 via1}
 }
 path mf2 rf2 [expr {abs([mA MC1] - [mA MPC1])}] mf2 mf2_rf2b xrf2b {
     {along mf2 x 0.5} {cuts RF2.t0 via1}
