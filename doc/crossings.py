@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,21 +77,25 @@ def limits(rows, figure, corner):
 # A search transient can stall in tiny steps after a failed gmin step, so
 # each run is stopped after this long and recorded as not finished.
 RUN_SECONDS = 600
+
+# Runs of one corner and bench each, four at a time, every one in a folder
+# of its own
+OUT = ROOT / "build" / "crossings"
+WORKERS = 4
 stalled = []
 
 
 def figures(bench, corner):
     """Every name = number that the bench's deck and post script printed at one corner."""
     try:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(OUT / corner / bench)],
                               cwd=ROOT, capture_output=True, text=True, timeout=RUN_SECONDS)
     except subprocess.TimeoutExpired:
         stalled.append(f"{bench} at {corner} did not finish within {RUN_SECONDS} s")
         return {}
     if "SIGNOFF ERROR" in done.stdout + done.stderr:
         fail(f"signoff sim {bench} at {corner}: {(done.stdout + done.stderr).strip().splitlines()[-1]}")
-    name = tomllib.loads((ROOT / CONFIG).read_text()).get("name", Path(CONFIG).stem)
-    folder = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner
+    folder = OUT / corner / bench / "spec" / bench / corner
     values = {}
     for log in ("run.log", "post.log", "command.log"):
         path = folder / log
@@ -124,11 +129,14 @@ def main():
     if not corners:
         fail(f"{CONFIG} names no corner of its own")
 
+    pairs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = dict(zip(pairs, pool.map(lambda pair: figures(*pair), pairs)))
     rows, unmeasured = [], 0
     for corner in corners:
         values = {}
         for bench in BENCHES:
-            values.update(figures(bench, corner["name"]))
+            values.update(found[(bench, corner["name"])])
         line = [corner["name"]]
         for _, figure, form in COLUMNS:
             value = values.get(figure)
