@@ -118,10 +118,12 @@ namp in out 0 gotrim_row
 * 50-ohm ports behind the analyser's bias tees
 vport1 s1 0 dc 0 ac 0
 vport2 s2 0 dc 0 ac 0
-rport1 s1 p1 50
-rport2 s2 p2 50
-cblock1 p1 in 1u
-cblock2 p2 out 1u
+cblock1 s1 bt1 1u
+cblock2 s2 bt2 1u
+rport1 bt1 p1 50
+rport2 bt2 p2 50
+vprobe1 p1 in 0
+vprobe2 p2 out 0
 
 .control
 set fwd_file = model_fwd.raw

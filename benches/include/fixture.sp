@@ -35,13 +35,22 @@ rclock clock clk 50
 * logic input that reads the decision
 ccmp cmp 0 10f
 
-* 50-ohm ports behind the analyser's bias tees
+* 50-ohm ports behind the analyser's bias tees. Each 1 uF block sits on the
+* source's side, and the port plane p1, p2 is the pin itself, joined by a
+* zero-volt probe. With the block between two free nodes (p1 and IN, as
+* first drawn), C/dt, 1e9 S at a femtosecond step, lay between them: a
+* search transient took about twelve Newton iterations a time point and in
+* some runs crawled at femtosecond steps for minutes. From a source's node
+* the block adds to one diagonal only, and the same transients take about
+* three.
 vport1 s1 0 dc 0 ac 0
 vport2 s2 0 dc 0 ac 0
-rport1 s1 p1 50
-rport2 s2 p2 50
-cblock1 p1 in 1u
-cblock2 p2 out 1u
+cblock1 s1 bt1 1u
+cblock2 s2 bt2 1u
+rport1 bt1 p1 50
+rport2 bt2 p2 50
+vprobe1 p1 in 0
+vprobe2 p2 out 0
 
 * The comparator's output latch holds either state at an operating point,
 * and a guess saves ngspice a slow gmin stepping search for one.

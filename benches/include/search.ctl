@@ -36,9 +36,8 @@ while $step < 6
   end
 
   * one decision
-  * About one mismatch draw in a hundred hangs in this transient, and which
-  * one moves with the stop time, which sets the first step. 44.8 ns lets the
-  * draws finish that had hung at 45 ns.
+  * The stop at 44.8 ns dates from a crawl of this transient that moved with
+  * the step sequence; its cause was the fixture's DC blocks (see fixture.sp).
   if $step < 5
     tran 0.5n 44.8n 0 0.5n
     meas tran decision find v(cmp) at=40n

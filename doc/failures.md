@@ -112,7 +112,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Power-up on the extracted core took tens of minutes.** With several hundred devices in the extracted core, the 70 µs power-up with the stated coupling held to 2 ns steps by a clock edge every 50 ns ran for more than 20 minutes. Fix: the bench clock stops 3 µs after reset release, well after done, and the step may grow to 50 ns; the run takes about 90 s at tt and settles on the same code.
 
-**A search transient stalls in about one draw in a hundred.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output step or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in its last nanoseconds. The stop time sets ngspice's first step, so the whole step sequence changes with it. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, and was dropped. Ending the transient at 44.8 ns let 87, 102, 140 and 146 finish, and the 300-sample run then hung in samples 192 and 221 instead. Not fixed: the hang is numerical and moves with the step sequence, about one draw in a hundred at ss. The locked corners and their 30-sample runs have not shown it in any whole run so far, and a hung sample in `make mc300` runs into the bench's time-out and counts as failed.
+**A search transient stalls in about one draw in a hundred.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output step or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in its last nanoseconds. The stop time sets ngspice's first step, so the whole step sequence changes with it. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, and was dropped. Ending the transient at 44.8 ns let 87, 102, 140 and 146 finish, and the 300-sample run then hung in samples 192 and 221 instead. The same crawl then stopped a clean-clone CI run: the wired core's search at tt hung in its first decision, at 10.005 ns, just after the clock edge began, with steps of 0.8 to 3 fs and about 26 Newton iterations a time point. Raising any few of the wire estimates, or KLU in place of Sparse, let that run finish, so it was again a matter of the step sequence, and a run that finished still took about twelve Newton iterations a time point. Cause: the fixture's 1 µF DC blocks lay between two free nodes, the 50 Ω port's end and the pin. At a femtosecond step such a block is 1e9 S between them, beside conductances of millisiemens, so the rounding of the solution stays above Newton's tolerances at the pin and the step shrinks further. Fix: each block sits on the port source's node and the 50 Ω between it and the pin, joined to the pin by a zero-volt probe, so the port plane is the pin. The wired search at tt finishes with the same decisions as before the hang, a time point takes about three iterations, and a search on the extracted core takes 15 to 18 s in place of 55 s (`signoff sim signoff/gotrim.toml wires --corner tt`). Mismatch samples 192 and 221 at ss on the schematic, which had hung on an earlier core and finish on this one, settle on the same codes in 2.7 s each against 16 and 55 s with the old fixture.
 
 **Start-up time read zero.** In the start-up bench, `abs(v - final) > 0.01 * abs(final)` did not give a vector of 0 and 1, and `$node[last_point]` inside a loop over node names was taken as an index into the loop variable, so every node read as settled before the supply reached 1.62 V. Fix: the comparison uses `gt` in parentheses, and each node's vector is copied before it is indexed.
 
