@@ -6,18 +6,17 @@ gotrim-wideband-gain is a 50 Ω matched wideband gain block for the receive chai
             IREF (20 uA)
               |
      +--------+-----------------+
-     | gotrim_dac  5-bit binary |<------------------ D[4:0] -------------+
-     | cascode pfet_01v8        |                                         |
+     | gotrim_dac  5-bit binary |<------------------ code[4:0] -----------+
      +----+---------------+-----+                                         |
           | IB(code)      | IDIV                                          |
    +------v------------+  |   +------------------+    +-------------+     |
 IN-| gotrim_core       |  +-->| gotrim_sensor    |SNS | gotrim_cmp  | CMP | gotrim_fsm
-   | MB, MB2 -> M1     |      | replica pair of  |--->| preamp,     |---->| (SystemVerilog,
-   | M1 -> M2, Rf2,    |-OUT  | M1 at VBN +-dV/2 |TAP | StrongARM,  |     |  SAR, 10 MHz)
-   | Rs2, Cf1 plate    |      | R_sense, TAP     |--->| SR latch    |     |
-   | pfet sources      |-VBN->|                  |    +------^------+     |
-   +--------VCAS-------+----->+--------^---------+          CLK          |
-                                       +------------ EN <-----------------+
+   | M1 -> M2, Rf2,    |<-RG--| gate string on   |--->| preamp,     |---->| (SAR,
+   | Rs2 || Cs2,       |      | VBN, R_sense,    |TAP | StrongARM,  |     |  10 MHz)
+   | Rf1 + Cf1,        |--RD->| TAP              |--->| SR latch    |     |
+   | replica pair,     |-OUT  +--------^---------+    +------^------+     |
+   | pfet sources      |               +------------ EN -----+-----------+
+   +-------------------+
 ```
 
 The core is drawn by one Magic script (`layout/gotrim_core.tcl`) with the kit's device generators and is simulated as its extracted netlist in every bench. The other cells are simulated from their schematics.
@@ -28,38 +27,48 @@ The [datasheet](doc/datasheet.md) gives the block's pins, operating conditions, 
 
 ## 1. Results
 
-The table below gives the calibrated block's figures from one `signoff run signoff/gotrim.toml` of this tree, run by `.ci/run` on a clean clone. The core is its extracted layout (Magic, capacitance only) and the DAC, sensor and comparator are their schematics. Power is a row at tt only.
+The table below gives the calibrated block's figures from one `signoff run signoff/gotrim.toml` of this tree (2026-12-25 19:38 UTC, verdict PASS), run by `.ci/run` on a clean clone. The core is its extracted layout (Magic, capacitance only) and the DAC, sensor and comparator are their schematics. The last four rows are the same core with the layout script's track resistance estimates inserted (`wires` bench). Power is a row at tt only.
 
 | Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
 |---|---|---|---|---|---|---|
-| Settled code, search and logic | | 8 | 3 | 19 | 20 | 6 |
-| S21 at 100 MHz (dB) | 11 to 13 | 12.13 | 11.76 | 12.37 | 12.23 | 11.96 |
-| 3-dB bandwidth (GHz) | ≥ 1.0 | 2.11 | 1.73 | 2.59 | 2.27 | 1.79 |
-| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −10.20 | −8.23 | −13.16 | −12.78 | −8.09 |
-| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −12.21 | −9.42 | −16.28 | −15.48 | −10.32 |
-| Least Rollett K, 10 MHz to 10 GHz | > 1 | 2.02 | 2.10 | 1.96 | 1.99 | 2.05 |
-| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.52 | 0.56 | 0.48 | 0.48 | 0.56 |
-| Step overshoot (%) | ≤ 25 | 0.22 | 0.13 | 0.13 | 0.00 | 0.04 |
-| Bias error after a supply ramp (%) | ≤ 2 | 0.06 | 0.10 | 0.02 | 0.04 | 0.08 |
-| Power, calibration done (mW) | ≤ 20 at tt | 15.3 | 9.5 | 27.8 | 22.4 | 16.1 |
-| IN within 1 mV after done, 6.8 nF coupling (µs) | | 36 | 41 | 31 | 31 | 41 |
-| S21 at code 16, not calibrated (dB) | | 13.48 | 14.42 | 12.01 | 11.76 | 13.89 |
-| S21 drift after a 27 °C calibration (dB) | | 0 | 0.42 | −0.30 | −0.29 | −0.41 |
-| Model S21 error at 100 MHz (dB) | ≤ 0.5 | 0.17 | 0.32 | 0.02 | 0.02 | 0.01 |
+| Settled code, search and logic | | 9 | 5 | 16 | 17 | 6 |
+| S21 at 100 MHz (dB) | 11 to 13 | 12.06 | 12.14 | 11.71 | 11.60 | 11.69 |
+| 3-dB bandwidth (GHz) | ≥ 1.0 | 2.29 | 1.99 | 2.62 | 2.35 | 1.95 |
+| Worst S11, 10 MHz to 1 GHz (dB) | ≤ −8 | −11.63 | −9.55 | −10.93 | −10.88 | −9.04 |
+| Worst S22, 10 MHz to 1 GHz (dB) | ≤ −7 | −12.39 | −10.07 | −16.04 | −15.39 | −10.46 |
+| Least Rollett K, 10 MHz to 10 GHz | > 1 | 1.92 | 1.95 | 1.92 | 1.95 | 2.02 |
+| Greatest abs(Δ), 10 MHz to 10 GHz | < 1 | 0.47 | 0.50 | 0.42 | 0.42 | 0.50 |
+| Step overshoot (%) | ≤ 25 | 0.30 | 0.22 | 0.13 | 0.00 | 0.09 |
+| Bias error after a supply ramp (%) | ≤ 2 | 0.01 | 0.04 | 0.00 | 0.01 | 0.02 |
+| Bias settled after VDD reaches 1.62 V (µs) | ≤ 0.5 | 0.12 | 0.32 | 0.18 | 0.03 | 0.18 |
+| Power, calibration done (mW) | ≤ 20 at tt | 16.1 | 10.8 | 25.1 | 20.3 | 16.1 |
+| Replica current after done (µA) | ≤ 1 | 0.001 | 0.001 | 0.004 | 0.003 | 0.004 |
+| IN within 1 mV after done, 6.8 nF coupling (µs) | | 29 | 34 | 26 | 26 | 34 |
+| S21 at code 16, not calibrated (dB) | | 13.17 | 14.12 | 11.71 | 11.47 | 13.60 |
+| S21 drift after a 27 °C calibration (dB) | | 0 | 0.40 | −0.29 | −0.29 | −0.38 |
+| Model S21 error at 100 MHz (dB) | ≤ 0.5 | 0.17 | 0.31 | 0.02 | 0.02 | 0.01 |
+| Code, with track estimates | | 10 | 5 | 17 | 17 | 7 |
+| S21 at 100 MHz, with track estimates (dB) | 11 to 13 | 12.29 | 12.17 | 11.88 | 11.64 | 12.00 |
+| Worst S11, with track estimates (dB) | ≤ −8 | −11.64 | −9.45 | −11.04 | −10.93 | −9.12 |
+| Worst S22, with track estimates (dB) | ≤ −7 | −12.40 | −9.98 | −15.87 | −15.18 | −10.55 |
 
-The logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling, and S11 at 10 MHz through the stated 6.8 nF is −12.6 to −13.1 dB at the worst phase. At ss, 1.62 V and −40 °C, 29 of 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 11.72 dB, sigma 0.41 dB, least 10.84 dB), exactly the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 14 to 29. A longer run of 300 samples at ss with every cell as its schematic (`make mc300`, outside CI) puts 286 in the window (mean 11.63 dB, sigma 0.32 dB). Four of its samples hung in a search transient and were stopped by the bench's time-out, and count as failed.
+The logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling, and S11 at 10 MHz through the stated 6.8 nF is −10.3 to −12.4 dB at the worst phase. At ss, 1.62 V and −40 °C, all 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.16 dB, sigma 0.28 dB, least 11.68 dB), against the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 11 to 22. A longer run of 300 samples at ss with every cell as its schematic (`make mc300` on this tree, outside CI) puts all 300 in the window (mean 12.14 dB, sigma 0.27 dB, least 11.40 dB, codes 2 to 10), and every sample finished.
 
-The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within 40 mV of MB's, and the comparator's threshold lies within 0.29 mV of zero after either decision (bound 0.65 mV), deciding in 2.6 ns or less.
+The project's own rows are met in the same run: M1 carries 0.982 to 1.016 of ten times MB's current, every biased device keeps at least 42 mV of Vds over Vdsat (at ss), the replica pair's mean drain lies within −21.6 to +3.9 mV of M1's drain, the start-up device is held off by at least 255 mV once the bias stands, and the comparator's threshold lies within 0.40 mV of zero after either decision (bound 0.65 mV), deciding in 2.64 ns or less.
 
-The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of at least 1.7 GHz at the five corners. The core is 903 × 189 µm (0.17 mm²), and the Cf1 array is two thirds of it. Its layout script places the devices and joins them by short, wide straps. Rf1 lies between the IN pin and the Cf1 array, whose top plates meet a metal5 bar that runs on as F1 over S2, and Cf1's metal4 bottom plate reaches M2's source, Rs2 and Cs2. M1, MB, MB2 and the replica pair share one row of fingers, whose sources meet in one star with a 0.011 Ω link to the VSS pin. The script prints the estimated resistance, current density and via current of every path that carries more than 100 µA or lies in series with Rf1, Rf2 or Rs2, which capacitance-only extraction leaves out (at most 0.41% of Rf1, 0.17% of Rf2 and 0.45% of Rs2, and at most 0.36 mV between sources that a mirror or the sensor compares), and writes them as series resistors to `build/layout/gotrim_core_wires.spice`. Set against Magic's resistance extraction of the core (`make wire-check`, outside CI, `doc/wire_check.md`), the estimates along single straps come within 13%, and those with a wide device at one end are high by up to 6.6 times. Rf2's D1 end and M2's gate reach MC1's drains through 8.7 Ω of riser and narrow metal3, against 0.30 Ω estimated, which is 2% of Rf2.
+The drawn core has its own configuration, `signoff/gotrim_core.toml`, which passes DRC (KLayout and Magic), LVS and extraction in the same CI run, and its bench (the core alone, biased by a bench current for 12 dB) gives a bandwidth of 1.96 to 2.69 GHz at the five corners. The core is 903 × 189 µm (0.17 mm²), and the Cf1 array is two thirds of it. Cf1 is 100 units of cap_mim_m3_2 (180 pF), and Cs2, the peaking capacitor on M2's source, is a cap_mim_m3_1 of its own (1.50 pF at tt, 1.32 to 1.68 pF over the cap corners); with Cf1's plate and the tracks the extracted S2 node holds 2.76 to 3.14 pF to ground, within 2% of the schematic's estimate at ss. The replica pair of the sensor and its cascodes are in the core, in M1's row of fingers, and their cascode gate RCG is a port that the sensor drives from VCAS while it searches and pulls to VSS after done. A start-up nfet from VDD, with its gate on VBN, pulls VCAS up while VCAS lies below VBN, and is off once VCAS stands above it.
 
-The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. In the same run, at the searched code, its S21 at 100 MHz lies within 0.32 dB of the extracted transistors' at every corner. Its bandwidth reads 0.08 to 0.68 GHz high, most at the hot fast corners, which no row judges.
+The layout script places the devices and joins them by short, wide straps. Rf1 lies between the IN pin and the Cf1 array, whose top plates meet a metal5 bar that runs on as F1 over S2, and Cf1's metal4 bottom plate reaches M2's source, Rs2 and Cs2. M1, MB, MB2 and the replica pair share one row of fingers, whose sources meet in one star with a 0.011 Ω link to the VSS pin. The script prints the estimated resistance, current density and via current of every path that carries more than 100 µA or lies in series with Rf1, Rf2 or Rs2, which capacitance-only extraction leaves out, and writes them as series resistors to `build/layout/gotrim_core_wires.spice`: at most 0.41% of Rf1, 0.77% of Rf2 and 0.45% of Rs2, and at most 0.47 of the kit's current density and via limits (the datasheet's track resistance section has the table). Set against Magic's resistance extraction of the core (`make wire-check`, outside CI, `doc/wire_check.md`), the estimates along single straps come within 13%, those with a wide device at one end are high by up to 6.6 times and S2's reach to Cf1's plate 12 times, and the reach from MC1's drains to Rf2 (3.93 Ω extracted against 3.33 Ω estimated, 0.9% of Rf2) is the largest share of a feedback element.
+
+The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its Gm1, Gm2, open-loop poles and feedback elements from a table that the `model` bench builds at each corner from the extracted core alone, biased with the DAC's current at every code 0 to 31. In the same run, at the searched code, its S21 at 100 MHz lies within 0.31 dB of the extracted transistors' at every corner. Its bandwidth reads 0.12 to 0.58 GHz high, most at the hot fast corners, which no row judges.
 
 In the same run the calibration FSM passes its self-checking Icarus testbench (34,460 checks over the five corners' sensor tables, every target between two codes, done's cycle, en, the held code and a reset in mid-search) and a reset test with no unknown output. Through the stock OpenROAD flow on sky130hd at 10 MHz it routes with no violation in 103 cells (3,416 µm² of core), with 28.98 ns of setup slack and 0.198 ns of hold slack at the worse of the slow and fast corners, 5% derate included.
 
-Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), D1's track drawn ten times too wide, which LVS cannot see and which lowers the model table's D1 pole (row s11), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core).
+Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), the VSS strap drawn at a tenth of its width, which LVS cannot see and which raises the star's path share (row wires_path_share), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core). D1's strap drawn ten times too wide is no longer caught on this floor plan and stays listed in `signoff/pending`.
 
-The stretch rows are printed: 2.11 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.3 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners on the extracted core, from one `make crossings` run that it names. Every crossing calibrates, and S11 at ss, 1.62 V and 85 °C is −7.70 dB there, past the −8 dB limit, which `signoff/pending` lists. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
+CI (`.ci/run` on a clean clone, empty HOME, plain PATH) took 15 min 53 s on 8 cores; the longest benches were cal (428 to 568 s a corner) and model (353 to 394 s a corner).
+
+The stretch rows are printed: 2.29 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.43 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners on the extracted core, from one `make crossings` run that it names. Every crossing calibrates, and the worst S11 is −8.84 dB at ss, 1.62 V, 85 °C with high passives (−8.75 dB with the track estimates), inside the −8 dB limit and the −8.5 dB budget. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
 
 ## 2. Use
 
@@ -75,7 +84,7 @@ make check          # builds, runs the tests and signs off, as CI does
 | Target | What it does |
 |---|---|
 | `make sparams CORNER=ff` | search, then two-port S-parameters; writes `build/sparams/gotrim_ff.s2p` and prints least K and greatest abs(Δ) |
-| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run). The code-range row, which sign-off judges at ff_low_vdd, is printed at the chosen corner too; at ss 6 of 30 samples settle below code 2 (`dac_span_ss` in `signoff/pending`), so the command ends with a non-zero status there |
+| `make mc VDD=1.62 CORNER=ss` | each mismatch sample's calibrated S21, and the yield (`SAMPLES=300` for a longer run). The code-range row, which sign-off judges at ff_low_vdd, is printed at the chosen corner too; at ss the 30 samples settle on codes 2 to 10 and the command ends with status 0 |
 | `make core CORNER=tt` | the drawn core alone, biased by a bench current searched for 12 dB |
 | `make wires CORNER=tt` | the extracted core with the layout script's estimated track resistance inserted, searched and swept beside the core alone; prints the shift of code, S21, bandwidth, S11 and S22, the largest path share and current density. `WIRES=tests/cases/wires_schematic.spice VIEW=schematic` runs it on hand-written estimates |
 | `make sweep CORNER=tt` | S21, its step, power and the sensor's drop at all 32 codes |

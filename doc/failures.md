@@ -68,7 +68,7 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Replica pair reads its gm 7 to 15% low.** (I_A − I_B)/ΔV fell 6.6% (ss) to 14.6% (ff_low_vdd) short of the replicas' mean gm, because the two replica cascodes carried currents about 2:1 apart, so SA sat 75 mV below SB, and the sensed current reached R_sense within −4.2 to +4.0%. Three attempts on the schematic at five corners: loads and their cascodes at 1152/0.3 µm with a new cascode bias put the string's cascodes in triode and was reverted; the loads MPA and MPB at 1152/0.3 µm and MCG cut to 48/0.15 µm, which sets RDP near RDN at the trip, brought the sensed current within ±0.21% and was kept; the replica cascodes at 124/0.2 and 64/0.2 µm, which hold the two replica drains within 30 mV of each other at the trip, took the gm error to −3.2 to −5.7% and were kept. On the extracted core the error is −0.1 to −3.6%. The rest is the secant over ΔV against the mean of the two end gm values: with both drains held on X1 by an ideal source it is still −1.7 to −4.0%. Not fixed further: halving ΔV would double the pair's offset in a mismatch budget that is already over.
 
-**`make mc` at ss ended with a non-zero status.** The user command runs the mc bench at the chosen corner, and signoff then applies every row of that bench there, also the code-range row that sign-off judges at ff_low_vdd only. At ss 6 of 30 samples settle below code 2, so the command fails after printing the yield. Not fixed: it is the DAC span shortfall at ss (`dac_span_ss` in `signoff/pending`), and the README says so.
+**`make mc` at ss ended with a non-zero status.** The user command runs the mc bench at the chosen corner, and signoff then applies every row of that bench there, also the code-range row that sign-off judges at ff_low_vdd only. At ss 6 of 30 samples settle below code 2, so the command fails after printing the yield. It was the DAC span shortfall at ss. On the redrawn core, with the tap string of five units, the 30 samples at ss settle on codes 2 to 10 and the command ends with status 0 (`make mc VDD=1.62 CORNER=ss` on the extracted core); the lowest sample sits on code 2, the span's edge.
 
 **A switch between VBN and the gate string did not conduct at ss.** To pull the replica gates RGP and RGN to VSS after done without loading VBN through the string, the string's middle was joined to VBN by an nfet switch. At ss, −40 °C and 1.62 V, with VBN at 0.91 V, the switch passed almost nothing (3.4 MΩ at 0.5 µA, a pfet 184 kΩ), the string's middle sat 75 mV below VBN and every decision was 1, code 31. The replicas were then cut at their drains (next note).
 
