@@ -13,11 +13,13 @@ from gotrim import benchpost, rawfile, twoport
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "cosim" / "gotrim_fsm_cosim.so"
 
+# Reset is released at the end of the supply ramp, as a user may release it
+# once VDD is within its range; the FSM's settle count covers the bias start-up.
 RAMP_S = 1e-6
-RELEASE_S = 2e-6
+RELEASE_S = RAMP_S
 
 # The bench clock runs until 3 us after reset release, past done (about
-# 1.1 us of search), and then stops, so the long settling of IN can take
+# 1.9 us of settle count and search), and then stops, so the long settling of IN can take
 # large time steps: the extracted core has several hundred devices, and a
 # clock edge every 50 ns held a 70 us run to 2 ns steps for tens of minutes.
 CLOCK_STOP_S = RELEASE_S + 3e-6
@@ -245,7 +247,7 @@ def main():
     figures = {
         "code": stated["code"],
         "done": 1.0,
-        "done_us": stated["done_at"] * 1e6,
+        "done_after_release_us": (stated["done_at"] - RELEASE_S) * 1e6,
         "s21_db": gain,
         "s11_max_db": s11,
         "s22_max_db": s22,

@@ -232,7 +232,7 @@ def section_calibration(run):
         corner_line("S21 at code 16, not calibrated (dB)", [run.row("s21_uncal", c) for c in CORNERS]),
         corner_line("S21 after calibration (dB)", [run.row("s21", c) for c in CORNERS], 2, "11 to 13"),
         corner_line("S21 drift after a 27 °C calibration (dB)", [run.row("s21_drift", c) for c in CORNERS]),
-        corner_line("Logic done after reset release (µs)", [run.figure("cal", "done_us", c) for c in CORNERS]),
+        corner_line("Logic done after reset release (µs)", [run.figure("cal", "done_after_release_us", c) for c in CORNERS]),
     ]
     return ("The calibration sets the bias code at power-up. The table below gives the code that the operating-point "
             "search and the logic find at each corner, S21 at mid-scale code 16 before calibration and at the "

@@ -3,7 +3,13 @@
 // Five-bit SAR calibration of the bias current
 // =====================================================================
 
-module gotrim_fsm (
+module gotrim_fsm #(
+  // Clocks from reset release to the first trial, for the bias to start up
+  // and the sensor to settle: at least twice the slowest start-up at any
+  // corner (0.32 us at ss, 1.62 V, -40 C), at most 12 so that the search
+  // ends early in the calibration transient.
+  parameter int SETTLE_COUNT = 8
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
@@ -12,8 +18,9 @@ module gotrim_fsm (
   output logic       done
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
+    START,
     SETTLE,
     DECIDE,
     FINISHED
@@ -22,6 +29,7 @@ module gotrim_fsm (
   state_t     state;
   logic [4:0] trial;
   logic       decision;
+  logic [3:0] wait_count;
 
   // Decision capture
   // The comparator evaluates on the rising edge that enters DECIDE. Its
@@ -37,17 +45,27 @@ module gotrim_fsm (
   // Search sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= IDLE;
-      trial <= 5'b10000;
-      code  <= 5'b10000;
-      en    <= 1'b0;
-      done  <= 1'b0;
+      state      <= IDLE;
+      trial      <= 5'b10000;
+      code       <= 5'b10000;
+      en         <= 1'b0;
+      done       <= 1'b0;
+      wait_count <= 4'd0;
     end else begin
       case (state)
         IDLE: begin
-          en    <= 1'b1;
-          state <= SETTLE;
+          en         <= 1'b1;
+          wait_count <= 4'(SETTLE_COUNT - 1);
+          state      <= START;
         end
+
+        // SETTLE_COUNT rising edges with the sensor on and the mid-scale
+        // code applied, before the first trial's settling clock
+        START:
+          if (wait_count == 4'd0)
+            state <= SETTLE;
+          else
+            wait_count <= wait_count - 4'd1;
 
         SETTLE:
           state <= DECIDE;

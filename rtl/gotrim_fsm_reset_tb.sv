@@ -13,7 +13,9 @@ module gotrim_fsm_reset_tb;
 
   localparam real PERIOD_NS     = 100.0;
   localparam int  RESET_CYCLES  = 3;
-  localparam int  DONE_EDGE     = 11;
+  localparam int  SETTLE_COUNT  = 8;
+  localparam int  FIRST_DECISION_EDGE = SETTLE_COUNT + 3;
+  localparam int  DONE_EDGE     = SETTLE_COUNT + 11;
   localparam int  AFTER_CYCLES  = 20;
 
   // Decisions from the first on, each setting its own bit
@@ -111,7 +113,7 @@ module gotrim_fsm_reset_tb;
     while (edges < DONE_EDGE + AFTER_CYCLES) begin
       @(posedge clk);
       edges++;
-      if (edges >= 3 && edges % 2 == 1 && decisions < 4) begin
+      if (edges >= FIRST_DECISION_EDGE && (edges - FIRST_DECISION_EDGE) % 2 == 0 && decisions < 4) begin
         decisions++;
         cmp = PATTERN[4 - decisions];
       end

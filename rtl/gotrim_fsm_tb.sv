@@ -16,7 +16,11 @@ module gotrim_fsm_tb;
   localparam int  TARGETS      = CODES + 1;
   localparam real PERIOD_NS    = 100.0;
   localparam real DECISION_NS  = 10.0;
-  localparam int  DONE_EDGE    = 11;
+  // The FSM waits SETTLE_COUNT rising edges after the one that raises en;
+  // its first decision falls on FIRST_DECISION_EDGE, the last on DONE_EDGE.
+  localparam int  SETTLE_COUNT = 8;
+  localparam int  FIRST_DECISION_EDGE = SETTLE_COUNT + 3;
+  localparam int  DONE_EDGE    = SETTLE_COUNT + 11;
   localparam int  HOLD_CYCLES  = 64;
   localparam real BEYOND_MV    = 1.0;
   localparam int  LIMIT_CYCLES = 200000;
@@ -192,6 +196,8 @@ module gotrim_fsm_tb;
             $sformatf("en %b after rising edge %0d", en, edges));
       check(done === (edges >= DONE_EDGE),
             $sformatf("done %b after rising edge %0d", done, edges));
+      if (edges < FIRST_DECISION_EDGE)
+        check(code === 5'd16, $sformatf("code %b after rising edge %0d, before the first decision", code, edges));
     end
   endtask
 

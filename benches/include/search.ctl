@@ -4,7 +4,11 @@
 * Each trial code is applied with alter and no reset, so a mismatch sample
 * keeps its devices through the whole search and the final AC. Every decision
 * is one comparator clock in transient from the precharged operating point.
-* The caller sets search_at (a watched device parameter) before including.
+* The caller sets search_watch (a watched device parameter) before including.
+*
+* Each decision transient is bounded by a count of accepted time points
+* (search_points, about ten times what one takes); one that stops at the
+* bound fails the run, and the bound is cleared before the caller's AC.
 
 .control
 let supply = @vsupply[dc]
@@ -14,7 +18,9 @@ set weight = 16
 set step = 0
 set drawn = 0
 set first = 1
+set search_points = 2000
 alter ven dc = $supply
+stop after $search_points
 
 while $step < 6
 
@@ -40,6 +46,12 @@ while $step < 6
   * the step sequence; its cause was the fixture's DC blocks (see fixture.sp).
   if $step < 5
     tran 0.5n 44.8n 0 0.5n
+    let points = length(time)
+    let reached = time[points - 1]
+    if reached < 44.79e-9
+      echo "Error: the decision transient at trial code $trial stopped at its bound of $search_points time points, at $&reached s"
+      quit 1
+    end
     meas tran decision find v(cmp) at=40n
     let watched = $search_watch
     set watched = "$&watched"
@@ -67,5 +79,6 @@ while $step < 6
 end
 
 alter ven dc = 0
+delete all
 echo "code = $code"
 .endc
