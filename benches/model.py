@@ -216,6 +216,13 @@ def main():
         "fp1_hz and fp2_hz are the open-loop poles of D1 and OUT with Rf2 loading each node and 50 Ohm on OUT",
     ])
 
+    # The stub table is made from the file, so it must read back with every
+    # row's poles where the row's own elements put them.
+    try:
+        model.read_table(folder / "model_table.csv")
+    except model.TableError as error:
+        fail(str(error))
+
     # transistors at the searched code
     output = ngspice(folder, "transistors", TRANSISTORS.format(**settings))
     search = re.search(r"(?m)^code = (\d+)\s*$", output)

@@ -166,6 +166,30 @@ def test_table_round_trip(tmp_path, parts):
     assert rows[3]["ib_ua"] == pytest.approx(150)
 
 
+def test_table_poles_are_d1_then_out(tmp_path, parts):
+    model.write_table(tmp_path / "t.csv", full_table(parts), ["poles"])
+    entry = model.read_table(tmp_path / "t.csv")[8]
+    # D1 with Rf2 to ground, OUT with Rf2 and the 50-ohm port
+    d1 = (entry["gd1_s"] + 1 / entry["rf2_ohm"]) / (2 * math.pi * entry["cd1_f"])
+    out = (entry["gout_s"] + 1 / 50 + 1 / entry["rf2_ohm"]) / (2 * math.pi * entry["cout_f"])
+    assert out > 2 * d1
+    assert entry["fp1_hz"] == pytest.approx(d1, rel=1e-5)
+    assert entry["fp2_hz"] == pytest.approx(out, rel=1e-5)
+
+
+def test_table_swapped_poles_fail(tmp_path, parts):
+    model.write_table(tmp_path / "t.csv", full_table(parts), ["swapped poles"])
+    lines = (tmp_path / "t.csv").read_text().splitlines()
+    header = next(n for n, line in enumerate(lines) if line.startswith("code,"))
+    first, second = model.COLUMNS.index("fp1_hz"), model.COLUMNS.index("fp2_hz")
+    words = lines[header + 6].split(",")
+    words[first], words[second] = words[second], words[first]
+    lines[header + 6] = ",".join(words)
+    (tmp_path / "t.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.TableError, match="row 5 gives fp1_hz"):
+        model.read_table(tmp_path / "t.csv")
+
+
 def test_table_missing_code_fails(tmp_path, parts):
     model.write_table(tmp_path / "t.csv", full_table(parts)[:31], ["short"])
     with pytest.raises(model.TableError, match="not 0 to 31"):

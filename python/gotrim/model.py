@@ -376,10 +376,24 @@ def read_table(path):
             raise TableError(f"{path}: row {entry} is not all numbers") from None
         if not all(math.isfinite(v) for v in values.values()):
             raise TableError(f"{path}: row {entry['code']} holds a value that is not finite")
+        check_poles(path, values)
         rows[int(values["code"])] = values
     if sorted(rows) != list(CODES):
         raise TableError(f"{path} holds codes {sorted(rows)}, not 0 to 31")
     return rows
+
+
+# Six digits are written, so a pole recomputed from its row's rounded
+# conductances and capacitances agrees to well within this.
+POLE_TOLERANCE = 1e-4
+
+
+def check_poles(path, entry):
+    """fp1_hz must be D1's pole and fp2_hz OUT's, as the row's own elements give them."""
+    for column, pole in zip(("fp1_hz", "fp2_hz"), open_loop_poles(entry)):
+        if not math.isclose(entry[column], pole, rel_tol=POLE_TOLERANCE):
+            raise TableError(f"{path}: row {entry['code']:.0f} gives {column} {entry[column]:.6g} Hz, "
+                             f"but its own elements put that pole at {pole:.6g} Hz")
 
 
 def model_card(name, entry):
