@@ -229,6 +229,17 @@ def test_figures_by_hand():
     assert found["s21_1ghz_err_db"] == pytest.approx(0.3 + 10 * math.log10(1.25 / (1 + 1 / 6.25)), abs=0.01)
 
 
+@pytest.mark.parametrize("offset_db", [0.3, -0.3])
+def test_s21_error_sign(offset_db):
+    # the signed error is the model minus the transistors, the limit's figure its size
+    frequency = np.logspace(5, 10, 401)
+    transistors = one_pole(frequency, 4.0, 2e9)
+    modelled = one_pole(frequency, 4.0 * 10 ** (offset_db / 20), 2e9)
+    found = model.figures(frequency, transistors, modelled)
+    assert found["s21_signed_err_db"] == pytest.approx(offset_db, abs=0.005)
+    assert found["s21_err_db"] == pytest.approx(abs(offset_db), abs=0.005)
+
+
 def test_figures_need_the_reference():
     frequency = np.logspace(8.5, 10, 101)
     with pytest.raises(twoport.MeasureError):

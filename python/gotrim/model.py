@@ -407,7 +407,7 @@ def model_card(name, entry):
 # ============================================================================
 
 def figures(frequency, transistors, modelled):
-    """S21 at 100 MHz, 3-dB bandwidth and S21 at 1 GHz of both, and the model's errors."""
+    """S21 at 100 MHz, 3-dB bandwidth and S21 at 1 GHz of both, and the model's errors (model minus transistors)."""
     s21, s21_model = transistors[:, 1, 0], modelled[:, 1, 0]
     gain = benchpost.s21_db(frequency, transistors)
     gain_model = benchpost.s21_db(frequency, modelled)
@@ -418,6 +418,7 @@ def figures(frequency, transistors, modelled):
     return {
         "s21_db": gain,
         "s21_model_db": gain_model,
+        "s21_signed_err_db": gain_model - gain,
         "s21_err_db": abs(gain_model - gain),
         "bw_ghz": bandwidth / 1e9,
         "bw_model_ghz": bandwidth_model / 1e9,
