@@ -77,6 +77,14 @@ def test_step_post_known_network(tmp_path, capsys):
     assert found["step_gain"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_step_post_peak_in_the_tail(tmp_path, capsys):
+    run_case("late_peak", tmp_path)
+    assert benchpost.main(["step", "--folder", str(tmp_path)]) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["overshoot_pct"] == pytest.approx(0.5, abs=0.01)
+    assert found["step_gain"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_step_post_inverted_network(tmp_path, capsys):
     run_case("second_order", tmp_path, lambda text: text.replace("gain=4", "gain=-4"))
     assert benchpost.main(["step", "--folder", str(tmp_path)]) == 1
