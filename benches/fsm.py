@@ -42,20 +42,29 @@ class BenchError(Exception):
 # Sensor table
 # ============================================================================
 
+HEADER = ["#", "code", *CORNERS]
+
+
 def read_table(path):
-    """Rows of SNS - TAP in mV, one per code, columns in CORNERS order."""
+    """Rows of SNS - TAP in mV, one per code, columns in CORNERS order as the header names them."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"the sensor table {path} is missing")
 
-    rows, data_started = [], False
+    rows, data_started, header = [], False, False
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if line.startswith("#"):
             if data_started:
                 raise BenchError(f"{path}:{number}: comment after the first row")
+            if line.split()[:2] == HEADER[:2]:
+                if header or line.split() != HEADER:
+                    raise BenchError(f"{path}:{number}: header '{line.strip()}', expected '{' '.join(HEADER)}' once")
+                header = True
             continue
         if not line.strip():
             continue
+        if not header:
+            raise BenchError(f"{path}:{number}: no '{' '.join(HEADER)}' header ahead of the first row")
         data_started = True
         words = line.split()
         if len(words) != 1 + len(CORNERS):

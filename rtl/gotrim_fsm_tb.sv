@@ -52,11 +52,51 @@ module gotrim_fsm_tb;
   // SNS - TAP in mV, by corner and code
   real sensor [CORNERS][CODES];
 
+  // tab, line feed, carriage return or space
+  function automatic bit blank(input byte character);
+    return character == 8'h09 || character == 8'h0a || character == 8'h0d || character == 8'h20;
+  endfunction
+
+  // The columns are taken in corner_names order, so the header line
+  // "# code tt ss ff ff_low_vdd ff_high_rc" must name them in that order
+  // ahead of the first row. A table whose columns were written in another
+  // order is refused rather than read under the wrong corners.
+  task automatic read_header(input string path, input string line);
+    int    count;
+    string word;
+
+    // words after "# code", each checked against its corner as it ends
+    count = 0;
+    word  = "";
+    for (int n = 0; n <= line.len(); n++) begin
+      if (n == line.len() || blank(line[n])) begin
+        if (word.len() > 0) begin
+          if (count >= 2 && count < CORNERS + 2 && word != corner_names[count - 2]) begin
+            $display("Error: sensor table %s header names column %0d %s, not %s",
+                     path, count, word, corner_names[count - 2]);
+            $finish;
+          end
+          count++;
+        end
+        word = "";
+      end else begin
+        word = {word, line.substr(n, n)};
+      end
+    end
+
+    if (count != CORNERS + 2) begin
+      $display("Error: sensor table %s header names %0d columns, not code and %0d corners",
+               path, count - 1, CORNERS);
+      $finish;
+    end
+  endtask
+
   task automatic read_table(input string path);
     int    file;
     int    row;
     int    fields;
     int    number;
+    bit    header;
     real   values [CORNERS];
     string line;
     string extra;
@@ -67,10 +107,24 @@ module gotrim_fsm_tb;
       $finish;
     end
 
-    row = 0;
+    row    = 0;
+    header = 1'b0;
     while ($fgets(line, file) != 0) begin
+      if (line.len() >= 7 && line.substr(0, 6) == "# code ") begin
+        if (header || row > 0) begin
+          $display("Error: sensor table %s has a header line after its first header or row", path);
+          $finish;
+        end
+        read_header(path, line);
+        header = 1'b1;
+        continue;
+      end
       if (line.len() == 0 || line[0] == "#" || line == "\n")
         continue;
+      if (!header) begin
+        $display("Error: sensor table %s has no '# code' header line ahead of its rows", path);
+        $finish;
+      end
       fields = $sscanf(line, "%d %f %f %f %f %f %s", number,
                        values[0], values[1], values[2], values[3], values[4], extra);
       if (fields != 6 || number != row || row >= CODES) begin

@@ -74,6 +74,49 @@ def test_garbled_table_fails(tmp_path, garble):
         fsm.read_table(path)
 
 
+# The columns are taken by position, so the header must name the corners in
+# the bench's order. A table written in another order, header and rows
+# alike, must be refused by the Python reader and by the testbench itself.
+def reordered_table(path, columns=("tt", "ff", "ss", "ff_low_vdd", "ff_high_rc")):
+    order = [0] + [1 + fsm.CORNERS.index(corner) for corner in columns]
+    lines = []
+    for line in TABLE.read_text().splitlines():
+        words = line.split()
+        if line.startswith("# code"):
+            line = " ".join(["#", "code", *columns])
+        elif not line.startswith("#"):
+            line = " ".join(words[n] for n in order)
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def headless_table(path):
+    path.write_text("\n".join(line for line in TABLE.read_text().splitlines() if not line.startswith("# code")) + "\n")
+    return path
+
+
+def test_reordered_table_fails(tmp_path):
+    with pytest.raises(fsm.BenchError, match="header '# code tt ff ss"):
+        fsm.read_table(reordered_table(tmp_path / "sensor_table.txt"))
+
+
+def test_table_without_header_fails(tmp_path):
+    with pytest.raises(fsm.BenchError, match="no '# code tt ss ff ff_low_vdd ff_high_rc' header"):
+        fsm.read_table(headless_table(tmp_path / "sensor_table.txt"))
+
+
+@pytest.mark.parametrize("table, message", [
+    (reordered_table, "header names column 3 ff, not ss"),
+    (headless_table, "no '# code' header line"),
+])
+def test_testbench_checks_the_header(tmp_path, table, message):
+    need_icarus()
+    image = fsm.compile_bench(tmp_path, fsm.SEARCH, fsm.RTL)
+    with pytest.raises(fsm.BenchError, match=message):
+        fsm.run_bench(tmp_path, image, table(tmp_path / "sensor_table.txt"))
+
+
 # ============================================================================
 # Summary lines
 # ============================================================================
@@ -104,6 +147,15 @@ def test_clean_logic_passes(tmp_path):
     assert figures["failures"] == 0
     assert figures["unknown_outputs"] == 0
     assert figures["checks"] > 10000
+
+
+def test_testbench_reads_the_committed_table(tmp_path):
+    # the testbench alone, past the Python reader
+    need_icarus()
+    image = fsm.compile_bench(tmp_path, fsm.SEARCH, fsm.RTL)
+    counts = fsm.summary(fsm.run_bench(tmp_path, image, TABLE), fsm.SEARCH)
+    assert counts["cases"] == fsm.SEARCH_CASES
+    assert counts["failures"] == 0
 
 
 def test_compile_error_fails(tmp_path):
