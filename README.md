@@ -64,7 +64,7 @@ The two-pole Verilog-A model (`model/gotrim.va`, compiled by OpenVAF) takes its 
 
 In the same run the calibration FSM passes its self-checking Icarus testbench (34,460 checks over the five corners' sensor tables, every target between two codes, done's cycle, en, the held code and a reset in mid-search) and a reset test with no unknown output. Through the stock OpenROAD flow on sky130hd at 10 MHz it routes with no violation in 103 cells (3,416 µm² of core), with 28.98 ns of setup slack and 0.198 ns of hold slack at the worse of the slow and fast corners, 5% derate included.
 
-Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), the VSS strap drawn at a tenth of its width, which LVS cannot see and which raises the star's path share (row wires_path_share), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core). D1's strap drawn ten times too wide is no longer caught on this floor plan and stays listed in `signoff/pending`.
+Four planted faults are caught in the same runs: a mistyped R_sense label (row s21), the VSS strap drawn at a tenth of its width, which LVS cannot see and which raises the star's path share (row wires_path_share), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core). D1's strap drawn ten times too wide is no longer caught on this floor plan and stays listed in `signoff/pending`. A fifth, Rf2 drawn with one unit fewer in the schematic and the layout script alike, passes LVS of the drawn core and is planted against row s21. It has been run at tt only, where the sparams bench reads S21 at 14.05 dB against 12.06 dB without it.
 
 CI (`.ci/run` on a clean clone, empty HOME, plain PATH) took 15 min 53 s on 8 cores; the longest benches were cal (428 to 568 s a corner) and model (353 to 394 s a corner).
 
