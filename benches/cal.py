@@ -27,8 +27,8 @@ POWER_WINDOW_S = 0.5e-6
 # that just meets its own -8.5 dB budget (twoport.least_coupling gives 6.1 nF,
 # rounded up to E12). The core bench prints the least coupling that the core's
 # own S11 at 10 MHz needs (coupling_min_nf), which must stay below it. IN then
-# settles through M1's gate bias resistor for tens of microseconds (36 us to
-# 1 mV at tt), so that run is the longest.
+# settles through M1's gate bias resistor for tens of microseconds (29 to
+# 34 us to 1 mV over the corners), so that run is the longest.
 STATED = "6.8n"
 STATED_F = 6.8e-9
 COUPLINGS = {STATED: 70e-6, "1n": 12e-6, "100p": 6e-6}

@@ -7,8 +7,8 @@
 * is left out: it then follows IN, which settles through the coupling
 * capacitor and not through the bias.
 * The code is mid-scale 16 and the sensor is off. The ports are coupled
-* through 1 nF, as in the application, because the analyser's 1 uF blocks
-* would take far longer to charge than the ramp bench runs.
+* through 1 nF in place of the analyser's 1 uF blocks, which would take far
+* longer to charge than the ramp bench runs.
 *
 * The comparator clock draws supply current at every edge, so the reference
 * is a transient from the operating point at full supply under the same

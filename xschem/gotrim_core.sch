@@ -130,7 +130,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l73 sig_type=std_logic lab=XB2}
 C {lab_pin.sym} 320 30 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l75 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 320 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {four units, gate bias of M1, fast enough to recharge 1 nF at IN} 240 -75 0 0 0.2 0.2 {}
+T {four units, gate bias of M1 through RB; IN on the stated 6.8 nF settles within 1 mV about 34 us after done at ss} 240 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MCB2 L=0.15 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l77 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 320 -170 0 1 {name=l78 sig_type=std_logic lab=XB2}

@@ -79,7 +79,7 @@ make cal            # power-up and calibration at the typical corner, then AC at
 make check          # builds, runs the tests and signs off, as CI does
 ```
 
-`make cal CORNER=ss VDD=1.62 TEMP=-40` runs the whole circuit from a 1 µs supply ramp, with the FSM cosimulated through d_cosim and Verilator and a 10 MHz bench clock, which stops 3 µs after reset release, once the search is done. It prints the settled 5-bit code, then S21, S11, S22 and bandwidth at that code. The pins are coupled through the stated application capacitance of 6.8 nF, which keeps S11 at 10 MHz below −8 dB at any phase of a core that meets its own −8.5 dB budget; IN then settles within 1 mV 36 µs after done at tt. Other targets:
+`make cal CORNER=ss VDD=1.62 TEMP=-40` runs the whole circuit from a 1 µs supply ramp, with the FSM cosimulated through d_cosim and Verilator and a 10 MHz bench clock, which stops 3 µs after reset release, once the search is done. It prints the settled 5-bit code, then S21, S11, S22 and bandwidth at that code. The pins are coupled through the stated application capacitance of 6.8 nF, which keeps S11 at 10 MHz below −8 dB at any phase of a core that meets its own −8.5 dB budget; IN then settles within 1 mV 29 µs after done at tt. Other targets:
 
 | Target | What it does |
 |---|---|
