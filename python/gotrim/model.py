@@ -376,10 +376,24 @@ def read_table(path):
             raise TableError(f"{path}: row {entry} is not all numbers") from None
         if not all(math.isfinite(v) for v in values.values()):
             raise TableError(f"{path}: row {entry['code']} holds a value that is not finite")
+        check_poles(path, values)
         rows[int(values["code"])] = values
     if sorted(rows) != list(CODES):
         raise TableError(f"{path} holds codes {sorted(rows)}, not 0 to 31")
     return rows
+
+
+# Six digits are written, so a pole recomputed from its row's rounded
+# conductances and capacitances agrees to well within this.
+POLE_TOLERANCE = 1e-4
+
+
+def check_poles(path, entry):
+    """fp1_hz must be D1's pole and fp2_hz OUT's, as the row's own elements give them."""
+    for column, pole in zip(("fp1_hz", "fp2_hz"), open_loop_poles(entry)):
+        if not math.isclose(entry[column], pole, rel_tol=POLE_TOLERANCE):
+            raise TableError(f"{path}: row {entry['code']:.0f} gives {column} {entry[column]:.6g} Hz, "
+                             f"but its own elements put that pole at {pole:.6g} Hz")
 
 
 def model_card(name, entry):
@@ -393,7 +407,7 @@ def model_card(name, entry):
 # ============================================================================
 
 def figures(frequency, transistors, modelled):
-    """S21 at 100 MHz, 3-dB bandwidth and S21 at 1 GHz of both, and the model's errors."""
+    """S21 at 100 MHz, 3-dB bandwidth and S21 at 1 GHz of both, and the model's errors (model minus transistors)."""
     s21, s21_model = transistors[:, 1, 0], modelled[:, 1, 0]
     gain = benchpost.s21_db(frequency, transistors)
     gain_model = benchpost.s21_db(frequency, modelled)
@@ -404,6 +418,7 @@ def figures(frequency, transistors, modelled):
     return {
         "s21_db": gain,
         "s21_model_db": gain_model,
+        "s21_signed_err_db": gain_model - gain,
         "s21_err_db": abs(gain_model - gain),
         "bw_ghz": bandwidth / 1e9,
         "bw_model_ghz": bandwidth_model / 1e9,
