@@ -150,10 +150,10 @@ stub-table: venv netlists layout osdi
 	done
 	$(PYTHON) -m gotrim.stubtable --runs build/model --out tests/cases/sensor_table.txt
 
-# 300 mismatch samples at ss on the schematic, outside CI; the datasheet reads
-# build/mc300
+# 300 mismatch samples at ss on the extracted core, outside CI; the datasheet
+# reads build/mc300
 mc300: venv netlists layout
-	signoff sim $(CONFIG) mc --corner ss --samples 300 --schematic --out build/mc300
+	signoff sim $(CONFIG) mc --corner ss --samples 300 --out build/mc300
 
 # From the last whole sign-off run of each configuration (make check)
 datasheet: venv

@@ -232,12 +232,37 @@ def section_calibration(run):
         corner_line("S21 at code 16, not calibrated (dB)", [run.row("s21_uncal", c) for c in CORNERS]),
         corner_line("S21 after calibration (dB)", [run.row("s21", c) for c in CORNERS], 2, "11 to 13"),
         corner_line("S21 drift after a 27 °C calibration (dB)", [run.row("s21_drift", c) for c in CORNERS]),
-        corner_line("Logic done after reset release (µs)", [run.figure("cal", "done_after_release_us", c) for c in CORNERS]),
     ]
     return ("The calibration sets the bias code at power-up. The table below gives the code that the operating-point "
             "search and the logic find at each corner, S21 at mid-scale code 16 before calibration and at the "
             "settled code after it, and the drift of S21 when the block is calibrated at 27 °C and then run at "
             "the corner's temperature, from the same run on the extracted core.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
+
+
+SETTLE_COUNT = re.compile(r"parameter\s+int\s+SETTLE_COUNT\s*=\s*(\d+)")
+
+
+def settle_count():
+    found = SETTLE_COUNT.search((ROOT / "rtl" / "gotrim_fsm.sv").read_text())
+    if not found:
+        raise DatasheetError("rtl/gotrim_fsm.sv gives no SETTLE_COUNT")
+    return int(found[1])
+
+
+def section_timing(run):
+    count = settle_count()
+    lines = [
+        corner_line("Bias settled after VDD reaches 1.62 V (µs)", [run.row("startup_time", c) for c in CORNERS], 2, "≤ 0.5"),
+        corner_line("Logic done after reset release (µs)", [run.figure("cal", "done_after_release_us", c) for c in CORNERS]),
+        corner_line("IN within 1 mV after done, 6.8 nF coupling (µs)", [run.figure("cal", "in_settle_us", c) for c in CORNERS], 0),
+    ]
+    return ("RST_N may be released as soon as VDD is within its range. After the release the logic raises EN and "
+            f"waits a settle count of {count} clocks ({count * 0.1:.1f} µs at 10 MHz), at least twice the slowest "
+            "start-up of the bias at any corner, before its first trial, and each of the five bits then takes two "
+            "clocks. The code is held and done asserted until the next reset. With the stated 6.8 nF coupling, IN "
+            "then settles through M1's gate bias resistor. The table below gives the bias start-up from the start-up "
+            "bench, and the done time after a release at the end of a 1 µs supply ramp and IN's settling from the cal "
+            "bench, of the same run on the extracted core.\n\n" + table(["Figure", "Limit"] + CORNERS, lines))
 
 
 def mismatch_summary(samples):
@@ -285,12 +310,15 @@ def long_run_text(folder):
         return f"The 300-sample run in {folder} has fewer than two measured samples, so no figure of it is given."
     shown = Path(folder).resolve()
     shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
-    return (f"A longer run at ss with every cell as its schematic (`make mc300`, in `{shown}`, outside CI) drew "
+    cells = next(mc.glob("ss_sample_*/cells.spice"), None)
+    extracted = cells is not None and "gotrim_core, extracted by Magic" in cells.read_text(errors="replace")
+    view = "the core as its extracted layout" if extracted else "every cell as its schematic"
+    return (f"A longer run at ss with {view} (`make mc300`, in `{shown}`, outside CI) drew "
             f"{len(samples)} samples, of which "
             f"{count} finished and {inside} lie from 11 to 13 dB (mean {number(statistics.mean(gains))} dB, "
             f"sigma {number(statistics.stdev(gains))} dB, least {number(min(gains))} dB)."
             + ("" if count == len(samples) else
-               f" The other {len(samples) - count} did not finish within the bench's time-out and count as failed "
+               f" The other {len(samples) - count} gave no figure and count as failed "
                f"samples here, which leaves {inside} of {len(samples)} in the window."))
 
 
@@ -522,28 +550,30 @@ def write(run, core, long_run, output, plots):
         section_results(run, view),
         "## 5. Calibration",
         section_calibration(run),
-        "## 6. Mismatch",
+        "## 6. Start-up and timing",
+        section_timing(run),
+        "## 7. Mismatch",
         section_mismatch(run, long_run),
-        "## 7. Curves",
+        "## 8. Curves",
         "The S-parameters at the five corners after calibration, from the same run's Touchstone files, and the "
         "noise figure at tt are plotted below.",
         "![S-parameters at five corners](datasheet_sparams.png)",
         "![Noise figure at tt](datasheet_nf.png)",
-        "## 8. Stability",
+        "## 9. Stability",
         section_stability(run),
-        "## 9. Noise",
+        "## 10. Noise",
         section_noise(run),
-        "## 10. Feedback resistors",
+        "## 11. Feedback resistors",
         section_resistors(run),
-        "## 11. Peaking capacitance",
+        "## 12. Peaking capacitance",
         section_peaking(run),
-        "## 12. Model",
+        "## 13. Model",
         section_model(run),
-        "## 13. Logic",
+        "## 14. Logic",
         section_logic(run),
-        "## 14. Layout",
+        "## 15. Layout",
         section_layout(core),
-        "## 15. Track resistance",
+        "## 16. Track resistance",
         section_wiring(run),
     ]
     output.write_text("\n\n".join(parts) + "\n")

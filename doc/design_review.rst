@@ -78,8 +78,8 @@ A finding whose covering bench is not yet built says so.
        with the typical corner at code 8.
      - Row ``code_range`` (codes 2 to 29 at every corner) and
        ``mc_code_range`` at ff_low_vdd. ``make sweep`` prints S21, its step
-       and power at every code. The step above ss's code is 0.34 dB, listed
-       in ``signoff/pending`` as ``lsb_ss``.
+       and power at every code. The step across the trip at ss is 0.28 dB
+       (codes 5 to 6, ``make sweep CORNER=ss`` on the extracted core).
    * - DR-7
      - The gain-error shares do not give 29 of 30 samples.
      - medium
@@ -321,6 +321,70 @@ A finding whose covering bench is not yet built says so.
      - ``model`` prints ``s2_cs2_pf``, ``s2_plate_pf`` and ``s2_total_pf`` at
        every corner; the datasheet gives them at the low and high cap
        corners. ``sparams`` at five corners.
+   * - DR-32
+     - Reset released at the end of the supply ramp calibrated to the wrong
+       code: the bias was not up when the MSB was decided (code 16 in place
+       of 3 at ss, 1.62 V, −40 °C).
+     - high
+     - The start-up device of DR-41 brings the bias up within 0.32 µs, and
+       the logic waits a settle count of 8 clocks (0.8 µs) after reset
+       release, at least twice the slowest start-up at any corner or
+       crossing, before its first trial. ``cal`` releases reset at the end of
+       its 1 µs supply ramp.
+     - ``cal`` at five corners: rows ``code_agreement`` (the logic's code with
+       6.8 nF, 1 nF and 100 pF against the search's) and ``function``; it
+       prints ``done_after_release_us``. The logic testbench and the reset
+       test check en, done and the held code edge by edge through the settle
+       count (rows ``fsm_bench`` and ``fsm_reset``); the flow reruns on the
+       new logic (rows ``flow_setup``, ``flow_hold``).
+   * - DR-33
+     - A search transient stalled at a nominal corner and in about one
+       mismatch draw in a hundred.
+     - high
+     - The cause was the bench fixture: its 1 µF DC blocks lay between two
+       free nodes, which at femtosecond steps left Newton's iteration short
+       of its tolerances. The blocks now sit on the port sources' side (see
+       the failure notes). Every decision transient of the search is bounded
+       by 2000 accepted time points, and one that reaches the bound fails its
+       run; no bench is stopped by a clock.
+     - Every bench that searches (``sparams``, ``mc``, ``cal``, ``wires``,
+       ``oppoint``, ``noise``, ``step``, ``drift``, ``model``); ``make mc300``
+       (300 samples at ss on the extracted core, outside CI) and ``make
+       crossings``. A test runs the search with a bound too small for one
+       transient and checks that the run fails.
+   * - DR-34
+     - Kickback reached the sensor through TAP's cascode, which the
+       comparator bench, driven from ideal sources, could not see.
+     - medium
+     - CMP_FIX
+     - CMP_COVER
+   * - DR-35
+     - ``make mc VDD=1.62 CORNER=ss`` exited 2, because 6 of 30 samples settled
+       below code 2.
+     - medium
+     - With the tap string of five units and the replicas in the core, the
+       30 samples at ss settle on codes 2 to 10 and those at ff_low_vdd on
+       codes 11 to 22 (extracted core). The step of S21 across the trip is
+       0.28 dB at ss (codes 5 to 6), within the 0.3 dB LSB budget.
+     - Row ``mc_code_range`` at ff_low_vdd in CI; ``make mc VDD=1.62
+       CORNER=ss`` exits 0; ``make sweep`` prints the step at every code.
+   * - DR-36
+     - Smaller findings: done time measured from t = 0, one schematic
+       circuit fault, the model's S11 and bandwidth errors unstated, slips
+       that survived the tests, stale device and coupling notes, device-level
+       rows rather than interdigitated fingers.
+     - low
+     - The datasheet gives done after reset release. A schematic slip, Rf2
+       with one unit fewer in the schematic and the layout script alike, is a
+       planted fault. The model bench prints its bandwidth and S11 errors,
+       and the README and the datasheet state them. Tests catch the model's
+       poles swapped in a table row, the stub table's corner columns swapped
+       (the logic bench reads the header), a step peak search that skips
+       the tail and the sign of the model's S21 error. The notes are
+       corrected, and M1, MB, MB2 and the replicas share one row of fingers
+       (DR-30).
+     - Planted fault ``missing_rf2_unit`` (row ``s21``); ``tests/test_slips.py``;
+       the datasheet's timing section.
    * - DR-37
      - A switch near 0.9 V has no gate drive at ss, so a switched gain leg at
        D1, OUT or IN breaks the 12 dB mode.
@@ -365,7 +429,8 @@ A finding whose covering bench is not yet built says so.
      - A start-up device (MSU, on while VBN floats high and VCAS is low) brings
        the bias up within 0.32 µs of the supply reaching 1.62 V at every
        corner on the extracted core, and is off once the bias stands. The
-       settle count in the logic is the next part of the calibration work.
+       logic's settle count is 8 clocks, so done comes 1.85 µs after reset
+       release, well inside the calibration transient.
      - Rows ``startup_time`` (``startup.startup_us``, at most 0.5 µs) and
        ``startup_off`` (VCAS at least 150 mV above VBN after done) at five
        corners; the crossings print ``startup_us``.

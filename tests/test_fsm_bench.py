@@ -194,7 +194,10 @@ def test_unknown_outputs_are_counted(tmp_path):
     need_icarus()
     rtl = copy_rtl(tmp_path)
     source = rtl / "gotrim_fsm.sv"
-    source.write_text(source.read_text().replace("      done  <= 1'b0;\n    end else begin", "    end else begin"))
+    text = source.read_text()
+    reset_line = "      done       <= 1'b0;\n"
+    assert reset_line in text
+    source.write_text(text.replace(reset_line, "", 1))
     figures = fsm.run(tmp_path, rtl=rtl)
     assert figures["unknown_outputs"] > 0
 

@@ -18,7 +18,9 @@ set weight = 16
 set step = 0
 set drawn = 0
 set first = 1
-set search_points = 2000
+if $?search_points = 0
+  set search_points = 2000
+end
 alter ven dc = $supply
 stop after $search_points
 
