@@ -85,6 +85,20 @@ end
 .end
 """
 
+FINGERS = """\
+* model  one finger of each role at the core's bias of every code, and the resistor units
+.include "{header}"
+.param vdd={vdd}
+
+{fingers}
+
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
 TRANSISTORS = """\
 * model  calibration search, then the transistors' S-parameters
 .include "{header}"
@@ -185,7 +199,14 @@ def table(folder, settings, parts):
         currents=" ".join(f"{current:.6g}" for current in currents), probes=probes, **settings)), "core")
     if sorted(core) != list(model.CODES):
         fail(f"the core-alone run printed codes {sorted(core)}, not 0 to 31")
-    return [model.row(code, core[code], circuit[code], parts) for code in model.CODES]
+
+    output = ngspice(folder, "table_fingers", FINGERS.format(
+        fingers="\n".join(model.finger_netlist(parts)), control="\n".join(model.finger_lines(parts, core)), **settings))
+    finger = model.printed(output, "finger")
+    if sorted(finger) != list(model.CODES):
+        fail(f"the finger run printed codes {sorted(finger)}, not 0 to 31")
+    ohms = {index: values["ohm"] for index, values in model.printed(output, "unit").items()}
+    return [model.row(code, core[code], circuit[code], finger[code], ohms, parts) for code in model.CODES]
 
 
 # ============================================================================
@@ -213,7 +234,8 @@ def main():
         "Two-pole model table of the extracted core with one row per code",
         "Written by benches/model.py under signoff sim signoff/gotrim.toml model",
         f"Corner {corner} at {settings['vdd']:g} V and {temperature} C",
-        "fp1_hz and fp2_hz are the open-loop poles of D1 and OUT with Rf2 loading each node and 50 Ohm on OUT",
+        "fp1_hz and fp2_hz are the open-loop poles of D1 and OUT with Rf2 loading each node, every other node held at",
+        "ground and 50 Ohm on OUT; share1, gd1_s and gout_s are the cascodes' low-frequency figures, not model parameters",
     ])
 
     # transistors at the searched code
@@ -239,8 +261,9 @@ def main():
     row = rows[code]
     print(f"row {code}: gm1 {1e3 * row['gm1_s']:.2f} mS, gm2 {1e3 * row['gm2_s']:.2f} mS, "
           f"poles {row['fp1_hz'] / 1e9:.2f} and {row['fp2_hz'] / 1e9:.2f} GHz")
-    # designed S2 capacitance: Cs2's MIM, the wiring on S2 (mostly Cf1's plate) and the whole node
-    values |= {"s2_cs2_pf": 1e12 * row["cs2_mim_f"], "s2_plate_pf": 1e12 * row["s2_wire_f"], "s2_total_pf": 1e12 * row["cs2_f"]}
+    # designed S2 capacitance: Cs2's MIM, the wiring on S2 (mostly Cf1's plate), and the whole node with D1 and OUT at ground
+    values |= {"s2_cs2_pf": 1e12 * row["cs2_mim_f"], "s2_plate_pf": 1e12 * row["s2_wire_f"],
+               "s2_total_pf": 1e12 * (row["cs2_f"] + row["cgs2_f"] + row["cds2_f"])}
     for name, value in {"code": code, **values}.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -61,12 +61,14 @@ def test_missing_cs2_fails():
 
 
 def test_wire_capacitance(parts):
-    # F1 to S2 joins Cf1, Rf2's middle is split, and D1 to OUT counts at both ends
+    # F1 to S2 joins Cf1, Rf2's middle is split, and D1 to OUT is a capacitor of the model
     assert parts["wire_cf1"] == pytest.approx(2e-12)
     assert parts["wire_c"]["in"] == pytest.approx(30e-15)
-    assert parts["wire_c"]["d1"] == pytest.approx(9e-15)
-    assert parts["wire_c"]["out"] == pytest.approx(9e-15)
+    assert parts["wire_c"]["d1"] == pytest.approx(5e-15)
+    assert parts["wire_c"]["out"] == pytest.approx(5e-15)
     assert parts["wire_c"]["s2"] == 0
+    assert parts["wire_pairs"]["cgd2"] == pytest.approx(4e-15)
+    assert sum(parts["wire_pairs"].values()) == pytest.approx(4e-15)
 
 
 def test_junction_follows_the_physical_terminal(parts):
@@ -75,6 +77,21 @@ def test_junction_follows_the_physical_terminal(parts):
     assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbd]" in lines
     assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[css] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbs]" in lines
     assert 'echo "core $code cdev_d1 $&cdev_d1"' in lines
+
+
+def test_gate_pairs_leave_the_nodes(parts):
+    # X4 (M2) gives D1 to OUT its gate-drain share and D1 to S2 its gate-source share
+    lines = "\n".join(model.probe_lines(parts, "xdut"))
+    gate_drain = "(@m.xdut.x4.msky130_fd_pr__nfet_01v8[cgdo] - @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgd])"
+    gate_source = "(@m.xdut.x4.msky130_fd_pr__nfet_01v8[cgso] - @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgs])"
+    assert f"let cpair_cgd2 = cpair_cgd2 + {gate_drain}" in lines
+    assert f"let cpair_cgs2 = cpair_cgs2 + {gate_source}" in lines
+    assert f"let cdev_out = cdev_out + -{gate_drain}" in lines
+    assert f"let cdev_s2 = cdev_s2 + -{gate_source}" in lines
+    assert lines.count(f"let cdev_d1 = cdev_d1 + -") == 2
+    # M1's gate-drain goes to IN against X1, and the cascodes join nothing by their gates
+    assert "let cpair_cgd1 = cpair_cgd1 + (@m.xdut.x1.msky130_fd_pr__nfet_01v8[cgdo]" in lines
+    assert "let cpair_cda1 = 0" in lines and "let cpair_cda1 = cpair_cda1" not in lines
 
 
 def test_missing_role_fails():
@@ -108,8 +125,11 @@ def test_cascode_diode_by_hand():
 
 
 def test_poles_by_hand():
-    # D1: (1 mS + 2.5 mS) / (2 pi 1 pF) = 557.0 MHz; OUT: (20 + 2.5) mS / (2 pi 2 pF) = 1.7905 GHz
-    first, second = model.open_loop_poles({"gd1_s": 1e-3, "rf2_ohm": 400.0, "cd1_f": 1e-12, "gout_s": 0.0, "cout_f": 2e-12})
+    # D1: (1 mS + 2.5 mS) / (2 pi 1 pF) = 557.0 MHz; OUT: (20 + 2.5) mS / (2 pi 2 pF) = 1.7905 GHz,
+    # 0.1 pF from D1 to OUT counting at both and 0.2 pF from OUT to A2 at OUT alone
+    entry = {"gd1_s": 1e-3, "rf2_ohm": 400.0, "cd1_f": 0.9e-12, "gout_s": 0.0, "cout_f": 1.7e-12}
+    entry |= {f"{name}_f": 0.0 for name in model.COUPLINGS} | {"cgd2_f": 0.1e-12, "cda2_f": 0.2e-12}
+    first, second = model.open_loop_poles(entry)
     assert first == pytest.approx(557.04e6, rel=1e-4)
     assert second == pytest.approx(1.79049e9, rel=1e-4)
 
@@ -122,40 +142,88 @@ def printed_core(parts):
     core = {f"{role}_{p}": 1e-3 for role in model.ROLES for p in ("id", "gm", "gds", "gmbs")}
     core.update({f"cdev_{node}": 100e-15 for node in model.NODES})
     core.update({f"cpoly_{node}": 5e-15 for node in model.NODES})
-    core.update({"rf1_g": 1 / 160, "rf2a_g": 1 / 285, "rf2b_g": 1 / 142.5, "rs2_g": 1 / 18.5, "rb_g": 1 / 600,
-                 "cf1_mim": 250e-12, "cs2_mim": 1.5e-12, "m1_gm": 20e-3, "m2_gm": 43e-3})
+    core.update({f"cpair_{pair}": 20e-15 for pair in model.COUPLINGS})
+    core.update({"cf1_mim": 250e-12, "cs2_mim": 1.5e-12, "m1_gm": 20e-3, "m2_gm": 43e-3})
+    core.update({f"v_{net}": 0.9 for net in model.role_nets()})
     core.update({"v_in": 0.87, "v_d1": 0.93, "v_out": 0.93, "v_s2": 0.08, "v_vb2": 0.87, "v_x1": 0.3,
-                 "v_a1": 1.56, "v_a2": 1.56, "v_a3": 1.56, "v_xb2": 0.3})
+                 "v_a1": 1.56, "v_a2": 1.56, "v_a3": 1.56, "v_xb2": 0.3, "v_vdd": 1.8, "v_gp": 1.1, "v_vcasp": 0.9})
     return core
 
 
+def printed_finger():
+    # every probe finger reports 2% more than its terminals give
+    finger = {}
+    for role in model.ROLES:
+        for _, parameter in model.TERMINALS:
+            finger[f"{role}_{parameter}"] = 1e-3
+            finger[f"{role}_{parameter}_terminal"] = 0.98e-3
+    return finger
+
+
+CIRCUIT = {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}
+
+
+def printed_row(parts, code=8, core=None, finger=None, ohms=None, circuit=CIRCUIT):
+    return model.row(code, core or printed_core(parts), circuit, finger or printed_finger(), ohms or {0: 500.0, 1: 160.0, 2: 285.0, 3: 185.0}, parts)
+
+
+def test_unit_kinds(parts):
+    # X14 is l=1.6, X19 l=9.42, X18 l=1.98 and the three Rf2 units l=3.75
+    assert [parameters for _, parameters in parts["unit_kinds"]] == ["l=1.6", "l=1.98", "l=3.75", "l=9.42"]
+    assert parts["unit_of"]["x16"] == parts["unit_of"]["x15"] == 2
+
+
 def test_row_by_hand(parts):
-    entry = model.row(8, printed_core(parts), {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+    entry = printed_row(parts, ohms={0: 160.0, 1: 185.0, 2: 285.0, 3: 600.0})
     assert entry["rf2_ohm"] == pytest.approx(427.5)
+    assert entry["rf1_ohm"] == pytest.approx(160.0)
     assert entry["cf1_f"] == pytest.approx(252e-12)
     assert entry["cin_f"] == pytest.approx(135e-15)
+    assert entry["cgd2_f"] == pytest.approx(24e-15)
+    assert entry["cda1_f"] == pytest.approx(20e-15)
     assert entry["sns_minus_tap_mv"] == pytest.approx(0.4)
     assert entry["ib_ua"] == pytest.approx(214.5)
-    assert entry["gm1_s"] == 20e-3
+    # terminal conductances: M1's 20 mS at the finger's 0.98, MC1's gm and gmbs together
+    assert entry["gm1_s"] == pytest.approx(19.6e-3)
+    assert entry["gc1_s"] == pytest.approx(1.96e-3)
+    assert entry["goc1_s"] == pytest.approx(0.98e-3)
 
 
 def test_row_backwards_device_fails(parts):
     core = printed_core(parts)
     core["v_out"] = 0.05
     with pytest.raises(model.TableError, match="M2"):
-        model.row(8, core, {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+        printed_row(parts, core=core)
 
 
 def test_row_missing_value_fails(parts):
     core = printed_core(parts)
     del core["cdev_out"]
     with pytest.raises(model.TableError, match="cdev_out"):
-        model.row(8, core, {"ib_a": 214.5e-6, "sns_minus_tap_v": 0.4e-3}, parts)
+        printed_row(parts, core=core)
+
+
+def test_row_missing_finger_fails(parts):
+    finger = printed_finger()
+    del finger["mpc2_gds_terminal"]
+    with pytest.raises(model.TableError, match="mpc2_gds_terminal"):
+        printed_row(parts, finger=finger)
+
+
+def test_row_dead_finger_fails(parts):
+    finger = printed_finger()
+    finger["m2_gm_terminal"] = 0.0
+    with pytest.raises(model.TableError, match="M2"):
+        printed_row(parts, finger=finger)
+
+
+def test_row_missing_unit_fails(parts):
+    with pytest.raises(model.TableError, match="resistor unit 3"):
+        printed_row(parts, ohms={0: 160.0, 1: 185.0, 2: 285.0})
 
 
 def full_table(parts, drop=lambda code: 50 - 4 * code):
-    core = printed_core(parts)
-    return [model.row(code, core, {"ib_a": 1e-5 * (12 + code), "sns_minus_tap_v": 1e-3 * drop(code)}, parts)
+    return [printed_row(parts, code, circuit={"ib_a": 1e-5 * (12 + code), "sns_minus_tap_v": 1e-3 * drop(code)})
             for code in model.CODES]
 
 
@@ -189,19 +257,22 @@ def test_table_missing_file_fails(tmp_path):
 # Figures
 # ============================================================================
 
-def one_pole(frequency, gain, pole):
+def one_pole(frequency, gain, pole, match=0.1):
     s = np.zeros((frequency.size, 2, 2), dtype=complex)
     s[:, 1, 0] = gain / (1 + 1j * frequency / pole)
+    s[:, 0, 0] = match
     return s
 
 
 def test_figures_by_hand():
     frequency = np.logspace(5, 10, 401)
     transistors = one_pole(frequency, 4.0, 2e9)
-    modelled = one_pole(frequency, 4.0 * 10 ** (0.3 / 20), 2.5e9)
+    modelled = one_pole(frequency, 4.0 * 10 ** (0.3 / 20), 2.5e9, match=0.05)
     found = model.figures(frequency, transistors, modelled)
     assert found["s21_err_db"] == pytest.approx(0.3, abs=0.005)
     assert found["bw_err_ghz"] == pytest.approx(0.5, abs=0.01)
+    assert found["bw_err_pct"] == pytest.approx(25, abs=0.5)
+    assert found["s11_err_1ghz_db"] == pytest.approx(-6.02, abs=0.01)
     assert found["s21_1ghz_err_db"] == pytest.approx(0.3 + 10 * math.log10(1.25 / (1 + 1 / 6.25)), abs=0.01)
 
 
@@ -241,6 +312,43 @@ def test_stub_table_missing_corner_fails(tmp_path, parts):
     assert not (tmp_path / "out.txt").exists()
 
 
-def test_wiring_across_a_cascode_is_left_out():
-    extra = NETLIST.replace(".ends", "Cw4 d1 a1 100f\nCw5 x1 d1 50f\nCw6 OUT a2 70f\n.ends")
-    assert model.core_parts(extra)["wire_c"] == model.core_parts(NETLIST)["wire_c"]
+def test_wiring_across_a_cascode_is_a_capacitor_of_the_model():
+    extra = model.core_parts(NETLIST.replace(".ends", "Cw4 d1 a1 100f\nCw5 x1 d1 50f\nCw6 OUT a2 70f\n.ends"))
+    assert extra["wire_c"] == model.core_parts(NETLIST)["wire_c"]
+    assert extra["wire_pairs"]["cda1"] == pytest.approx(100e-15)
+    assert extra["wire_pairs"]["cdx1"] == pytest.approx(50e-15)
+    assert extra["wire_pairs"]["cda2"] == pytest.approx(70e-15)
+
+
+# ============================================================================
+# Probe fingers
+# ============================================================================
+
+def test_probe_finger_of_the_common_size():
+    # M1's second finger is wider; the common size is the probe's
+    wide = NETLIST.replace("X2 VSS IN x1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+                           "X2 VSS IN x1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15\n"
+                           "X22 x1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15")
+    assert model.core_parts(wide)["probe"]["m1"] == ("sky130_fd_pr__nfet_01v8", "w=4 l=0.15")
+
+
+def test_finger_deck(parts):
+    netlist = "\n".join(model.finger_netlist(parts))
+    assert "xf_mpc1 fd_mpc1 fg_mpc1 fs_mpc1 fb_mpc1 sky130_fd_pr__pfet_01v8 w=4 l=0.25" in netlist
+    assert "xu2 u2 0 0 sky130_fd_pr__res_high_po_5p73 l=3.75" in netlist
+    voltages = {code: printed_core(parts) for code in range(2)}
+    control = "\n".join(model.finger_lines(parts, voltages))
+    # M1's source and body stay on VSS, MPC1's body on VDD, and each finger's drain current is read
+    assert "alter vs_m1" not in control and "alter vb_m1" not in control
+    assert "let level = volts_vdd[$code]\n  alter vb_mpc1 dc = $&level" in control
+    assert "compose volts_d1 values 0.93 0.93" in control
+    assert 'echo "finger $code mpc1_gmbs $&@m.xf_mpc1.msky130_fd_pr__pfet_01v8[gmbs]"' in control
+    assert control.count("ac lin 1 1k 1k") == 3
+    assert "let ohm = -0.1 / i(vu3)" in control
+
+
+def test_finger_deck_missing_voltage_fails(parts):
+    core = printed_core(parts)
+    del core["v_vcasp"]
+    with pytest.raises(model.TableError, match="v_vcasp"):
+        model.finger_lines(parts, {0: core})

@@ -50,17 +50,23 @@ RESISTORS = {
 # the bench names its own nets after the core's ports
 PORTS = ("in", "out", "vbn", "vcas")
 
-# nodes of the model that carry a capacitance to ground
-NODES = ("in", "d1", "out", "s2", "vb2")
-
-# A capacitor across a cascode returns its current through the cascode to
-# the node it left, so wiring from a cascode's drain to its own source is
-# left out. Taken to ground, the pieces at D1 and OUT cut the model's
-# bandwidth at tt by about a quarter.
-BOOTSTRAPPED = [{ROLES[role][2], ROLES[role][3]} for role in ("mc1", "mpc1", "mpc2", "mcb2", "mpc3")]
+# nodes of the model, and the pairs of them that it joins by a capacitor
+NODES = ("in", "d1", "out", "s2", "vb2", "x1", "a1", "a2")
+COUPLINGS = {
+    "cgd1": {"in", "x1"},
+    "cdx1": {"d1", "x1"},
+    "cda1": {"d1", "a1"},
+    "cgs2": {"d1", "s2"},
+    "cgd2": {"d1", "out"},
+    "cds2": {"out", "s2"},
+    "cda2": {"out", "a2"},
+}
 
 # Rf2's middle node is split evenly between D1 and OUT.
 SPLIT = {"mf2": ("d1", "out")}
+
+# the probe fingers' body nets
+BODY = {"nfet": "vss", "pfet": "vdd"}
 
 
 def subcircuit(text, name):
@@ -104,6 +110,16 @@ def elements(body):
     return mos, resistors, mims, wires
 
 
+def instances(body):
+    """{name: (model, instance parameters)} of every kit device, parameters as written."""
+    found = {}
+    for words in body:
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is not None:
+            found[words[0].lower()] = (model, " ".join(words[words.index(model) + 1:]))
+    return found
+
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -124,7 +140,9 @@ def fingers(mos, role):
 
 def core_parts(text):
     """Fingers of each role, resistor units of each role, MIM units and wire capacitance at the model's nodes."""
-    mos, resistors, mims, wires = elements(subcircuit(text, "gotrim_core"))
+    body = subcircuit(text, "gotrim_core")
+    mos, resistors, mims, wires = elements(body)
+    kit = instances(body)
     roles = {role: fingers(mos, role) for role in ROLES}
 
     # every device at a model node must have a role, or its capacitance would be lost
@@ -145,20 +163,42 @@ def core_parts(text):
     if not peaking:
         raise TableError("no MIM of the core joins S2 and VSS (Cs2)")
 
-    # wiring: F1 to S2 adds to Cf1, every other capacitor is taken to ground at its model nodes
+    # wiring: F1 to S2 adds to Cf1, a pair that the model joins keeps its
+    # capacitor, and every other capacitor is taken to ground at its model nodes
     wire_c = {node: 0.0 for node in NODES}
+    wire_pairs = {pair: 0.0 for pair in COUPLINGS}
     wire_cf1 = 0.0
     for a, b, value in wires.values():
         if {a, b} == {"f1", "s2"}:
             wire_cf1 += value
             continue
-        if {a, b} in BOOTSTRAPPED:
+        pair = coupling(a, b)
+        if pair:
+            wire_pairs[pair] += value
             continue
         for net in (a, b):
             for node, share in shares(net):
                 wire_c[node] += share * value
-    return {"mos": mos, "roles": roles, "units": units, "plates": plates, "peaking": peaking, "wire_c": wire_c, "wire_cf1": wire_cf1,
+
+    # one finger of each role, of its most common size, for the terminal conductances
+    probe = {}
+    for role, members in roles.items():
+        sizes = [kit[name] for name in members]
+        probe[role] = max(sizes, key=sizes.count)
+
+    # each resistor unit's kind, measured once as a copy
+    unit_kinds = sorted({kit[name] for names in units.values() for name in names})
+    unit_of = {name: unit_kinds.index(kit[name]) for names in units.values() for name in names}
+
+    return {"mos": mos, "roles": roles, "units": units, "plates": plates, "peaking": peaking,
+            "wire_c": wire_c, "wire_pairs": wire_pairs, "wire_cf1": wire_cf1, "probe": probe,
+            "unit_kinds": unit_kinds, "unit_of": unit_of,
             "resistor_ends": {name: resistors[name] for names in units.values() for name in names}}
+
+
+def coupling(a, b):
+    """Name of the model's capacitor between nets a and b, or None."""
+    return next((name for name, pair in COUPLINGS.items() if pair == {a, b}), None)
 
 
 def shares(net):
@@ -194,8 +234,12 @@ def probe_lines(parts, path, tag="core"):
         for parameter in ("id", "gm", "gds", "gmbs"):
             total(f"{role}_{parameter}", [f"abs({mos_probe(path, name, kind, parameter)})" for name in members])
 
-    # device capacitance at each model node, intrinsic parts in the device's own drain-source sense
+    # Device capacitance at each model node, intrinsic parts in the device's
+    # own drain-source sense. A gate joined to its drain or source by a model
+    # capacitor gives that pair the Meyer share of its gate row and the
+    # overlap, which leave the nodes' own sums.
     terms = {node: [] for node in NODES}
+    pairs = {pair: [] for pair in COUPLINGS}
     for role, members in parts["roles"].items():
         kind, gate, drain, source = ROLES[role]
         for name in members:
@@ -207,14 +251,21 @@ def probe_lines(parts, path, tag="core"):
                 if net in NODES:
                     junction = "capbd" if physical_drain == net else "capbs"
                     terms[net].append(f"{probe(intrinsic)} + {probe(overlap)} + {probe(junction)}")
+            for net, intrinsic, overlap in ((drain, "cgd", "cgdo"), (source, "cgs", "cgso")):
+                pair = coupling(gate, net)
+                if pair:
+                    share = f"({probe(overlap)} - {probe(intrinsic)})"
+                    pairs[pair].append(share)
+                    terms[gate].append(f"-{share}")
+                    terms[net].append(f"-{share}")
     for node in NODES:
         total(f"cdev_{node}", terms[node])
+    for pair in COUPLINGS:
+        total(f"cpair_{pair}", pairs[pair])
 
-    # resistors and the poly body capacitance at their ends
+    # poly body capacitance at the resistors' ends
     poly = {node: [] for node in NODES}
     for role, members in parts["units"].items():
-        total(f"{role}_g", [f"1 / (@r.{path}.{name}.x0.rbody[resistance] + @r.{path}.{name}.x0.rhead[resistance])"
-                            for name in members])
         for name in members:
             for end, net in zip(("xc0", "xc1"), parts["resistor_ends"][name]):
                 for node, share in shares(net):
@@ -224,12 +275,87 @@ def probe_lines(parts, path, tag="core"):
     total("cf1_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["plates"]])
     total("cs2_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["peaking"]])
 
-    # node voltages, to confirm each device's drain
-    for node in ("in", "d1", "out", "s2", "vb2", "x1", "a1", "a2", "a3", "xb2"):
-        lines.append(f"let v_{node} = v({node if node in PORTS else path + '.' + node})")
-        names.append(f"v_{node}")
+    # every net of a role, to bias the probe fingers and confirm each drain
+    for net in role_nets():
+        lines.append(f"let v_{net} = v({net if net in PORTS + ('vdd',) else path + '.' + net})")
+        names.append(f"v_{net}")
 
     lines += [f'echo "{tag} $code {name} $&{name}"' for name in names]
+    return lines
+
+
+def role_nets():
+    """Nets of the roles' terminals other than VSS, in a fixed order."""
+    nets = []
+    for kind, gate, drain, source in ROLES.values():
+        for net in (gate, drain, source, BODY[kind]):
+            if net != "vss" and net not in nets:
+                nets.append(net)
+    return nets
+
+
+# ============================================================================
+# Probe fingers and resistor units
+# ============================================================================
+
+# ngspice reports a kit fet's gm, gds and gmbs 2 to 3% above its terminal
+# conductances for the nfets at L = 0.15 um, as if without a source resistance
+# of about 17 Ohm a 4 um finger (the kit's rdsw is 66 Ohm um). Each role's
+# values are therefore scaled by one finger of its own, biased from the same
+# operating point, whose terminal conductances an AC run reads. ngspice also
+# reports a poly resistor without its temperature coefficient, 2 to 3% off at
+# -40 and 85 C, so each kind of resistor unit is measured as a copy on a source.
+
+TERMINALS = (("g", "gm"), ("d", "gds"), ("b", "gmbs"))
+UNIT_VOLT = 0.1
+
+
+def finger_netlist(parts):
+    """One probe finger for each role on its own four sources, and one copy of each resistor unit kind."""
+    lines = []
+    for role, (model, parameters) in parts["probe"].items():
+        lines.append(f"xf_{role} fd_{role} fg_{role} fs_{role} fb_{role} {model} {parameters}")
+        for terminal in "dgsb":
+            lines.append(f"v{terminal}_{role} f{terminal}_{role} 0 0")
+    for index, (model, parameters) in enumerate(parts["unit_kinds"]):
+        lines.append(f"xu{index} u{index} 0 0 {model} {parameters}")
+        lines.append(f"vu{index} u{index} 0 {UNIT_VOLT}")
+    return lines
+
+
+def finger_lines(parts, voltages, tag="finger"):
+    """ngspice lines that bias the fingers at each code and echo their reported and terminal conductances."""
+    codes = sorted(voltages)
+    missing = [f"v_{net}" for net in role_nets() for code in codes if f"v_{net}" not in voltages[code]]
+    if missing:
+        raise TableError(f"the core-alone run printed no {missing[0]}")
+    lines = [f"compose volts_{net} values " + " ".join(f"{voltages[code][f'v_{net}']:.9g}" for code in codes)
+             for net in role_nets()]
+
+    # resistor units, once
+    lines.append("op")
+    for index in range(len(parts["unit_kinds"])):
+        lines.append(f"let ohm = -{UNIT_VOLT} / i(vu{index})")
+        lines.append(f'echo "unit {index} ohm $&ohm"')
+
+    lines += ["set code = 0", f"while $code < {len(codes)}"]
+    for role, (kind, gate, drain, source) in ROLES.items():
+        for terminal, net in zip("dgsb", (drain, gate, source, BODY[kind])):
+            if net == "vss":
+                continue
+            lines += [f"  let level = volts_{net}[$code]", f"  alter v{terminal}_{role} dc = $&level"]
+    lines.append("  op")
+    for role, (kind, *_) in ROLES.items():
+        for _, parameter in TERMINALS:
+            lines.append(f'  echo "{tag} $code {role}_{parameter} $&@m.xf_{role}.msky130_fd_pr__{kind}_01v8[{parameter}]"')
+    for terminal, parameter in TERMINALS:
+        lines += [f"  alter @v{terminal}_{role}[acmag] = 1" for role in ROLES]
+        lines.append("  ac lin 1 1k 1k")
+        for role in ROLES:
+            lines += [f"  let terminal = -real(vd_{role}#branch)",
+                      f'  echo "{tag} $code {role}_{parameter}_terminal $&terminal"']
+        lines += [f"  alter @v{terminal}_{role}[acmag] = 0" for role in ROLES]
+    lines += ["  let code = $code + 1", '  set code = "$&code"', "end"]
     return lines
 
 
@@ -265,13 +391,18 @@ def cascode_diode(lower_gm, lower_gds, upper_gm, upper_gmbs, upper_gds):
     return (upper_gds + ratio * lower_gm) / (1 + ratio)
 
 
-def row(code, core, circuit, parts):
-    """One row of the table from the core-alone probes and the whole circuit's bias at that code."""
+def row(code, core, circuit, finger, ohms, parts):
+    """One row of the table from the core-alone probes, the probe fingers, the resistor units and the whole circuit's bias."""
     needed = [f"{role}_{p}" for role in ROLES for p in ("id", "gm", "gds", "gmbs")]
     needed += [f"cdev_{node}" for node in NODES] + [f"cpoly_{node}" for node in NODES]
-    needed += [f"{role}_g" for role in RESISTORS] + ["cf1_mim", "cs2_mim"]
+    needed += [f"cpair_{pair}" for pair in COUPLINGS] + ["cf1_mim", "cs2_mim"]
     if missing := [name for name in needed if name not in core]:
         raise TableError(f"code {code}: the core-alone run printed no {', '.join(missing[:4])}")
+    needed = [f"{role}_{p}{end}" for role in ROLES for _, p in TERMINALS for end in ("", "_terminal")]
+    if missing := [name for name in needed if name not in finger]:
+        raise TableError(f"code {code}: the finger run printed no {', '.join(missing[:4])}")
+    if missing := sorted(set(parts["unit_of"].values()) - set(ohms)):
+        raise TableError(f"the finger run measured no resistor unit {missing[0]}")
     for name in ("ib_a", "sns_minus_tap_v"):
         if name not in circuit:
             raise TableError(f"code {code}: the whole-circuit run printed no {name}")
@@ -283,67 +414,95 @@ def row(code, core, circuit, parts):
             if high < low:
                 raise TableError(f"code {code}: {role.upper()} conducts backwards ({drain} against {source})")
 
-    value = lambda name: core[name]
-    capacitance = {node: value(f"cdev_{node}") + value(f"cpoly_{node}") + parts["wire_c"][node] for node in NODES}
-    rf2 = 1 / value("rf2a_g") + 1 / value("rf2b_g")
-    gd1 = (cascode(value("m1_gds"), value("mc1_gm"), value("mc1_gmbs"), value("mc1_gds"))
-           + cascode(value("mp1_gds"), value("mpc1_gm"), value("mpc1_gmbs"), value("mpc1_gds")))
-    gout = cascode(value("mp2_gds"), value("mpc2_gm"), value("mpc2_gmbs"), value("mpc2_gds"))
-    gvb2 = (cascode_diode(value("mb2_gm"), value("mb2_gds"), value("mcb2_gm"), value("mcb2_gmbs"), value("mcb2_gds"))
-            + cascode(value("mp3_gds"), value("mpc3_gm"), value("mpc3_gmbs"), value("mpc3_gds")))
+    def terminal(role, parameter):
+        reported, measured = finger[f"{role}_{parameter}"], finger[f"{role}_{parameter}_terminal"]
+        if not reported > 0 or not measured > 0:
+            raise TableError(f"code {code}: the probe finger of {role.upper()} gives {parameter} {measured:g} "
+                             f"against {reported:g} reported")
+        return core[f"{role}_{parameter}"] * measured / reported
+
+    def resistance(role):
+        return 1 / sum(1 / ohms[parts["unit_of"][name]] for name in parts["units"][role])
+
+    g = {(role, parameter): terminal(role, parameter) for role in ROLES for _, parameter in TERMINALS}
+    upper = lambda role: g[role, "gm"] + g[role, "gmbs"]
+    capacitance = {node: core[f"cdev_{node}"] + core[f"cpoly_{node}"] + parts["wire_c"][node] for node in NODES}
+    pair = {name: core[f"cpair_{name}"] + parts["wire_pairs"][name] for name in COUPLINGS}
+    gd1 = (cascode(g["m1", "gds"], g["mc1", "gm"], g["mc1", "gmbs"], g["mc1", "gds"])
+           + cascode(g["mp1", "gds"], g["mpc1", "gm"], g["mpc1", "gmbs"], g["mpc1", "gds"]))
+    gout = cascode(g["mp2", "gds"], g["mpc2", "gm"], g["mpc2", "gmbs"], g["mpc2", "gds"])
+    gvb2 = (cascode_diode(g["mb2", "gm"], g["mb2", "gds"], g["mcb2", "gm"], g["mcb2", "gmbs"], g["mcb2", "gds"])
+            + cascode(g["mp3", "gds"], g["mpc3", "gm"], g["mpc3", "gmbs"], g["mpc3", "gds"]))
 
     entry = {
         "code": code,
         "ib_ua": 1e6 * circuit["ib_a"],
-        "gm1_s": value("m1_gm"),
-        "share1": cascode_share(value("m1_gds"), value("mc1_gm"), value("mc1_gmbs"), value("mc1_gds")),
-        "gm2_s": value("m2_gm"),
-        "gmb2_s": value("m2_gmbs"),
-        "go2_s": value("m2_gds"),
+        "sns_minus_tap_mv": 1e3 * circuit["sns_minus_tap_v"],
+        "share1": cascode_share(g["m1", "gds"], g["mc1", "gm"], g["mc1", "gmbs"], g["mc1", "gds"]),
         "gd1_s": gd1,
         "gout_s": gout,
+        "gm1_s": g["m1", "gm"],
+        "go1_s": g["m1", "gds"],
+        "gc1_s": upper("mc1"),
+        "goc1_s": g["mc1", "gds"],
+        "cx1_f": capacitance["x1"],
+        "gm2_s": g["m2", "gm"],
+        "gmb2_s": g["m2", "gmbs"],
+        "go2_s": g["m2", "gds"],
+        "gp1_s": g["mp1", "gds"],
+        "gcp1_s": upper("mpc1"),
+        "gocp1_s": g["mpc1", "gds"],
+        "ca1_f": capacitance["a1"],
+        "gp2_s": g["mp2", "gds"],
+        "gcp2_s": upper("mpc2"),
+        "gocp2_s": g["mpc2", "gds"],
+        "ca2_f": capacitance["a2"],
         "cd1_f": capacitance["d1"],
         "cout_f": capacitance["out"],
-        "rf1_ohm": 1 / value("rf1_g"),
-        "cf1_f": value("cf1_mim") + parts["wire_cf1"],
-        "rf2_ohm": rf2,
-        "rs2_ohm": 1 / value("rs2_g"),
-        "cs2_f": value("cs2_mim") + capacitance["s2"],
-        "cs2_mim_f": value("cs2_mim"),
+        **{f"{name}_f": value for name, value in pair.items()},
+        "rf1_ohm": resistance("rf1"),
+        "cf1_f": core["cf1_mim"] + parts["wire_cf1"],
+        "rf2_ohm": resistance("rf2a") + resistance("rf2b"),
+        "rs2_ohm": resistance("rs2"),
+        "cs2_f": core["cs2_mim"] + capacitance["s2"],
+        "cs2_mim_f": core["cs2_mim"],
         "s2_wire_f": parts["wire_c"]["s2"],
         "cin_f": capacitance["in"],
-        "rb_ohm": 1 / value("rb_g"),
+        "rb_ohm": resistance("rb"),
         "gvb2_s": gvb2,
         "cvb2_f": capacitance["vb2"],
-        "sns_minus_tap_mv": 1e3 * circuit["sns_minus_tap_v"],
     }
-    poles = open_loop_poles(entry)
-    entry["fp1_hz"], entry["fp2_hz"] = poles
+    entry["fp1_hz"], entry["fp2_hz"] = open_loop_poles(entry)
     return entry
 
 
 def open_loop_poles(entry, load=LOAD_OHM):
-    """Poles of D1 and OUT with Rf2 loading each node and the other held at ground, OUT loaded by the port."""
-    d1 = (entry["gd1_s"] + 1 / entry["rf2_ohm"]) / (2 * math.pi * entry["cd1_f"])
-    out = (entry["gout_s"] + 1 / load + 1 / entry["rf2_ohm"]) / (2 * math.pi * entry["cout_f"])
-    return d1, out
+    """Poles of D1 and OUT with Rf2 loading each node and every other node held at ground, OUT loaded by the port."""
+    d1 = entry["cd1_f"] + sum(entry[f"{name}_f"] for name, pair in COUPLINGS.items() if "d1" in pair)
+    out = entry["cout_f"] + sum(entry[f"{name}_f"] for name, pair in COUPLINGS.items() if "out" in pair)
+    return ((entry["gd1_s"] + 1 / entry["rf2_ohm"]) / (2 * math.pi * d1),
+            (entry["gout_s"] + 1 / load + 1 / entry["rf2_ohm"]) / (2 * math.pi * out))
 
 
 # ============================================================================
 # Table file
 # ============================================================================
 
-COLUMNS = ["code", "ib_ua", "gm1_s", "gm2_s", "fp1_hz", "fp2_hz", "sns_minus_tap_mv",
-           "share1", "gmb2_s", "go2_s", "gd1_s", "cd1_f", "gout_s", "cout_f",
-           "rf1_ohm", "cf1_f", "rf2_ohm", "rs2_ohm", "cs2_f", "cin_f", "rb_ohm", "gvb2_s", "cvb2_f"]
-
 # model parameter: table column
 PARAMETERS = {
-    "gm1": "gm1_s", "share1": "share1", "gm2": "gm2_s", "gmb2": "gmb2_s", "go2": "go2_s",
-    "gd1": "gd1_s", "cd1": "cd1_f", "gout": "gout_s", "cout": "cout_f",
+    "gm1": "gm1_s", "go1": "go1_s", "gc1": "gc1_s", "goc1": "goc1_s", "cx1": "cx1_f",
+    "gm2": "gm2_s", "gmb2": "gmb2_s", "go2": "go2_s",
+    "gp1": "gp1_s", "gcp1": "gcp1_s", "gocp1": "gocp1_s", "ca1": "ca1_f",
+    "gp2": "gp2_s", "gcp2": "gcp2_s", "gocp2": "gocp2_s", "ca2": "ca2_f",
+    "cd1": "cd1_f", "cout": "cout_f",
+    **{name: f"{name}_f" for name in COUPLINGS},
     "rf1": "rf1_ohm", "cf1": "cf1_f", "rf2": "rf2_ohm", "rs2": "rs2_ohm", "cs2": "cs2_f",
     "cin": "cin_f", "rb": "rb_ohm", "gvb2": "gvb2_s", "cvb2": "cvb2_f",
 }
+
+# fp1_hz to gout_s describe the row and are not model parameters
+COLUMNS = (["code", "ib_ua", "gm1_s", "gm2_s", "fp1_hz", "fp2_hz", "sns_minus_tap_mv", "share1", "gd1_s", "gout_s"]
+           + [column for column in PARAMETERS.values() if column not in ("gm1_s", "gm2_s")])
 
 
 def write_table(path, rows, heading):
@@ -393,7 +552,7 @@ def model_card(name, entry):
 # ============================================================================
 
 def figures(frequency, transistors, modelled):
-    """S21 at 100 MHz, 3-dB bandwidth and S21 at 1 GHz of both, and the model's errors."""
+    """S21 at 100 MHz, 3-dB bandwidth, S21 and S11 at 1 GHz of both, and the model's errors."""
     s21, s21_model = transistors[:, 1, 0], modelled[:, 1, 0]
     gain = benchpost.s21_db(frequency, transistors)
     gain_model = benchpost.s21_db(frequency, modelled)
@@ -401,6 +560,8 @@ def figures(frequency, transistors, modelled):
     bandwidth_model = twoport.bandwidth(frequency, s21_model, benchpost.REFERENCE_HZ)
     high = float(twoport.db(twoport.at(frequency, s21, HIGH_HZ)))
     high_model = float(twoport.db(twoport.at(frequency, s21_model, HIGH_HZ)))
+    match = float(twoport.db(twoport.at(frequency, transistors[:, 0, 0], HIGH_HZ)))
+    match_model = float(twoport.db(twoport.at(frequency, modelled[:, 0, 0], HIGH_HZ)))
     return {
         "s21_db": gain,
         "s21_model_db": gain_model,
@@ -408,7 +569,11 @@ def figures(frequency, transistors, modelled):
         "bw_ghz": bandwidth / 1e9,
         "bw_model_ghz": bandwidth_model / 1e9,
         "bw_err_ghz": (bandwidth_model - bandwidth) / 1e9,
+        "bw_err_pct": 100 * (bandwidth_model - bandwidth) / bandwidth,
         "s21_1ghz_db": high,
         "s21_1ghz_model_db": high_model,
         "s21_1ghz_err_db": high_model - high,
+        "s11_1ghz_db": match,
+        "s11_1ghz_model_db": match_model,
+        "s11_err_1ghz_db": match_model - match,
     }
