@@ -136,7 +136,7 @@ wires: conditions venv netlists $(WIRES)
 wire-check: venv netlists $(WIRES_ESTIMATES)
 	$(PYTHON) layout/wire_check.py
 
-# Model table of the extracted core at the corner, and the model's S21 error
+# Model table of the extracted core at the corner, and the model's S21, bandwidth and S11 errors
 model: conditions venv netlists layout osdi
 	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --out build/model/$(CORNER)
 	@echo "Table: build/model/$(CORNER)/spec/model/$(CORNER)/model_table.csv"
