@@ -413,26 +413,28 @@ def section_wiring(run):
 def section_model(run):
     names = [("code", "Code compared", ""),
              ("s21_db", "S21 at 100 MHz, transistors (dB)", ""), ("s21_model_db", "S21 at 100 MHz, model (dB)", ""),
-             ("s21_err_db", "S21 error at 100 MHz (dB)", "≤ 0.5"),
+             ("s21_err_db", "S21 error at 100 MHz (dB)", "≤ 0.2"),
              ("bw_ghz", "Bandwidth, transistors (GHz)", ""), ("bw_model_ghz", "Bandwidth, model (GHz)", ""),
-             ("bw_err_ghz", "Bandwidth error, model − transistors (GHz)", ""),
-             ("s21_1ghz_err_db", "S21 error at 1 GHz (dB)", "")]
+             ("bw_err_pct", "Bandwidth error, model − transistors (%)", "−10 to 10"),
+             ("s21_1ghz_err_db", "S21 error at 1 GHz, model − transistors (dB)", ""),
+             ("s11_err_1ghz_db", "S11 error at 1 GHz, model − transistors (dB)", "")]
     lines = [corner_line(label, [run.figure("model", name, c) for c in CORNERS], 0 if name == "code" else 2, limit)
              for name, label, limit in names]
-    errors = {c: run.figure("model", "bw_err_ghz", c) for c in CORNERS if run.figure("model", "bw_err_ghz", c) is not None}
+    match = {c: v for c in CORNERS if (v := run.figure("model", "s11_err_1ghz_db", c)) is not None}
     note = ""
-    if errors:
-        worst = max(errors, key=lambda c: abs(errors[c]))
-        at_1ghz = [abs(v) for c in CORNERS if (v := run.figure("model", "s21_1ghz_err_db", c)) is not None]
-        note = (f"\n\nThe model's bandwidth differs from the transistors' by up to {number(errors[worst])} GHz "
-                f"(at {worst}), which no row judges. Its S21 at 1 GHz lies within "
-                f"{number(max(at_1ghz) if at_1ghz else None)} dB of the transistors' at every corner, so the error "
-                "grows above 1 GHz.")
-    return ("The two-pole Verilog-A model (`model/gotrim.va`) takes Gm1, Gm2 and the two open-loop poles from a "
-            "table that the model bench builds at each corner from the extracted core alone, biased with the "
-            "DAC's current at every code. The table below compares the model with the extracted transistors at "
-            "the code that the operating-point search settles on, in the model bench of the same run. Nothing in the "
-            "table is fitted to the run that it is compared with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines) + note)
+    if match:
+        worst = max(match, key=lambda c: abs(match[c]))
+        note = (f"\n\nThe model's S11 at 1 GHz differs from the transistors' by up to {number(match[worst])} dB "
+                f"(at {worst}), which no row judges.")
+    return ("The two-pole Verilog-A model (`model/gotrim.va`) carries Gm1 and Gm2, the cascodes with their source "
+            "nodes, the capacitance of each node and between the nodes that a device or a track joins, and the "
+            "feedback network. It takes them from a table that the model bench builds at each corner from the "
+            "extracted core alone, biased with the DAC's current at every code. Each device's conductances are "
+            "read on one finger of its own at the same bias, because ngspice reports them without the kit's source "
+            "and drain resistance, and each resistor unit is measured at the corner's temperature. The table below "
+            "compares the model with the extracted transistors at the code that the operating-point search settles "
+            "on, in the model bench of the same run. Nothing in the table is fitted to the run that it is compared "
+            "with.\n\n" + table(["Figure", "Limit"] + CORNERS, lines) + note)
 
 
 def section_logic(run):

@@ -78,3 +78,15 @@ def test_wiring_table_without_paths_fails(tmp_path):
     log.write_text("code = 8\n")
     with pytest.raises(datasheet.DatasheetError, match="no path"):
         datasheet.section_wiring(datasheet.Run(run))
+
+
+def test_model_table_from_the_model_log(tmp_path):
+    run = report(tmp_path / "run")
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("code = 9\ns21_err_db = 0.03\nbw_err_pct = -1.2\ns11_err_1ghz_db = -0.21\n")
+    text = datasheet.section_model(datasheet.Run(run))
+    assert "| S21 error at 100 MHz (dB) | ≤ 0.2 | 0.03 | n/m |" in text
+    assert "| Bandwidth error, model − transistors (%) | −10 to 10 | −1.20 | n/m |" in text
+    assert "| S11 error at 1 GHz, model − transistors (dB) |  | −0.21 | n/m |" in text
+    assert "up to −0.21 dB (at tt)" in text
