@@ -152,10 +152,25 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 ## 7. Model
 
-**The model read 0.6 dB high at tt.** The first model took all of M1's current into D1. M1's cascode passes only about 93% of it, because M1's output conductance at L = 0.15 µm is large next to MC1's transconductance, so part of M1's signal current stays in its own drain node. Fix: the table carries the cascode's current share, taken from the same operating point, and Gm1 is scaled by it.
+**The model read 0.6 dB high at tt.** The first model took all of M1's current into D1. M1's cascode passes only about 93% of it, because M1's output conductance at L = 0.15 µm is large next to MC1's transconductance, so part of M1's signal current stays in its own drain node. Fix: the table carried the cascode's current share, taken from the same operating point, and Gm1 was scaled by it. X1 is now a node of the model with MC1 as a transconductor, so the share follows from M1's and MC1's own conductances.
 
-**Wiring capacitance across a cascode cut the model's bandwidth.** The extracted capacitors from D1 to A1 (120 fF) and from OUT to A2 (235 fF) lie across the pfet cascodes. Taken to ground at D1 and OUT, they cut the model's bandwidth at tt from 2.36 to 1.71 GHz, against 2.11 GHz on the transistors, because their current returns through the cascode to the same node. Fix: capacitors across a cascode are left out of the node capacitances.
+**Wiring capacitance across a cascode cut the model's bandwidth.** The extracted capacitors from D1 to A1 (120 fF) and from OUT to A2 (235 fF) lie across the pfet cascodes. Taken to ground at D1 and OUT, they cut the model's bandwidth at tt from 2.36 to 1.71 GHz, against 2.11 GHz on the transistors. Fix: capacitors across a cascode were left out of the node capacitances. Now that A1 and A2 are nodes of the model, the tracks are capacitors between D1 and A1 and between OUT and A2.
 
-**Remaining low-frequency error.** The model reads 0.01 to 0.32 dB high at 100 MHz, most at ss. The likely cause is the kit's diffusion resistance of each finger (about 16 Ω), which ngspice's gm does not include and which no operating-point quantity gives. Not fixed: the row's limit is 0.5 dB.
+**The model read 0.17 dB high at tt and 0.31 dB at ss at 100 MHz.** Two errors of the table, which cancel at the hot corners. ngspice reports a kit fet's gm, gds and gmbs above its terminal conductances, as if without a source resistance of about 17 Ω a 4 µm finger (the kit's rdsw is 66 Ω·µm). The AC currents of M1 and M2, read through zero-volt sources in the extracted core's drains, came out 2.2% below their reported gm, gds and gmbs at tt and 2.6% below at ff. ngspice also reports a res_high_po unit without its temperature coefficient, so Rf1, Rf2, Rs2 and RB read 1.9 to 2.7% high at −40 °C and 1.9 to 2.7% low at 85 °C against the same units on a source. Fix: each role's conductances are scaled by one finger of its own size, biased from the core's operating point, whose terminal conductances an AC run reads, and each kind of resistor unit is measured as a copy on a 0.1 V source. The S21 error at 100 MHz is now 0.014 to 0.020 dB at the five corners.
 
-**Model bandwidth high at the hot corners.** The model's 3-dB bandwidth lies 0.08 to 0.68 GHz above the transistors', most at ff and ff_low_vdd, so it lacks damping that the transistors have. The cause was not found. The error is printed by the model bench and given in the datasheet; no row judges it.
+**The model's bandwidth read 6 to 25% high.** A linear equivalent of the extracted core at tt, with every signal device as its terminal conductances and its whole capacitance matrix and every extracted capacitor, came within 0.02 dB and 1% of the transistors, and it was then reduced one part at a time. Taking MPC1 over MP1 as a plain output conductance at D1 raised its bandwidth from 2.28 to 2.54 GHz. A1 holds about 1.6 pF (MP1's drains and MPC1's sources) against MPC1's 29 mS, a pole near 3 GHz, so above 1 GHz the cascode's admittance at D1 gains a real part that damps D1. The same reduction at OUT moved the bandwidth by 3% the other way. Fix: A1 and A2 are nodes of the model, with MPC1 and MPC2 as transconductors into them and MP1's and MP2's output conductance on them.
+
+**M1's gate-drain capacitance left S11 optimistic at 1 GHz.** MC1 is a weak cascode, so X1 swings about as much as IN in antiphase, and M1's 22 fF from IN to X1 counts about twice at IN. Taken to ground at IN, it left the model's S11 at 1 GHz 0.6 dB below the transistors' at tt. Fix: X1 is a node of the model, and M1's gate-drain share and its track are a capacitor from IN to X1.
+
+**M2's gate capacitance was taken to ground.** M2's gate-source (135 fF at tt) and gate-drain (51 fF with its track) capacitance counted at D1, S2 and OUT to ground. In the linear equivalent they move the bandwidth by about 1%, and the circuit has them, so the model carries M2's Meyer gate shares and the tracks from D1 to OUT, D1 to S2 and OUT to S2 as capacitors between its nodes.
+
+**Model against the transistors after these fixes.** The table below gives the model bench at the searched code of each corner on the extracted core (`signoff sim signoff/gotrim.toml model`, one corner at a time), before and after the fixes. Both rows of the design budget (0.2 dB and 10%) are met at every corner.
+
+| Figure | tt | ss | ff | ff_low_vdd | ff_high_rc |
+|---|---|---|---|---|---|
+| S21 error at 100 MHz, before (dB) | 0.17 | 0.31 | 0.02 | 0.02 | 0.01 |
+| Bandwidth error, before (%) | 11.1 | 5.8 | 20.1 | 24.6 | 16.5 |
+| S11 error at 1 GHz, before (dB) | −1.09 | −0.70 | −1.76 | −1.84 | −1.17 |
+| S21 error at 100 MHz, after (dB) | 0.018 | 0.018 | 0.017 | 0.020 | 0.014 |
+| Bandwidth error, after (%) | −2.0 | −2.6 | −1.3 | 0.1 | −1.9 |
+| S11 error at 1 GHz, after (dB) | −0.26 | −0.23 | −0.33 | −0.35 | −0.20 |
