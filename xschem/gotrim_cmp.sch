@@ -287,12 +287,12 @@ C {devices/lab_pin.sym} 800 2120 0 0 {name=l_MAIN_2 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 840 2120 2 0 {name=l_MAIN_3 sig_type=std_logic lab=VSS}
 T {Matched to MAIP} 900 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1340 2120 0 0 {name=RALP L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1340 2090 0 0 {name=l_RALP_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 2090 0 0 {name=l_RALP_0 sig_type=std_logic lab=aload}
 C {devices/lab_pin.sym} 1340 2150 0 0 {name=l_RALP_1 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 1320 2120 0 0 {name=l_RALP_2 sig_type=std_logic lab=VSS}
 T {Load sets a gain near 5 and the latch's input level} 1380 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1860 2120 0 0 {name=RALN L=11.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1860 2090 0 0 {name=l_RALN_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1860 2090 0 0 {name=l_RALN_0 sig_type=std_logic lab=aload}
 C {devices/lab_pin.sym} 1860 2150 0 0 {name=l_RALN_1 sig_type=std_logic lab=op}
 C {devices/lab_pin.sym} 1840 2120 0 0 {name=l_RALN_2 sig_type=std_logic lab=VSS}
 T {Matched to RALP} 1900 2160 0 0 0.2 0.2 {}
@@ -351,3 +351,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 820 2720 0 0 {name=RAB2 L=18.5 model=res_h
 C {devices/lab_pin.sym} 820 2690 0 0 {name=l_RAB2_0 sig_type=std_logic lab=ab2}
 C {devices/lab_pin.sym} 820 2750 0 0 {name=l_RAB2_1 sig_type=std_logic lab=abias}
 C {devices/lab_pin.sym} 800 2720 0 0 {name=l_RAB2_2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1340 2720 0 0 {name=RALC L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 2690 0 0 {name=l_RALC_0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 2750 0 0 {name=l_RALC_1 sig_type=std_logic lab=aload}
+C {devices/lab_pin.sym} 1320 2720 0 0 {name=l_RALC_2 sig_type=std_logic lab=VSS}
+T {Shared drop holds the off side at least 0.2 V under VDD at full steering} 1380 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 2720 0 0 {name=CALP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 2690 0 0 {name=l_CALP_0 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 1860 2750 0 0 {name=l_CALP_1 sig_type=std_logic lab=VSS}
+T {Takes the StrongARM's reset charge inside the rails} 1900 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2920 0 0 {name=CALN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2890 0 0 {name=l_CALN_0 sig_type=std_logic lab=op}
+C {devices/lab_pin.sym} 300 2950 0 0 {name=l_CALN_1 sig_type=std_logic lab=VSS}
+T {Matched to CALP} 340 2960 0 0 0.2 0.2 {}
