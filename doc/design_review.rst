@@ -182,9 +182,9 @@ A finding whose covering bench is not yet built says so.
      - high
      - A preamplifier (loaded pair, gain 3.8 to 6.4) ahead of the StrongARM, off when
        EN is low.
-     - Row ``cmp_threshold`` (``cmp`` bench, both histories, inputs through the
-       sensor's source resistances) at every corner; row ``code_agreement``
-       from ``cal``.
+     - Rows ``cmp_threshold`` and ``cmp_quarter_lsb`` (``cmp`` bench, the whole
+       block held at the corner's code, both histories, threshold referred to
+       SNS − TAP) at every corner; row ``code_agreement`` from ``cal``.
    * - DR-16
      - The saturation row left out MCN2 in triode at ss and the pfet sources with 42
        to 46 mV.

@@ -90,6 +90,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Output latch left at mid-rail by the operating point.** In the mismatch run at ss, sample 17 hung in the search. Dynamic gmin stepping failed at a trial code, true gmin stepping then settled the SR latch at its symmetric point (q and qb near 0.7 V), and the next one-clock transient crawled at 3 ps steps. With the old comparator the same sample had landed on a rail by chance, and a second node set on qb in the fixture still left sample 9 at mid-rail. Fix: a weak pfet (0.42/4, about 1 µA) pulls qb up, so the gmin path leads to one state. The StrongARM's set and reset overpower it within the clock's high phase.
 
+**Preamplifier outputs kicked above VDD.** With the comparator in place at its searched code, the preamplifier's outputs rose to 2.47 V at tt and 2.11 V at ss (0.67 and 0.49 V over VDD) at each falling clock edge, and the kick reached SNS (−10.1 mV at tt) and TAP (+6.4 mV). At reset the StrongARM's precharge lifts the pair drains and the tail node, and the input pair's channel charge, about 0.1 pC, returns onto the preamplifier's outputs. These had about 0.13 pF each behind their 12.5 kΩ loads and sat only 0.25 V under VDD, and with a large input the off side sits at VDD itself, so capacitance alone cannot hold it inside. Fix: the two loads share a resistor to VDD (RALC, res_high_po_0p35 of L 6 µm), which holds the off side at least 0.2 V under VDD at full steering and leaves the gain as it was, and 0.4 pF of cap_mim_m3_1 on each output takes the reset charge. A shared resistor of L 9.5 µm left the preamplifier's pair only 63 mV of Vds − Vdsat at ff, where SNS lies 0.2 V under a 1.98 V supply, so it was shortened.
+
 ## 4. Benches
 
 **Slow transients in the search.** With trapezoidal integration some one-clock decision transients took 20 to 130 s, at about 30 Newton iterations a time point. Fix: Gear integration for every bench, and a node set on the comparator's output latch, whose operating point is bistable. A search now takes about 5 s.
@@ -115,6 +117,10 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 **A search transient stalls in about one draw in a hundred.** At tt, 1.8 V, 85 °C, and in several of the first 156 mismatch samples at ss (87, 102, 140 and 146 among them), one decision transient crawled for more than 15 minutes. In sample 102 the one-clock transient at code 4 hung when run to 45 ns, with any output step or largest step, and finished in under a minute when run to 44, 44.8, 45.01 or 46 ns from the same operating point, while no node moved by more than a few millivolts in its last nanoseconds. The stop time sets ngspice's first step, so the whole step sequence changes with it. A 1e12 Ω shunt on every node (`rshunt`) let samples 87 and 102 finish but hung sample 127, which had finished without it, and was dropped. Ending the transient at 44.8 ns let 87, 102, 140 and 146 finish, and the 300-sample run then hung in samples 192 and 221 instead. The same crawl then stopped a clean-clone CI run: the wired core's search at tt hung in its first decision, at 10.005 ns, just after the clock edge began, with steps of 0.8 to 3 fs and about 26 Newton iterations a time point. Raising any few of the wire estimates, or KLU in place of Sparse, let that run finish, so it was again a matter of the step sequence, and a run that finished still took about twelve Newton iterations a time point. Cause: the fixture's 1 µF DC blocks lay between two free nodes, the 50 Ω port's end and the pin. At a femtosecond step such a block is 1e9 S between them, beside conductances of millisiemens, so the rounding of the solution stays above Newton's tolerances at the pin and the step shrinks further. Fix: each block sits on the port source's node and the 50 Ω between it and the pin, joined to the pin by a zero-volt probe, so the port plane is the pin. The wired search at tt finishes with the same decisions as before the hang, a time point takes about three iterations, and a search on the extracted core takes 15 to 18 s in place of 55 s (`signoff sim signoff/gotrim.toml wires --corner tt`). Mismatch samples 192 and 221 at ss on the schematic, which had hung on an earlier core and finish on this one, settle on the same codes in 2.7 s each against 16 and 55 s with the old fixture.
 
 **Start-up time read zero.** In the start-up bench, `abs(v - final) > 0.01 * abs(final)` did not give a vector of 0 and 1, and `$node[last_point]` inside a loop over node names was taken as an index into the loop variable, so every node read as settled before the supply reached 1.62 V. Fix: the comparison uses `gt` in parentheses, and each node's vector is copied before it is indexed.
+
+**Comparator bench blind to the sensor.** The cmp bench drove the comparator from ideal Thevenin sources behind copies of R_sense and the TAP string, so it saw neither the kick that returns through TAP's cascode and the replica gates nor the preamplifier's outputs leaving the rails. Fix: the bench searches the whole block, holds the code with EN high and steps a source between the sensor's SNS and the comparator, referring the threshold to SNS − TAP at the operating point.
+
+**Fixture's top level chosen by `.if`.** A netlist `.if` on a parameter around the fixture's instance, meant to let the cmp bench place its own top level, left the parameters of the kit's model files undefined in ngspice 45 ("Undefined parameter [crdlm5]", "Cannot compute substitute"), and the run stopped before the first analysis. Fix: the fixture's sources and ports moved to `sources.sp`, which `fixture.sp` and the cmp bench's own top level both include.
 
 ## 5. Measurement code and tests
 
