@@ -1,12 +1,11 @@
 * cmp  comparator threshold in place at the calibrated code
 * ----------------------------------------------------------------------------
-* cmp.sp  comparator in place: threshold, kick and preamplifier rails
+* cmp.sp  comparator threshold, kick and preamplifier rails in place
 * ----------------------------------------------------------------------------
-* The whole block is searched, then held at its code with EN high, so the
-* comparator sees the sensor's own SNS and TAP with the kick that returns
-* through TAP's cascode and the replica gates. The trial difference is a
-* source between the sensor's SNS and the comparator's input, and every
-* threshold is referred to SNS - TAP at the operating point.
+* The comparator must see the sensor's own SNS and TAP, with the kick that
+* returns through TAP's cascode and the replica gates, so the whole block is
+* held at its searched code with EN high. Every threshold is referred to
+* SNS - TAP at the operating point, so a comparator without kick reads zero.
 
 .param vdd=1.8
 
