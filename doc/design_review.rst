@@ -356,8 +356,16 @@ A finding whose covering bench is not yet built says so.
      - Kickback reached the sensor through TAP's cascode, which the
        comparator bench, driven from ideal sources, could not see.
      - medium
-     - CMP_FIX
-     - CMP_COVER
+     - The cmp bench runs the whole block at the corner's searched code, with a
+       source between the sensor's SNS and the comparator, and bisects the
+       threshold after a forced 1 and a forced 0, referred to SNS − TAP. In
+       place the preamplifier's outputs rose 0.49 to 0.90 V above VDD at each
+       falling clock edge, from the StrongARM's reset charge; the two loads
+       now share a resistor to VDD (RALC) and carry 0.3 pF of MIM each, which
+       keeps them at least 0.2 V under VDD.
+     - Rows ``cmp_threshold``, ``cmp_quarter_lsb`` (threshold within a quarter
+       of the local LSB), ``cmp_decision`` and ``cmp_preamp_rails`` at five
+       corners; the bench prints the kick at SNS and TAP.
    * - DR-35
      - ``make mc VDD=1.62 CORNER=ss`` exited 2, because 6 of 30 samples settled
        below code 2.
