@@ -74,10 +74,6 @@ def limits(rows, figure, corner):
     return chosen
 
 
-# A search transient can stall in tiny steps after a failed gmin step, so
-# each run is stopped after this long and recorded as not finished.
-RUN_SECONDS = 600
-
 # Runs of one corner and bench each, four at a time, every one in a folder
 # of its own
 OUT = ROOT / "build" / "crossings"
@@ -87,12 +83,10 @@ stalled = []
 
 def figures(bench, corner):
     """Every name = number that the bench's deck and post script printed at one corner."""
-    try:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(OUT / corner / bench)],
-                              cwd=ROOT, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        stalled.append(f"{bench} at {corner} did not finish within {RUN_SECONDS} s")
-        return {}
+    # Every transient in the benches is bounded by a count of time points, so
+    # a run ends by itself; one that reached its bound prints no figures.
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(OUT / corner / bench)],
+                          cwd=ROOT, capture_output=True, text=True)
     if "SIGNOFF ERROR" in done.stdout + done.stderr:
         fail(f"signoff sim {bench} at {corner}: {(done.stdout + done.stderr).strip().splitlines()[-1]}")
     folder = OUT / corner / bench / "spec" / bench / corner
