@@ -45,7 +45,7 @@ while $step < 6
 
   * one decision
   * The stop at 44.8 ns dates from a crawl of this transient that moved with
-  * the step sequence; its cause was the fixture's DC blocks (see fixture.sp).
+  * the step sequence; its cause was the fixture's DC blocks (see sources.sp).
   if $step < 5
     tran 0.5n 44.8n 0 0.5n
     let points = length(time)
