@@ -191,7 +191,7 @@ PINS = [
     ("VSS", "ground", ""),
     ("IN", "analog input", "50 Ω, DC-coupled at its bias, AC-coupled in the application"),
     ("OUT", "analog output", "50 Ω, DC-coupled at its bias, AC-coupled in the application"),
-    ("IREF", "bias input", "20 µA reference current into the DAC"),
+    ("IREF", "bias input", "20 µA reference current into the DAC, standing before RST_N is released"),
     ("CLK", "digital input", "10 MHz calibration clock"),
     ("RST_N", "digital input", "low resets the calibration; the search starts on release"),
     ("DONE", "digital output", "high once the code is settled and held"),
@@ -256,7 +256,9 @@ def section_timing(run):
         corner_line("Logic done after reset release (µs)", [run.figure("cal", "done_after_release_us", c) for c in CORNERS]),
         corner_line("IN within 1 mV after done, 6.8 nF coupling (µs)", [run.figure("cal", "in_settle_us", c) for c in CORNERS], 0),
     ]
-    return ("RST_N may be released as soon as VDD is within its range. After the release the logic raises EN and "
+    return ("RST_N may be released once VDD is within its range and IREF stands at its 20 µA. The calibration "
+            "trims the bias against IREF, so a reference still settling at the release sets a wrong code. After "
+            "the release the logic raises EN and "
             f"waits a settle count of {count} clocks ({count * 0.1:.1f} µs at 10 MHz), at least twice the slowest "
             "start-up of the bias at any corner, before its first trial, and each of the five bits then takes two "
             "clocks. The code is held and done asserted until the next reset. With the stated 6.8 nF coupling, IN "

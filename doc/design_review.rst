@@ -330,13 +330,16 @@ A finding whose covering bench is not yet built says so.
        the logic waits a settle count of 8 clocks (0.8 µs) after reset
        release, at least twice the slowest start-up at any corner or
        crossing, before its first trial. ``cal`` releases reset at the end of
-       its 1 µs supply ramp.
+       its 1 µs supply ramp. RST_N is also released only once IREF stands,
+       since the search trims against it, as the README and the datasheet's
+       start-up and timing section say.
      - ``cal`` at five corners: rows ``code_agreement`` (the logic's code with
        6.8 nF, 1 nF and 100 pF against the search's) and ``function``; it
        prints ``done_after_release_us``. The logic testbench and the reset
        test check en, done and the held code edge by edge through the settle
        count (rows ``fsm_bench`` and ``fsm_reset``); the flow reruns on the
-       new logic (rows ``flow_setup``, ``flow_hold``).
+       new logic (rows ``flow_setup``, ``flow_hold``). No bench ramps IREF;
+       ``cal`` draws it from the ramp's start.
    * - DR-33
      - A search transient stalled at a nominal corner and in about one
        mismatch draw in a hundred.

@@ -57,7 +57,7 @@ The table below gives the calibrated block's figures from one `signoff run signo
 | Worst S11, with track estimates (dB) | ≤ −8 | −11.64 | −9.45 | −11.04 | −10.93 | −9.12 |
 | Worst S22, with track estimates (dB) | ≤ −7 | −12.40 | −9.98 | −15.87 | −15.18 | −10.55 |
 
-RST_N may be released as soon as VDD is within its range: the logic waits a settle count of 8 clocks (0.8 µs), at least twice the slowest start-up of the bias, before its first trial. The cal bench releases reset at the end of its 1 µs supply ramp, and the logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling. S11 at 10 MHz through the stated 6.8 nF is −10.3 to −12.4 dB at the worst phase.
+RST_N may be released once VDD is within its range and IREF stands at its 20 µA. The calibration trims the bias against IREF, so a reference still settling at the release sets a wrong code. After the release the logic waits a settle count of 8 clocks (0.8 µs), at least twice the slowest start-up of the bias, before its first trial. The cal bench releases reset at the end of its 1 µs supply ramp, and the logic, through d_cosim, settles on the search's code at every corner with 6.8 nF, 1 nF and 100 pF of coupling. S11 at 10 MHz through the stated 6.8 nF is −10.3 to −12.4 dB at the worst phase.
 
 At ss, 1.62 V and −40 °C, all 30 fixed-seed mismatch samples calibrate to S21 from 11 to 13 dB (mean 12.15 dB, sigma 0.28 dB, least 11.68 dB), against the 29 that the specification asks. At ff_low_vdd the 30 samples settle on codes 12 to 22. A longer run of 300 samples at ss on the extracted core (`make mc300`, outside CI, made on the tree before the comparator's load change below) finished every sample and puts 299 in the window (mean 12.21 dB, sigma 0.31 dB, least 10.97 dB, codes 2 to 10); a sample took 17 to 65 s with other runs beside it. Every search transient is bounded by a count of time points, and one that reaches it fails its run; none did.
 

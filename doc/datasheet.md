@@ -33,7 +33,7 @@ The pins of the block are listed below.
 | VSS | ground |  |
 | IN | analog input | 50 Ω, DC-coupled at its bias, AC-coupled in the application |
 | OUT | analog output | 50 Ω, DC-coupled at its bias, AC-coupled in the application |
-| IREF | bias input | 20 µA reference current into the DAC |
+| IREF | bias input | 20 µA reference current into the DAC, standing before RST_N is released |
 | CLK | digital input | 10 MHz calibration clock |
 | RST_N | digital input | low resets the calibration; the search starts on release |
 | DONE | digital output | high once the code is settled and held |
@@ -86,7 +86,7 @@ The calibration sets the bias code at power-up. The table below gives the code t
 
 ## 6. Start-up and timing
 
-RST_N may be released as soon as VDD is within its range. After the release the logic raises EN and waits a settle count of 8 clocks (0.8 µs at 10 MHz), at least twice the slowest start-up of the bias at any corner, before its first trial, and each of the five bits then takes two clocks. The code is held and done asserted until the next reset. With the stated 6.8 nF coupling, IN then settles through M1's gate bias resistor. The table below gives the bias start-up from the start-up bench, and the done time after a release at the end of a 1 µs supply ramp and IN's settling from the cal bench, of the same run on the extracted core.
+RST_N may be released once VDD is within its range and IREF stands at its 20 µA. The calibration trims the bias against IREF, so a reference still settling at the release sets a wrong code. After the release the logic raises EN and waits a settle count of 8 clocks (0.8 µs at 10 MHz), at least twice the slowest start-up of the bias at any corner, before its first trial, and each of the five bits then takes two clocks. The code is held and done asserted until the next reset. With the stated 6.8 nF coupling, IN then settles through M1's gate bias resistor. The table below gives the bias start-up from the start-up bench, and the done time after a release at the end of a 1 µs supply ramp and IN's settling from the cal bench, of the same run on the extracted core.
 
 | Figure | Limit | tt | ss | ff | ff_low_vdd | ff_high_rc |
 |---|---|---|---|---|---|---|
