@@ -68,15 +68,19 @@ ibias   0 vbn 100u
 dclamp  vbn vdd dcompliance
 .model dcompliance d(is=1e-12 n=2 rs=1k)
 
+{saves}
+
 .control
 set num_threads=1
+set appendwrite
 compose bias_values values {currents}
 set code = 0
 while $code < 32
   let bias = bias_values[$code]
   alter ibias dc = $&bias
   op
-{probes}
+  write table_core.raw
+  echo "core $code written"
 
   let code = $code + 1
   set code = "$&code"
@@ -194,11 +198,22 @@ def table(folder, settings, parts):
     if any(current is None or not 1e-6 < current < 5e-3 for current in currents):
         fail(f"the DAC currents {currents} are missing or out of range")
 
-    probes = "\n".join("  " + line for line in model.probe_lines(parts, "xdut"))
-    core = model.printed(ngspice(folder, "table_core", CORE.format(
-        currents=" ".join(f"{current:.6g}" for current in currents), probes=probes, **settings)), "core")
-    if sorted(core) != list(model.CODES):
-        fail(f"the core-alone run printed codes {sorted(core)}, not 0 to 31")
+    # set appendwrite adds to a file left by an earlier run
+    sums = model.probe_sums(parts, "xdut")
+    (folder / "table_core.raw").unlink(missing_ok=True)
+    output = ngspice(folder, "table_core", CORE.format(
+        currents=" ".join(f"{current:.6g}" for current in currents), saves="\n".join(model.save_lines(sums)),
+        **settings))
+    written = [int(code) for code in re.findall(r"(?m)^core (\d+) written\s*$", output)]
+    if written != list(model.CODES):
+        fail(f"the core-alone run wrote codes {written}, not 0 to 31 in order")
+    try:
+        plots = rawfile.read(folder / "table_core.raw")
+    except rawfile.RawFileError as error:
+        fail(str(error))
+    if len(plots) != len(model.CODES):
+        fail(f"the core-alone run's raw file holds {len(plots)} operating points, not {len(model.CODES)}")
+    core = model.summed(plots, sums)
 
     output = ngspice(folder, "table_fingers", FINGERS.format(
         fingers="\n".join(model.finger_netlist(parts)), control="\n".join(model.finger_lines(parts, core)), **settings))

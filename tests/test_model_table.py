@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from gotrim import model, stubtable, twoport
+from gotrim import model, rawfile, stubtable, twoport
 
 # A small core: M1 in two fingers, one of them reversed, and the rest once
 NETLIST = """\
@@ -71,27 +71,60 @@ def test_wire_capacitance(parts):
     assert sum(parts["wire_pairs"].values()) == pytest.approx(4e-15)
 
 
+def x(name, parameter):
+    return f"@m.xdut.{name}.msky130_fd_pr__nfet_01v8[{parameter}]"
+
+
+def vectors_of(sums, name):
+    return [vector for _, vector, _ in sums[name]]
+
+
 def test_junction_follows_the_physical_terminal(parts):
-    lines = "\n".join(model.probe_lines(parts, "xdut"))
+    sums = model.probe_sums(parts, "xdut")
     # X4's drain is OUT in the netlist, X11's drain is VB2
-    assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[cdd] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgdo] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbd]" in lines
-    assert "@m.xdut.x4.msky130_fd_pr__nfet_01v8[css] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.x4.msky130_fd_pr__nfet_01v8[capbs]" in lines
-    assert 'echo "core $code cdev_d1 $&cdev_d1"' in lines
+    out = vectors_of(sums, "cdev_out")
+    assert {x("x4", "cdd"), x("x4", "cgdo"), x("x4", "capbd")} <= set(out)
+    assert x("x4", "capbs") not in out
+    assert {x("x4", "css"), x("x4", "cgso"), x("x4", "capbs")} <= set(vectors_of(sums, "cdev_s2"))
 
 
 def test_gate_pairs_leave_the_nodes(parts):
     # X4 (M2) gives D1 to OUT its gate-drain share and D1 to S2 its gate-source share
-    lines = "\n".join(model.probe_lines(parts, "xdut"))
-    gate_drain = "(@m.xdut.x4.msky130_fd_pr__nfet_01v8[cgdo] - @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgd])"
-    gate_source = "(@m.xdut.x4.msky130_fd_pr__nfet_01v8[cgso] - @m.xdut.x4.msky130_fd_pr__nfet_01v8[cgs])"
-    assert f"let cpair_cgd2 = cpair_cgd2 + {gate_drain}" in lines
-    assert f"let cpair_cgs2 = cpair_cgs2 + {gate_source}" in lines
-    assert f"let cdev_out = cdev_out + -{gate_drain}" in lines
-    assert f"let cdev_s2 = cdev_s2 + -{gate_source}" in lines
-    assert lines.count(f"let cdev_d1 = cdev_d1 + -") == 2
+    sums = model.probe_sums(parts, "xdut")
+    gate_drain = [(1.0, x("x4", "cgdo"), False), (-1.0, x("x4", "cgd"), False)]
+    gate_source = [(1.0, x("x4", "cgso"), False), (-1.0, x("x4", "cgs"), False)]
+    leaving = lambda share: [(-weight, vector, absolute) for weight, vector, absolute in share]
+    assert sums["cpair_cgd2"] == gate_drain
+    assert sums["cpair_cgs2"] == gate_source
+    assert all(term in sums["cdev_out"] for term in leaving(gate_drain))
+    assert all(term in sums["cdev_s2"] for term in leaving(gate_source))
+    assert sum(term in sums["cdev_d1"] for term in leaving(gate_drain) + leaving(gate_source)) == 4
     # M1's gate-drain goes to IN against X1, and the cascodes join nothing by their gates
-    assert "let cpair_cgd1 = cpair_cgd1 + (@m.xdut.x1.msky130_fd_pr__nfet_01v8[cgdo]" in lines
-    assert "let cpair_cda1 = 0" in lines and "let cpair_cda1 = cpair_cda1" not in lines
+    assert (1.0, x("x1", "cgdo"), False) in sums["cpair_cgd1"]
+    assert sums["cpair_cda1"] == []
+
+
+def test_saved_vectors_are_summed(parts):
+    # two operating points of made-up readings: the sums take each vector's
+    # weight, and the absolute value where a current or conductance is summed
+    sums = model.probe_sums(parts, "xdut")
+    vectors = [line.split()[1] for line in model.save_lines(sums)]
+    assert len(vectors) == len(set(vectors))
+    plots = []
+    for code in range(2):
+        readings = {vector: np.array([0.0]) for vector in vectors}
+        readings[x("x1", "gm")] = np.array([-1e-3 * (code + 1)])
+        readings[x("x2", "gm")] = np.array([2e-3])
+        readings[x("x4", "cgso")] = np.array([3e-15])
+        readings[x("x4", "cgs")] = np.array([-1e-15])
+        plots.append(rawfile.Plot("op", "Operating Point", False, readings))
+    rows = model.summed(plots, sums)
+    assert rows[0]["m1_gm"] == pytest.approx(3e-3)
+    assert rows[1]["m1_gm"] == pytest.approx(4e-3)
+    assert rows[1]["cpair_cgs2"] == pytest.approx(4e-15)
+    del plots[1].vectors[x("x2", "gm")]
+    with pytest.raises(model.TableError, match="saved no"):
+        model.summed(plots, sums)
 
 
 def test_missing_role_fails():

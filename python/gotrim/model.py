@@ -217,22 +217,24 @@ def mos_probe(path, name, kind, parameter):
     return f"@m.{path}.{name}.msky130_fd_pr__{kind}_01v8[{parameter}]"
 
 
-def probe_lines(parts, path, tag="core"):
-    """ngspice lines that echo 'TAG CODE NAME VALUE' for every quantity the row needs."""
-    lines = []
-    names = []
+# Each quantity is a sum of vectors that the core-alone deck saves at every
+# operating point and writes to a raw file; the sums are taken here. Reading
+# some 4,700 device parameters one by one with let in the deck's loop took
+# about 20 s a code on the extracted core in a CI run; the save and write add
+# about 0.5 s a code.
+
+def probe_sums(parts, path):
+    """{quantity: [(weight, vector, absolute)]} for every quantity the row needs."""
+    sums = {}
 
     def total(name, terms):
-        lines.append(f"let {name} = 0")
-        for term in terms:
-            lines.append(f"let {name} = {name} + {term}")
-        names.append(name)
+        sums[name] = list(terms)
 
     # small-signal parameters, summed over fingers
     for role, members in parts["roles"].items():
         kind = ROLES[role][0]
         for parameter in ("id", "gm", "gds", "gmbs"):
-            total(f"{role}_{parameter}", [f"abs({mos_probe(path, name, kind, parameter)})" for name in members])
+            total(f"{role}_{parameter}", [(1.0, mos_probe(path, name, kind, parameter), True) for name in members])
 
     # Device capacitance at each model node, intrinsic parts in the device's
     # own drain-source sense. A gate joined to its drain or source by a model
@@ -246,18 +248,19 @@ def probe_lines(parts, path, tag="core"):
             physical_drain = parts["mos"][name][1]
             probe = lambda parameter: mos_probe(path, name, kind, parameter)
             if gate in NODES:
-                terms[gate].append(f"{probe('cgg')} + {probe('cgdo')} + {probe('cgso')} + {probe('cgbo')}")
+                terms[gate] += [(1.0, probe(parameter), False) for parameter in ("cgg", "cgdo", "cgso", "cgbo")]
             for net, intrinsic, overlap in ((drain, "cdd", "cgdo"), (source, "css", "cgso")):
                 if net in NODES:
                     junction = "capbd" if physical_drain == net else "capbs"
-                    terms[net].append(f"{probe(intrinsic)} + {probe(overlap)} + {probe(junction)}")
+                    terms[net] += [(1.0, probe(parameter), False) for parameter in (intrinsic, overlap, junction)]
             for net, intrinsic, overlap in ((drain, "cgd", "cgdo"), (source, "cgs", "cgso")):
                 pair = coupling(gate, net)
                 if pair:
-                    share = f"({probe(overlap)} - {probe(intrinsic)})"
-                    pairs[pair].append(share)
-                    terms[gate].append(f"-{share}")
-                    terms[net].append(f"-{share}")
+                    share = [(1.0, probe(overlap), False), (-1.0, probe(intrinsic), False)]
+                    pairs[pair] += share
+                    leaving = [(-weight, vector, False) for weight, vector, _ in share]
+                    terms[gate] += leaving
+                    terms[net] += leaving
     for node in NODES:
         total(f"cdev_{node}", terms[node])
     for pair in COUPLINGS:
@@ -269,19 +272,42 @@ def probe_lines(parts, path, tag="core"):
         for name in members:
             for end, net in zip(("xc0", "xc1"), parts["resistor_ends"][name]):
                 for node, share in shares(net):
-                    poly[node].append(f"{share} * @c.{path}.{name}.x0.{end}.c0[capacitance]")
+                    poly[node].append((share, f"@c.{path}.{name}.x0.{end}.c0[capacitance]", False))
     for node in NODES:
         total(f"cpoly_{node}", poly[node])
-    total("cf1_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["plates"]])
-    total("cs2_mim", [f"@c.{path}.{name}.c1[capacitance]" for name in parts["peaking"]])
+    total("cf1_mim", [(1.0, f"@c.{path}.{name}.c1[capacitance]", False) for name in parts["plates"]])
+    total("cs2_mim", [(1.0, f"@c.{path}.{name}.c1[capacitance]", False) for name in parts["peaking"]])
 
     # every net of a role, to bias the probe fingers and confirm each drain
     for net in role_nets():
-        lines.append(f"let v_{net} = v({net if net in PORTS + ('vdd',) else path + '.' + net})")
-        names.append(f"v_{net}")
+        total(f"v_{net}", [(1.0, f"v({net if net in PORTS + ('vdd',) else path + '.' + net})", False)])
+    return sums
 
-    lines += [f'echo "{tag} $code {name} $&{name}"' for name in names]
-    return lines
+
+def save_lines(sums):
+    """The deck's .save cards, each vector once, in the order first named."""
+    vectors = dict.fromkeys(vector for terms in sums.values() for _, vector, _ in terms)
+    return [f".save {vector}" for vector in vectors]
+
+
+def summed(plots, sums):
+    """{code: {quantity: value}} from the raw file's operating points, one plot a code in code order."""
+    rows = {}
+    for code, plot in enumerate(plots):
+        vectors = {name: values[0].real for name, values in plot.vectors.items() if len(values)}
+        row = {}
+        for name, terms in sums.items():
+            value = 0.0
+            for weight, vector, absolute in terms:
+                # ngspice writes a saved device current as i(@...[id])
+                key = next((key for key in (vector.lower(), f"i({vector.lower()})") if key in vectors), None)
+                if key is None:
+                    raise TableError(f"operating point {code} of the core-alone run saved no {vector}")
+                reading = vectors[key]
+                value += weight * (abs(reading) if absolute else reading)
+            row[name] = value
+        rows[code] = row
+    return rows
 
 
 def role_nets():

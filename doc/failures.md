@@ -122,6 +122,8 @@ Each entry gives what failed, its cause and the fix. All were seen in ngspice 45
 
 **Fixture's top level chosen by `.if`.** A netlist `.if` on a parameter around the fixture's instance, meant to let the cmp bench place its own top level, left the parameters of the kit's model files undefined in ngspice 45 ("Undefined parameter [crdlm5]", "Cannot compute substitute"), and the run stopped before the first analysis. Fix: the fixture's sources and ports moved to `sources.sp`, which `fixture.sp` and the cmp bench's own top level both include.
 
+**The model bench stood within 70 s of its time-out.** The core-alone run read some 4,700 device parameters at each of the 32 codes with `let` sums of `@m...[gm]` and the like, and each read cost ngspice about 2 ms of looking up; with the other benches beside it, the run took 630 to 650 s a corner and the bench 724 to 833 s in a clean-clone CI run, within 70 s of its 15-minute limit. Another CI run of the same commit failed after 37 minutes; the part of its log that could be read did not name the failing item, and this bench is the one that stood nearest its limit. Fix: the deck saves each vector once (`.save`), writes every operating point to one raw file, and the bench sums the fingers in Python; the core-alone run takes about 20 s and the bench about 110 s at ss (`signoff sim signoff/gotrim.toml model --corner ss`), with the same table to the printed digits.
+
 ## 5. Measurement code and tests
 
 **Ten mutations of the measurement code survived.** The tests checked K only for K > 1 and had no networks whose rows differ or whose worst match lies outside the band. Fix: hand-computed K and Δ in both port orders, an asymmetric network through the sparams post in both orders, the step and noise figure through their post scripts on simulated networks of known answer, the mc window's edges and the nodal solution against a controlled-source copy. All ten are caught now.
