@@ -73,7 +73,7 @@ In the same run the calibration FSM passes its self-checking Icarus testbench (4
 
 Five planted faults are caught in the same runs: a mistyped R_sense label (row s21), Rf2 drawn with one unit fewer in the schematic and the layout script alike, which LVS passes (row s21), the VSS strap drawn at a tenth of its width, which LVS cannot see and which raises the star's path share (row wires_path_share), an inverted SAR decision (row fsm_bench), and a missing via in the Rs2 strap (LVS of the drawn core). D1's strap drawn ten times too wide is no longer caught on this floor plan and stays listed in `signoff/pending`. Tests apply four further slips to a copy of the project and catch each: the model's two poles swapped in a table row, the sensor table's corner columns swapped, a step peak search that skips the tail, and the sign of the model's S21 error.
 
-CI (`.ci/run` on a clean clone, empty HOME, plain PATH) took 19 min 16 s on 8 cores with nothing else running (21 min 4 s for the run above, with other simulations beside it); the longest benches are cal, cmp and model, at 6 to 9 minutes a corner.
+CI (`.ci/run` on a clean clone, empty HOME, plain PATH) took 26 min 8 s on 8 cores with nothing else running (2026-12-26 08:57 UTC, after the model bench came to read its table from saved vectors; the datasheet made from that run gives the same figures as the run above); the longest benches are cmp, at 9 to 12 minutes a corner, and cal, at 6 to 7 minutes, and the model bench takes under 2 minutes.
 
 The stretch rows are printed: 2.33 GHz of bandwidth at tt (goal 1.5 GHz, met) and a noise figure of 9.37 dB at 500 MHz (goal 5 dB, missed). `doc/crossings.md` gives the seven crossings outside the locked corners on the extracted core, from one `make crossings` run that it names. Every crossing calibrates, and the worst S11 is −8.84 dB at ss, 1.62 V, 85 °C with high passives (−8.75 dB with the track estimates), inside the −8 dB limit and the −8.5 dB budget. `signoff/pending` lists every open item, among them the design budgets that are missed, and CI prints it.
 
