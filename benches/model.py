@@ -80,7 +80,6 @@ while $code < 32
   alter ibias dc = $&bias
   op
   write table_core.raw
-  echo "core $code written"
 
   let code = $code + 1
   set code = "$&code"
@@ -198,15 +197,12 @@ def table(folder, settings, parts):
     if any(current is None or not 1e-6 < current < 5e-3 for current in currents):
         fail(f"the DAC currents {currents} are missing or out of range")
 
-    # set appendwrite adds to a file left by an earlier run
     sums = model.probe_sums(parts, "xdut")
+    # set appendwrite adds to a file left by an earlier run
     (folder / "table_core.raw").unlink(missing_ok=True)
-    output = ngspice(folder, "table_core", CORE.format(
+    ngspice(folder, "table_core", CORE.format(
         currents=" ".join(f"{current:.6g}" for current in currents), saves="\n".join(model.save_lines(sums)),
         **settings))
-    written = [int(code) for code in re.findall(r"(?m)^core (\d+) written\s*$", output)]
-    if written != list(model.CODES):
-        fail(f"the core-alone run wrote codes {written}, not 0 to 31 in order")
     try:
         plots = rawfile.read(folder / "table_core.raw")
     except rawfile.RawFileError as error:

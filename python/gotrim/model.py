@@ -294,16 +294,15 @@ def summed(plots, sums):
     """{code: {quantity: value}} from the raw file's operating points, one plot a code in code order."""
     rows = {}
     for code, plot in enumerate(plots):
-        vectors = {name: values[0].real for name, values in plot.vectors.items() if len(values)}
         row = {}
         for name, terms in sums.items():
             value = 0.0
             for weight, vector, absolute in terms:
                 # ngspice writes a saved device current as i(@...[id])
-                key = next((key for key in (vector.lower(), f"i({vector.lower()})") if key in vectors), None)
+                key = next((key for key in (vector.lower(), f"i({vector.lower()})") if key in plot.vectors), None)
                 if key is None:
                     raise TableError(f"operating point {code} of the core-alone run saved no {vector}")
-                reading = vectors[key]
+                reading = plot.vectors[key][0]
                 value += weight * (abs(reading) if absolute else reading)
             row[name] = value
         rows[code] = row
